@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON ?= python3
+NGSPICE ?= ngspice
+
+.PHONY: all cosim edge_path smoke
+
+all: cosim edge_path
+
+cosim: build/cosim/dalpwm_cosim.so
+
+edge_path: build/spice/edge_path.sp
+
+# vlnggen names the library after the first source that ends in .v, so the
+# wrapper is linked in under that name and read as SystemVerilog with -sv
+build/cosim/dalpwm_cosim.so: rtl/dalpwm_cosim.sv rtl/dalpwm_control.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/dalpwm_cosim.sv build/cosim/dalpwm_cosim.v
+	cd build/cosim && $(NGSPICE) vlnggen -- -sv -Wall --top-module dalpwm_cosim \
+		dalpwm_cosim.v ../../rtl/dalpwm_control.sv > vlnggen.log 2>&1 \
+		|| (cat vlnggen.log; false)
+	@test -f $@ || (cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; false)
+
+build/spice/edge_path.sp: rtl/edge_path.sv tools/edge_path_spice.py
+	$(PYTHON) tools/edge_path_spice.py --source rtl/edge_path.sv --output $@
+
+build/smoke/cosim_smoke.sp: benches/cosim_smoke.py
+	$(PYTHON) benches/cosim_smoke.py --output $@
+
+smoke: all build/smoke/cosim_smoke.sp
+	cd build/smoke && $(NGSPICE) -b cosim_smoke.sp > cosim_smoke.log 2>&1 \
+		|| (tail -20 cosim_smoke.log; false)
+	$(PYTHON) benches/cosim_smoke.py --report build/smoke/cosim_smoke.log
+
+# benches and sign-off
+
+.PHONY: function test pytest signoff
+
+function: all
+	signoff sim signoff/dalpwm.toml function --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/dalpwm.toml
+
+test: pytest signoff

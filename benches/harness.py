@@ -1,0 +1,249 @@
+"""Whole-circuit testbench: stimulus, deck, ngspice run and the tester's trim."""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 100e-9
+FIRST_CLOCK = 10e-9
+RESET_RELEASE = 4e-9
+PIN_EDGE = 200e-12
+CLOCK_EDGE = 100e-12
+SETTLE = 20e-9
+SAVED = ["pwm", "clkin", "xdut.hold0", "xdut.hold1", "xdut.hold2", "xdut.armed"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Period:
+    """What the pins hold at one CLKIN rise."""
+
+    code: int
+    force: bool = False
+    select: int = 0
+
+
+@dataclass
+class Corner:
+    vdd: float
+    temp: float
+    header: str
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            return cls(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), header,
+                       Path(os.environ["SIGNOFF_NETLIST"]), folder)
+        except KeyError as missing:
+            raise BenchError(f"run under signoff: {missing} is not set") from None
+
+    def at(self, vdd=None, temp=None):
+        """The same process corner at another supply or temperature."""
+        header = self.header
+        if vdd is not None:
+            lines = [line for line in header.splitlines() if not line.lower().startswith(".param vdd=")]
+            header = "\n".join(lines + [f".param vdd={vdd}"]) + "\n"
+        if temp is not None:
+            lines = [line for line in header.splitlines() if not line.lower().startswith(".temp")]
+            header = "\n".join(lines + [f".temp {temp}"]) + "\n"
+        return Corner(self.vdd if vdd is None else vdd, self.temp if temp is None else temp, header, self.netlist, self.folder)
+
+
+@dataclass
+class Run:
+    time: np.ndarray
+    columns: dict
+    clock_rises: list
+    expected: list
+    vdd: float
+    starts: list = field(default_factory=list)
+
+    def groups(self):
+        found = measure.pulses(self.time, self.columns["pwm"], self.vdd / 2)
+        return measure.pulses_by_period(found, self.clock_rises)
+
+    def widths(self):
+        """Width of each period's single pulse, None where there is not exactly one."""
+        return [found[0][1] - found[0][0] if len(found) == 1 and found[0][1] is not None else None
+                for found in self.groups()]
+
+
+def pwl(changes, vdd, edge=PIN_EDGE):
+    """PWL points for a logic level that changes at the given times; changes are (time, bit)."""
+    points, level = [], changes[0][1]
+    points.append((0.0, level * vdd))
+    for time, bit in changes[1:]:
+        if bit != level:
+            points.append((time, level * vdd))
+            points.append((time + edge, bit * vdd))
+            level = bit
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def stimulus(periods, vdd, trim):
+    """Pin sources: each period's pins settle half a period before its CLKIN rise."""
+    lines = []
+    count = len(periods)
+    clock_rises = [FIRST_CLOCK + index * PERIOD for index in range(count)]
+    set_times = [0.0] + [rise - PERIOD / 2 for rise in clock_rises[1:]]
+
+    def pin(name, bits):
+        lines.append(f"v{name} {name}_src 0 pwl({pwl(list(zip(set_times, bits)), vdd)})")
+        lines.append(f"r{name} {name}_src {name} 1k")
+        lines.append(f"c{name} {name} 0 5f")
+
+    for bit in range(8):
+        pin(f"code{bit}", [(period.code >> bit) & 1 for period in periods])
+    pin("start_force", [int(period.force) for period in periods])
+    for bit in range(2):
+        pin(f"start_sel{bit}", [(period.select >> bit) & 1 for period in periods])
+    lines.append(f"vresetb resetb_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + PIN_EDGE:.6g} {vdd})")
+    lines.append("rresetb resetb_src resetb 1k")
+    lines.append("cresetb resetb 0 5f")
+    lines.append(f"vclkin clkin_src 0 pulse(0 {vdd} {FIRST_CLOCK - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+                 f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g})")
+    lines.append("rclkin clkin_src clkin 50")
+    for bit in range(5):
+        lines.append(f"vtrim{bit} trim{bit}_src 0 dc {vdd if (trim >> bit) & 1 else 0}")
+        lines.append(f"rtrim{bit} trim{bit}_src trim{bit} 1k")
+    return lines, clock_rises
+
+
+def top_deck(corner, periods, trim, stop, saved=SAVED, extra=()):
+    vdd = corner.vdd
+    pins, clock_rises = stimulus(periods, vdd, trim)
+    cosim = ROOT / "build" / "cosim" / "dalpwm_cosim.so"
+    edge_path = ROOT / "build" / "spice" / "edge_path.sp"
+    for needed in (cosim, edge_path):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing: run make first")
+    trims = " ".join(f"trim{bit}" for bit in range(5))
+    codes = " ".join(f"code{bit}" for bit in range(8))
+    lines = [
+        "* dalpwm whole circuit",
+        corner.header,
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'ring_core.sp'}",
+        f".include {ROOT / 'spice' / 'dalpwm_core.sp'}",
+        f".include {edge_path}",
+        f".include {ROOT / 'spice' / 'dalpwm.sp'}",
+        f'.model dalpwm_control d_cosim simulation="{cosim}" delay=1p',
+        f"vdd vdd 0 {vdd}",
+        f"vdda vdda 0 {vdd}",
+        "vref vref_src 0 0.9",
+        "rref vref_src vref 1k",
+        f"iref vdda iref 10u",
+        *pins,
+        f"xdut vdd vdda 0 vref iref clkin resetb {codes} {trims} start_force start_sel0 start_sel1 pwm vrail dalpwm",
+        "cpwm pwm 0 20f",
+        *extra,
+        f".tran 100p {stop:.6g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        "wrdata waves.txt " + " ".join(f"v({name})" if not name.startswith("i(") else name for name in saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", clock_rises
+
+
+def load_waves(path, names):
+    try:
+        text = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"ngspice wrote no waveform: {error}") from None
+    if len(text) < 3:
+        raise BenchError(f"{path} holds no waveform")
+    header = text[0].split()
+    data = np.loadtxt(text[1:], ndmin=2)
+    if data.shape[1] != len(names) + 1 or header[0].lower() != "time":
+        raise BenchError(f"{path} has columns {header}, not time and {names}")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def simulate(corner, name, periods, trim, tail=None, saved=SAVED, extra=()):
+    """One transient of the whole circuit over the given periods. Returns the Run."""
+    longest = max((period.code for period in periods), default=0) * 310e-12
+    stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + (tail if tail is not None else longest * 1.3 + SETTLE)
+    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra)
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "Error" in done.stdout or "error:" in done.stdout.lower():
+        raise BenchError(f"ngspice failed in {folder}; see run.log")
+    time, columns = load_waves(folder / "waves.txt", saved)
+    expected = [0] + [period.code for period in periods[:-1]]
+    run = Run(time, columns, clock_rises, expected, corner.vdd)
+    run.starts = starts(run)
+    return run
+
+
+def starts(run):
+    """The start stage released in each period, read from which HOLD line was high just before CLKIN."""
+    found = []
+    for rise in run.clock_rises:
+        index = max(int(np.searchsorted(run.time, rise)) - 1, 0)
+        high = [line for line in range(3) if run.columns[f"xdut.hold{line}"][index] > run.vdd / 2]
+        found.append(high[0] if len(high) == 1 else None)
+    return found
+
+
+def trim_widths(corner, trim, name):
+    """Widths of the two trim codes from one forced start."""
+    low, high = measure.TRIM_CODES
+    run = simulate(corner, name, [Period(low, True, 0), Period(high, True, 0), Period(0, True, 0)], trim,
+                   tail=high * 330e-12 + SETTLE)
+    groups = run.groups()
+    widths = []
+    for index, code in ((1, low), (2, high)):
+        found = groups[index]
+        if len(found) != 1 or found[0][1] is None:
+            raise BenchError(f"trim run {name}: code {code} gave {len(found)} pulses")
+        widths.append(found[0][1] - found[0][0])
+    return widths
+
+
+def tester_trim(corner, log=sys.stderr):
+    """The production procedure: codes 8 and 200, step = (W200 - W8)/192, bits from the top."""
+    widths = {}
+
+    def step(trim):
+        widths[trim] = trim_widths(corner, trim, f"trim{trim:02d}")
+        value = measure.tester_step(*widths[trim])
+        print(f"trim {trim:2d}: step {value * 1e12:.2f} ps", file=log)
+        return value
+
+    code, steps = measure.tester_trim(step)
+    low, _ = measure.TRIM_CODES
+    offset = widths[code][0] - low * steps[code]
+    return code, steps[code], offset
+
+
+def main(bench):
+    """Runs a bench function that returns its figures, and prints them for signoff."""
+    try:
+        figures = bench(Corner.from_environment())
+    except (BenchError, measure.MeasureError) as failure:
+        print(f"bench stopped: {failure}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,26 @@
+import sys
+
+import harness
+from harness import Period
+
+CODES = [4, 5, 6, 7, 64, 200]
+
+
+def linearity(corner):
+    code, step, _ = harness.tester_trim(corner)
+    periods = [Period(each, True, start) for start in range(3) for each in CODES] + [Period(0, True, 0)]
+    run = harness.simulate(corner, "linearity", periods, code)
+    widths = run.widths()
+    table = {}
+    for index, period in enumerate(periods[:-1]):
+        table[(period.code, period.select)] = widths[index + 1]
+        if run.starts[index + 1] != period.select:
+            raise harness.BenchError(f"period {index + 1} ran from start {run.starts[index + 1]}, not {period.select}")
+    error, slope = harness.measure.line_error_lsb(table)
+    for (each, start), width in sorted(table.items()):
+        print(f"code {each:3d} start {start} width {width * 1e9:.4f} ns", file=sys.stderr)
+    return {"error_lsb": error, "slope_ps": slope * 1e12, "trim_code": code}
+
+
+if __name__ == "__main__":
+    harness.main(linearity)

@@ -1,0 +1,140 @@
+"""Width extraction, line fits and the tester's trim arithmetic."""
+
+import math
+
+import numpy as np
+
+STEP_TARGET = 300e-12
+TRIM_BITS = 5
+TRIM_CODES = (8, 200)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def check_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform needs two equal, one-dimensional columns of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, rising):
+    """Times at which value passes level, by linear interpolation."""
+    time, value = check_waveform(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pulses(time, value, level):
+    """(rise, fall) of every high pulse; fall is None for a pulse still high at the end."""
+    rises = crossings(time, value, level, True)
+    falls = crossings(time, value, level, False)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        found.append((float(rise), float(later[0]) if later.size else None))
+    return found
+
+
+def pulses_by_period(found, clock_rises):
+    """Pulses grouped by the CLKIN period in which they rise; earlier pulses are dropped."""
+    edges = np.asarray(clock_rises, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("clock rises must be increasing and not empty")
+    groups = [[] for _ in edges]
+    for rise, fall in found:
+        index = int(np.searchsorted(edges, rise, side="right")) - 1
+        if index >= 0:
+            groups[index].append((rise, fall))
+    return groups
+
+
+def tester_step(width_low, width_high, codes=TRIM_CODES):
+    """Step from the widths of the two trim codes."""
+    low, high = codes
+    if not (math.isfinite(width_low) and math.isfinite(width_high)):
+        raise MeasureError("trim widths must be numbers")
+    step = (width_high - width_low) / (high - low)
+    if step <= 0:
+        raise MeasureError(f"trim widths give a step of {step:g} s, not a positive one")
+    return step
+
+
+def tester_trim(step_of_code, target=STEP_TARGET, bits=TRIM_BITS):
+    """Successive approximation from the top bit, as the production tester runs it.
+
+    A higher code gives more tail current and so a shorter step: a bit is kept while the step
+    it gives is still at or above the target. Returns the code and every step measured.
+    """
+    code, measured = 0, {}
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        measured[trial] = step_of_code(trial)
+        if measured[trial] >= target:
+            code = trial
+    if code not in measured:
+        measured[code] = step_of_code(code)
+    return code, measured
+
+
+def line_error_lsb(widths, low=4, high=200):
+    """Worst distance in LSB of every width from the line through the start-averaged low and high codes.
+
+    widths maps (code, start) to a width in seconds.
+    """
+    if not widths:
+        raise MeasureError("no widths")
+    for key, width in widths.items():
+        if width is None or not math.isfinite(width):
+            raise MeasureError(f"width for code {key[0]} from start {key[1]} is missing")
+
+    def average(code):
+        values = [width for (each, _), width in widths.items() if each == code]
+        if not values:
+            raise MeasureError(f"no width for code {code}")
+        return sum(values) / len(values)
+
+    at_low, at_high = average(low), average(high)
+    slope = (at_high - at_low) / (high - low)
+    if slope <= 0:
+        raise MeasureError("the line through the end codes does not rise")
+    worst = 0.0
+    for (code, _), width in widths.items():
+        worst = max(worst, abs(width - (at_low + (code - low) * slope)) / slope)
+    return worst, slope
+
+
+def judge_periods(expected_codes, groups, step, offset):
+    """Faults of each period: no pulse, an extra pulse, a code-0 pulse, or a width off by more than 1 LSB."""
+    if len(expected_codes) != len(groups):
+        raise MeasureError("one expected code is needed for each period")
+    if not (step > 0 and math.isfinite(offset)):
+        raise MeasureError("step must be positive and offset a number")
+    faults = []
+    for code, found in zip(expected_codes, groups):
+        if code == 0:
+            faults.append("code-0 pulse" if found else "")
+        elif not found:
+            faults.append("no pulse")
+        elif len(found) > 1:
+            faults.append(f"{len(found)} pulses")
+        elif found[0][1] is None:
+            faults.append("pulse never ends")
+        else:
+            width = found[0][1] - found[0][0]
+            error = (width - (code * step + offset)) / step
+            faults.append(f"width off by {error:+.2f} LSB" if abs(error) > 1 else "")
+    return faults

@@ -1,0 +1,63 @@
+tail current for a 150 ps stage delay
+.param itail=120u
+.param start=0
+.param trel=3n
+
+.include benches/ring_fixture.sp
+
+.save v(tapp0) v(vdd)
+
+.control
+let target = 150e-12
+let i1 = 0
+let d1 = 0
+let i2 = 120e-6
+let d2 = 0
+let k = -0.5
+let dnow = 0
+let pass = 0
+
+* secant steps on log delay against log current, with the slope and the step clamped
+while pass < 6
+  let inow = i2
+  if pass > 0
+    if pass > 1
+      if abs(ln(i2/i1)) > 1e-6
+        let k = ln(d2/d1)/ln(i2/i1)
+      end
+      if k > -0.2
+        let k = -0.2
+      end
+      if k < -1.5
+        let k = -1.5
+      end
+    end
+    let inow = i2*exp(ln(target/d2)/k)
+    if inow > 2*i2
+      let inow = 2*i2
+    end
+    if inow < 0.5*i2
+      let inow = 0.5*i2
+    end
+  end
+  alterparam itail = $&inow
+  reset
+  tran 20p 16n
+  let th = 0.5*v(vdd)[0]
+  meas tran ra when v(tapp0)=$&th rise=1 td=6n
+  meas tran rc when v(tapp0)=$&th rise=3 td=6n
+  let const.dnow = (rc-ra)/32
+  setplot const
+  let i1 = i2
+  let d1 = d2
+  let i2 = inow
+  let d2 = dnow
+  let pass = pass + 1
+end
+
+let itail_150_ua = 1e6*i2*exp(ln(target/d2)/k)
+let stage_delay_last_ps = 1e12*d2
+let delay_slope = k
+print itail_150_ua stage_delay_last_ps delay_slope
+.endc
+.end

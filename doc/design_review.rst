@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of dalpwm was reviewed before any circuit was drawn, by working concrete cases through it:
+headroom, range, stability and start-up at the worst corner, the sequences of the logic, and the CPU
+time of the longest run. Each finding below gives the failing case, its severity, the fix that the
+design now carries (or the reason for none), and the bench or run in this tree that covers it.
+Findings 12 to 14 came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The first edge at a tap was taken with the wrong polarity. Released stage 2s has OUTP low
+       and its input high, so its OUTP rises. Taking a falling first edge for taps at or after the
+       start ends even counts one edge late and odd counts one edge early (code 4 gives 0 LSB,
+       code 64 gives 68). Codes 8 and 200 both have even counts, so the trim would hide it.
+     - high
+     - The first edge at tap k rises on TAPP for k >= s and on TAPN for k < s, and the polarity
+       alternates with the edge index.
+     - function bench (codes 1, 3, 4, 7 and forced starts 0, 1, 2), linearity bench (codes 4 to 7
+       from every start)
+   * - 2
+     - The end logic stayed live after the pulse. For c <= 1 the match was true while the counters
+       sat in reset, and the configuration changed tap and polarity while the ring still ran:
+       code 1 followed by code 4 gave a second pulse when HOLD pulled the next start low.
+     - high
+     - The armed flop is set by CLKIN and cleared by the end flop. While armed is low every edge
+       flop and counter is held reset, and tap selection, targets and HOLD change only then.
+     - function bench sequences 0 to 1, 1 to 4 and 7 to 7
+   * - 3
+     - The release delay was never cancelled: PWM rose on CLKIN and fell after HOLD decode,
+       release, converter, mux and flop, about 1 ns at tt, so code 1 was several LSB wide.
+     - high
+     - PWM opens on the released stage's own first edge, through the same kind of converter, mux
+       and flop as the closing edge. Code 0 opens and closes on one edge and is gated.
+     - function bench (judged against CODE x step + offset), linearity bench
+   * - 4
+     - Logic that times an edge ran at zero delay, and the two end polarities passed different
+       gate pins (an XOR of toggles), which tilts the line between codes of opposite polarity.
+     - high
+     - Every cell that times a PWM or HOLD edge is a structural kit cell in edge_path, simulated
+       as the kit's transistor netlist. One end flop sits behind an edge mux, and PWM is
+       start AND NOT end AND armed AND code_nz, so each edge passes the same pins every period.
+     - function and linearity benches (edge_path in transistors); the routed spread is not
+       measured yet (flow not built, see the pending list)
+   * - 5
+     - Stage 6 had no hold drive and its gate floated, and START_SEL moving from 1 to 2 near CLKIN
+       could be read as 3, holding no stage.
+     - high
+     - Hold inputs of stages 1, 3, 5, 6 and 7 are tied to VSS in ring_core. START_FORCE and
+       START_SEL are registered on CLKIN, and 3 reads as 0 after the register.
+     - function bench, START_SEL stepped through 0, 1, 2 and 3 under START_FORCE
+   * - 6
+     - CI time was about four times the 30-minute target, because every bench repeated a trim
+       search over all starts.
+     - high
+     - The tester trim runs from one forced start (W200 - W8 is 48 half laps from any start), the
+       supply bench runs no trim, and transients have breakpoints at the source edges with no
+       global small maximum step.
+     - CPU time of each bench and the CI wall time in the README
+   * - 7
+     - 60 uA of tail current gives 150 ps only with a weak cross-coupled pair. With a ratio of 0.5
+       the stage needs 175 uA or more, leaving little trim range at the top.
+     - medium
+     - Tail of 120 uA at the trimmed code, cross-coupled strength near 0.3 of the diode loads.
+     - ring block bench (stage delay against tail current), trim bench at ss and ff
+   * - 8
+     - The power budget did not add up, and at TRIM 31 the total reached the 4 mW limit.
+     - medium
+     - Itemized budget of 3.1 mW at the code that the tester picks at tt.
+     - power bench after the tester trim
+   * - 9
+     - The stage-mismatch budget left out offset-driven crossing shifts, about 13 ps per edge of
+       opposite sign on the two polarities, giving a fine-step error near 0.26 LSB at 3 sigma.
+     - medium
+     - Input pair of at least 1 um^2 per device. The model is to carry a rise and a fall delay for
+       every stage and converter.
+     - fine bench (stretch); the dnl and monotonic rows wait for the model
+   * - 10
+     - A function bench at fixed TRIM 16 would see a 345 ps step at ss, so code 255 runs about
+       38 LSB long and a step above 392 ps runs past the next CLKIN.
+     - medium
+     - The function bench runs the tester trim first and judges each width against
+       CODE x step + offset within 1 LSB.
+     - function_tt and function_corners rows
+   * - 11
+     - The counter match changed on the same edge that the end flop samples, which races the
+       flop's hold time in the cosimulation.
+     - medium
+     - The match for one polarity is registered on the other polarity's edges, half a ring
+       period away, and is preset for edge 0 while armed is low.
+     - function bench codes 1 to 7 and 255
+   * - 12
+     - Nothing shows that the counter and flop resets lift before the first tap edge. A routed
+       reset arriving 1.5 ns after armed, against a first edge at 1.2 ns, misses edge 0 and makes
+       code 200 from start 0 eight LSB long. The transistor benches take the control's resets
+       from the cosimulation without tree delay, and STA leaves the path out because CLKIN and
+       the taps are asynchronous.
+     - high
+     - The flow is to compare the latest reset arrival plus recovery time with the earliest first
+       tap edge (HOLD path plus simulated release and converter delay) at both corners and add
+       the margin to the reported slack. The budget is 0.3 ns at the slow corner.
+     - not built yet: the flow and its rows are on the pending list
+   * - 13
+     - Routing can buffer one tap's branch to the end mux (a tap is a clock net), adding about
+       150 ps (0.5 LSB) on codes that end at that tap while every row passes, because linearity
+       simulates edge_path before routing.
+     - high
+     - The flow is to forbid buffering on edge_path nets, fail when the routed spread exceeds
+       the 30 ps mux and 50 ps path budgets, and pass the routed delays to the model and the
+       linearity bench.
+     - not built yet: the flow and its rows are on the pending list
+   * - 14
+     - The trimmed step and the supply change are set on the extracted ring, yet the models
+       configuration judges them on the schematic. Folded-ring wiring 15% heavier than the
+       estimate would leave ss at about 330 ps even at TRIM 31 while both rows pass.
+     - high
+     - The trim, supply and temperature benches are to run in the analog configuration of the
+       drawn ring_core with the same limits. Until then step_trimmed and step_supply stay on
+       the pending list whatever the schematic gives.
+     - pending rows step_trimmed and step_supply

@@ -1,0 +1,145 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+
+PS = 1e-12
+
+
+def square(widths, period=100e-9, start=10e-9, edge=50 * PS, points=4):
+    """A pulse train with the given widths, one pulse per period, sampled around every edge."""
+    time, value = [0.0], [0.0]
+    for index, width in enumerate(widths):
+        rise = start + index * period
+        for t0, v0, v1 in ((rise, 0.0, 1.8), (rise + width, 1.8, 0.0)):
+            for step in range(points + 1):
+                time.append(t0 + edge * step / points)
+                value.append(v0 + (v1 - v0) * step / points)
+    time.append(start + len(widths) * period)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
+def test_crossing_on_a_ramp_rises_and_falls_apart():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0])
+    assert measure.crossings(time, value, 0.5, True) == pytest.approx([0.25])
+    assert measure.crossings(time, value, 0.5, False) == pytest.approx([2.75])
+
+
+def test_pulse_widths_known():
+    widths = [1.2e-9, 60e-9, 0.3e-9]
+    time, value = square(widths)
+    found = measure.pulses(time, value, 0.9)
+    assert [fall - rise for rise, fall in found] == pytest.approx(widths, rel=1e-6)
+
+
+def test_pulse_still_high_at_end_has_no_fall():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 1.8, 1.8])
+    assert measure.pulses(time, value, 0.9) == [(1.5, None)]
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 0.5, True)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, True)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5, True)
+
+
+def test_pulses_fall_into_their_periods():
+    found = [(5e-9, 6e-9), (12e-9, 13e-9), (15e-9, 16e-9), (35e-9, 36e-9)]
+    groups = measure.pulses_by_period(found, [10e-9, 20e-9, 30e-9])
+    assert groups == [[(12e-9, 13e-9), (15e-9, 16e-9)], [], [(35e-9, 36e-9)]]
+    with pytest.raises(measure.MeasureError):
+        measure.pulses_by_period(found, [])
+
+
+def test_tester_step_known_and_signed():
+    offset = 40 * PS
+    low, high = 8 * 300 * PS + offset, 200 * 300 * PS + offset
+    assert measure.tester_step(low, high) == pytest.approx(300 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.tester_step(high, low)
+    with pytest.raises(measure.MeasureError):
+        measure.tester_step(math.nan, high)
+
+
+def test_tester_trim_finds_the_last_code_at_or_above_target():
+    def step(code):
+        return (360 - 3 * code) * PS
+
+    code, measured = measure.tester_trim(step)
+    assert code == 20
+    assert measured[20] == pytest.approx(300 * PS)
+    assert list(measured)[:5] == [16, 24, 20, 22, 21]
+
+
+def test_tester_trim_ends_of_range():
+    code, _ = measure.tester_trim(lambda code: 400 * PS)
+    assert code == 31
+    code, measured = measure.tester_trim(lambda code: 200 * PS)
+    assert code == 0 and 0 in measured
+
+
+def ideal_widths(step=300 * PS, offset=30 * PS):
+    return {(code, start): code * step + offset for code in (4, 5, 6, 7, 64, 200) for start in range(3)}
+
+
+def test_line_error_known():
+    widths = ideal_widths()
+    worst, slope = measure.line_error_lsb(widths)
+    assert worst == pytest.approx(0, abs=1e-9)
+    assert slope == pytest.approx(300 * PS)
+    widths[(64, 1)] += 0.3 * 300 * PS
+    assert measure.line_error_lsb(widths)[0] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_line_error_worst_in_either_order():
+    small, large = ideal_widths(), ideal_widths()
+    small[(5, 0)] -= 0.2 * 300 * PS
+    small[(6, 2)] += 0.6 * 300 * PS
+    large[(5, 0)] += 0.6 * 300 * PS
+    large[(6, 2)] -= 0.2 * 300 * PS
+    assert measure.line_error_lsb(small)[0] == pytest.approx(0.6, rel=1e-6)
+    assert measure.line_error_lsb(large)[0] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_line_error_missing_width_fails():
+    widths = ideal_widths()
+    widths[(64, 2)] = None
+    with pytest.raises(measure.MeasureError):
+        measure.line_error_lsb(widths)
+    with pytest.raises(measure.MeasureError):
+        measure.line_error_lsb({(4, 0): 1e-9, (64, 0): 2e-9})
+
+
+def test_judge_periods():
+    step, offset = 300 * PS, 50 * PS
+    codes = [0, 0, 4, 4, 4, 7, 7]
+    groups = [
+        [],
+        [(1e-9, 1.1e-9)],
+        [],
+        [(1e-9, 1e-9 + 4 * step + offset), (2e-8, 2.1e-8)],
+        [(1e-9, 1e-9 + 4 * step + offset + 0.9 * step)],
+        [(1e-9, 1e-9 + 7 * step + offset - 1.2 * step)],
+        [(1e-9, None)],
+    ]
+    faults = measure.judge_periods(codes, groups, step, offset)
+    assert faults[0] == "" and faults[4] == ""
+    assert faults[1] == "code-0 pulse"
+    assert faults[2] == "no pulse"
+    assert faults[3] == "2 pulses"
+    assert faults[5].startswith("width off by -1.20")
+    assert faults[6] == "pulse never ends"
+    with pytest.raises(measure.MeasureError):
+        measure.judge_periods(codes[:-1], groups, step, offset)
