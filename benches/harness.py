@@ -1,6 +1,7 @@
 """Whole-circuit testbench: stimulus, deck, ngspice run and the tester's trim."""
 
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -16,7 +17,8 @@ FIRST_CLOCK = 10e-9
 RESET_RELEASE = 4e-9
 PIN_EDGE = 200e-12
 CLOCK_EDGE = 100e-12
-SETTLE = 20e-9
+# print step, which ngspice also takes as its largest time step
+TRANSIENT_STEP = 100e-12
 SAVED = ["pwm", "clkin", "xdut.hold0", "xdut.hold1", "xdut.hold2", "xdut.armed"]
 
 
@@ -151,7 +153,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=()):
         f"xdut vdd vdda 0 vref iref clkin resetb {codes} {trims} start_force start_sel0 start_sel1 pwm vrail dalpwm",
         "cpwm pwm 0 20f",
         *extra,
-        f".tran 100p {stop:.6g}",
+        f".tran {TRANSIENT_STEP:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -178,10 +180,9 @@ def load_waves(path, names):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
-def simulate(corner, name, periods, trim, tail=None, saved=SAVED, extra=()):
+def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=()):
     """One transient of the whole circuit over the given periods. Returns the Run."""
-    longest = max((period.code for period in periods), default=0) * 310e-12
-    stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + (tail if tail is not None else longest * 1.3 + SETTLE)
+    stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + tail
     deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra)
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -210,14 +211,15 @@ def starts(run):
 def trim_widths(corner, trim, name):
     """Widths of the two trim codes from one forced start."""
     low, high = measure.TRIM_CODES
-    run = simulate(corner, name, [Period(low, True, 0), Period(high, True, 0), Period(0, True, 0)], trim,
-                   tail=high * 330e-12 + SETTLE)
+    run = simulate(corner, name, [Period(low, True, 0), Period(high, True, 0), Period(0, True, 0)], trim)
     groups = run.groups()
     widths = []
     for index, code in ((1, low), (2, high)):
         found = groups[index]
-        if len(found) != 1 or found[0][1] is None:
+        if len(found) != 1:
             raise BenchError(f"trim run {name}: code {code} gave {len(found)} pulses")
+        if found[0][1] is None:
+            raise BenchError(f"trim run {name}: the pulse of code {code} had not ended a period after CLKIN")
         widths.append(found[0][1] - found[0][0])
     return widths
 
@@ -245,5 +247,7 @@ def main(bench):
     except (BenchError, measure.MeasureError) as failure:
         print(f"bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -11,7 +11,7 @@ CODE = 128
 def power(corner):
     code, step, _ = harness.tester_trim(corner)
     periods = [Period(CODE), Period(CODE), Period(CODE)]
-    run = harness.simulate(corner, "power", periods, code, tail=harness.PERIOD, saved=harness.SAVED + ["i(vdda)"])
+    run = harness.simulate(corner, "power", periods, code, saved=harness.SAVED + ["i(vdda)"])
     widths = run.widths()
     if widths[2] is None or abs(widths[2] - CODE * step) > 4 * step:
         raise harness.BenchError(f"code {CODE} gave no proper pulse in the measured period")
