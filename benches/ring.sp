@@ -1,9 +1,11 @@
 ring core released from a held start
 .param itail=120u
 .param start=0
+.param dac=0
+.param trim=16
 .param trel=3n
 .param tm={trel+3n}
-.param tstop=16n
+.param tstop=20n
 .param th={vdd/2}
 
 .include benches/ring_fixture.sp

@@ -7,10 +7,17 @@ vrail railsrc 0 1.45
 rrail railsrc vrail 2
 
 * tail and converter bias
-ibn vdd vbn {itail/4}
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibc vdd vbc 10u
-xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim_dac is always present. With dac=0 its reference is off and its own diodes take
+* the ideal currents, so the tail is exactly itail. With dac=1 it runs from IREF at code trim.
+iref vdd iref {dac == 1 ? 10u : 0}
+vt0 t0 0 {dac == 1 ? vdd*(trim - 2*floor(trim/2)) : 0}
+vt1 t1 0 {dac == 1 ? vdd*(floor(trim/2) - 2*floor(trim/4)) : 0}
+vt2 t2 0 {dac == 1 ? vdd*(floor(trim/4) - 2*floor(trim/8)) : 0}
+vt3 t3 0 {dac == 1 ? vdd*(floor(trim/8) - 2*floor(trim/16)) : 0}
+vt4 t4 0 {dac == 1 ? vdd*floor(trim/16) : 0}
+xdac iref t0 t1 t2 t3 t4 vbn vbc vba vdd 0 trim_dac
+ibn vdd vbn {dac == 1 ? 0 : itail/4}
+ibc vdd vbc {dac == 1 ? 0 : 10u}
 
 * hold lines
 vh0 hsrc0 0 pulse({start==0 ? vdd : 0} 0 {trel} 50p 50p 1 2)

@@ -1,6 +1,8 @@
 tail current for a 150 ps stage delay
 .param itail=120u
 .param start=0
+.param dac=0
+.param trim=16
 .param trel=3n
 
 .include benches/ring_fixture.sp

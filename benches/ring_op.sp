@@ -1,6 +1,8 @@
 ring core operating point, held and running
 .param itail=120u
 .param start=0
+.param dac=0
+.param trim=16
 .param trel=3n
 
 .include benches/ring_fixture.sp

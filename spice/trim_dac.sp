@@ -3,18 +3,20 @@
 * reference
 * w=2 l=1 is the 10 uA bias device that the consumers copy
 xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* w=1.6 draws 8 uA, which sets the tail near 120 uA at code 16
-xrefd PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* ten pmos units, so one unit carries 0.8 uA
+* w=2.06 draws 10.3 uA, so the tail moves 4.12 uA a code
+xrefd PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.06 l=1 ad=0.597 as=0.597 pd=4.70 ps=4.70
+* ten pmos units, so one unit carries 1.03 uA
 xpref PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 
-* The tail current is 4 x (25 + TRIM) units. K is the finger count of xfix and
-* xfixs, and every branch is built from fingers of the w=1.5 l=2 unit.
+* The tail current is 4 x (23 + TRIM) units, 95 to 222 uA. K is the finger count of
+* xfix and xfixs, and every branch is built from fingers of the w=1.5 l=2 unit.
+* Code 0 is set by ff at 125 C, which must stay at or above 150 ps there, and the top by
+* ss at 27 C, which must reach 150 ps by code 28. Both ends have less than 1% to spare.
 
-* fixed branch, 25 units
-xfix FIX PREF VDD VDD sky130_fd_pr__pfet_01v8 w=37.5 l=2 nf=25 ad=10.875 as=10.875 pd=89.5 ps=89.5
+* fixed branch, 23 units
+xfix FIX PREF VDD VDD sky130_fd_pr__pfet_01v8 w=34.5 l=2 nf=23 ad=10.005 as=10.005 pd=82.34 ps=82.34
 * held on so that it drops what a trim switch drops
-xfixs VBN VSS FIX VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=25 ad=3.625 as=3.625 pd=39.5 ps=39.5
+xfixs VBN VSS FIX VDD sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 nf=23 ad=3.335 as=3.335 pd=36.34 ps=36.34
 
 * binary branches
 xb0 B0 PREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -45,13 +47,13 @@ xi4n TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xi4p TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail bias
-* one finger of the ring tail, so each tail is four of these
-xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three fingers of the ring tail, so each tail carries four times the diode current
+xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* converter and amplifier bias, 12 units each
-xpbc VBC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=12 ad=5.22 as=5.22 pd=42.96 ps=42.96
+* converter and amplifier bias, 10 units each, 10.3 uA
+xpbc VBC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 xvbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpba VBA PREF VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=12 ad=5.22 as=5.22 pd=42.96 ps=42.96
+xpba VBA PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 xvba VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends trim_dac
