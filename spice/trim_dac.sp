@@ -1,10 +1,10 @@
 .subckt trim_dac IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBC VBA VDD VSS
 
 * reference
-* w=2 l=1 is the 10 uA bias device that the consumers copy
-xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* w=2.06 draws 10.3 uA, so the tail moves 4.12 uA a code
-xrefd PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.06 l=1 ad=0.597 as=0.597 pd=4.70 ps=4.70
+* l=4 because the copy's drain follows VDD: at l=1 the tail moved 5% from 1.62 V to 1.98 V
+xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w=8.17 draws 10.3 uA, so the tail moves 4.12 uA a code
+xrefd PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8.17 l=4 ad=2.37 as=2.37 pd=16.92 ps=16.92
 * ten pmos units, so one unit carries 1.03 uA
 xpref PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 
