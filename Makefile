@@ -36,7 +36,7 @@ smoke: all build/smoke/cosim_smoke.sp
 
 # benches and sign-off
 
-.PHONY: function test pytest signoff
+.PHONY: function test pytest signoff ring
 
 function: all
 	signoff sim signoff/dalpwm.toml function --corner tt
@@ -45,6 +45,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run signoff/dalpwm.toml
+
+ring:
+	for corner in tt ss ff; do signoff sim signoff/dalpwm.toml ring_itail --corner $$corner; done
 
 test: pytest signoff

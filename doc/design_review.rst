@@ -123,6 +123,6 @@ Findings 12 to 14 came from a second reading of the plan and the specification.
        estimate would leave ss at about 330 ps even at TRIM 31 while both rows pass.
      - high
      - The trim, supply and temperature benches are to run in the analog configuration of the
-       drawn ring_core with the same limits. Until then step_trimmed and step_supply stay on
-       the pending list whatever the schematic gives.
-     - pending rows step_trimmed and step_supply
+       drawn ring_core with the same limits. Until then the two rows are met only on the
+       schematic, which the ring_core layout item of the pending list states.
+     - ring_core layout item of the pending list; trim and supply benches on the schematic

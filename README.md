@@ -17,7 +17,38 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
 
 ## Results
 
-Not run yet.
+All figures come from one `signoff run signoff/dalpwm.toml` of the circuits at commit b412cb2 on 2026-12-23, on the schematic (no block is drawn yet, so nothing is extracted). Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C); the trim rows run at 1.8 V and 27 C on each process corner.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| function_tt, function_corners (bad periods) | 0 | 0 | 2 | 0 | tt met; ss open |
+| linearity_tt, linearity_corners (LSB) | 0.5 at tt, 1 at every corner | 0.175 | 0.351 | 0.286 | met |
+| step_trimmed (ps) | 288 to 312 | 300.5 (TRIM 13) | 301.7 (TRIM 27) | 303.7 (TRIM 4) | met on the schematic; set on the extracted ring, which is not drawn |
+| step_supply (%), −40 C / 125 C | 3 | 1.82 / 1.06 | 1.80 / 1.18 | 1.74 / 1.06 | met on the schematic; set on the extracted ring, which is not drawn |
+| rail_phase_margin (deg) | 55 | 79.4 | 83.7 | 78.4 | met |
+| analog_power (mW) | 4 | 3.10 (TRIM 13) | | | met |
+| step_temperature, stretch (%) | 20 | 10.8 | 16.7 | 10.1 | met |
+| fine_step_error, stretch (LSB, 3 sigma of 30 samples) | 0.25 | 0.306 | | | missed, gates nothing |
+| model_agreement, dnl, monotonic, logic_*, flow_* | | | | | not built |
+
+Every open item is listed with its reason in signoff/pending, which CI prints. The sign-off verdict of this tree is SIGNOFF OPEN, not SIGNOFF PASS.
+
+### CPU time
+
+One ngspice thread a run, from the cpu_s figure that each command bench prints (seconds):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| function | 868 | 731 | 846 |
+| linearity | 935 | 827 | 923 |
+| trim | 500 | 496 | 448 |
+| temperature | 642 | 595 | 602 |
+| power | 591 | | |
+| supply, −40 C / 125 C | 193 / 158 | 184 / 175 | 181 / 143 |
+| fine, 30 samples | 144 in all | | |
+| rail_loop | about 4 | about 4 | about 4 |
+
+The whole CI run took 26 minutes of wall time on 8 cores (169 CPU minutes). The ring block benches (`make ring`, about 40 s a corner) are run by hand and are not part of CI.
 
 ## Commands
 

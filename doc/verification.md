@@ -49,3 +49,11 @@ Converter duty-cycle distortion is taken between the two rising edges that a tap
 | miller_cap_width | the regulator's Miller capacitor drawn 3 um wide in place of 30 um | rail_phase_margin |
 
 A patch is applied to a copy of the project by signoff, never to the product.
+
+## Parts not built yet
+
+The real-number model, the logic bench and reset test, the OpenROAD flow of the logic and the drawn ring_core are not built, and their rows stand on the pending list. These rules are part of their description:
+
+- The flow compares the latest arrival of the counter and edge-flop resets, plus their recovery time, with the earliest first tap edge after CLKIN (HOLD path plus the simulated release and converter delay), at the slow and the fast corner, and reports the margin in its slack. The budget is 0.3 ns at the slow corner. STA alone leaves this path out, because CLKIN and the taps are asynchronous.
+- The flow keeps every edge_path net unbuffered, fails when the routed spread over the eight end-mux inputs exceeds 30 ps or the start path differs from the end path by more than 50 ps, and hands the routed delays to the model and the linearity bench.
+- The trim, supply and temperature benches run again in the analog configuration of the drawn ring_core, with its extraction inside the whole circuit and the same limits. Until then the two rows are met only on the schematic, and the ring_core layout item on the pending list says so. signoff refuses a pending row under which nothing fails, so the rows themselves can't stand there while the schematic meets them.
