@@ -37,4 +37,4 @@ Only the leaf blocks ring_stage, tap_conv, trim_dac and rail_reg are cells of th
 
 ## Operating figures
 
-From the block benches and the sign-off run on the schematic: the stage needs 147 uA of tail for 150 ps at tt, 203 uA at ss and 113 uA at ff (both at 1.8 V and 27 C), and the tester trim picks TRIM 13, 27 and 4 there. The regulator holds VRAIL within 4 mV of 1.45 V at TRIM 0 and 31 on every corner, down to VDD = 1.62 V, with at least 78 degrees of phase margin.
+The ring_itail block bench (schematic, run by hand at 1.8 V and 27 C on each process) finds that the stage needs 147 uA of tail for 150 ps at tt, 203 uA at ss and 113 uA at ff. In the sign-off run at commit b412cb2 (schematic) the tester trim picks TRIM 13, 27 and 4 there, and the rail_loop bench finds VRAIL within 4 mV of 1.45 V at TRIM 0 and 31 on every corner, down to VDD = 1.62 V at ss, with at least 78 degrees of phase margin.
