@@ -48,7 +48,7 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints (
 | fine, 30 samples | 144 in all | | |
 | rail_loop | about 4 | about 4 | about 4 |
 
-The whole CI run took 26 minutes of wall time on 8 cores (169 CPU minutes). The ring block benches (`make ring`, about 40 s a corner) are run by hand and are not part of CI.
+The sign-off run at commit b412cb2 took 26 minutes of wall time on 8 cores (169 CPU minutes), and the whole of .ci/run on a clean clone of commit edce7ff with an empty HOME took 28.6 minutes, ending in SIGNOFF OPEN. The ring block benches (`make ring`, about 40 s a corner) are run by hand and are not part of CI.
 
 ## Commands
 
@@ -69,3 +69,5 @@ Both build what they need from source (the Verilator model of the control logic 
 | SKY130 PDK (sky130A) under PDK_ROOT | device models and sky130_fd_sc_hd cell netlists |
 | Python 3 with NumPy, pytest | measurement code and its tests |
 | make, g++ | builds |
+
+ngspice, Verilator, signoff and the PDK come with the machine image, and .ci/run stops with a plain message where one is missing. .ci/run installs make, g++, patch and rsync from Debian where they are absent, and pytest and NumPy from PyPI.
