@@ -1,4 +1,3 @@
-import subprocess
 import sys
 
 import numpy as np
@@ -68,13 +67,7 @@ def fine_steps(time, columns, vdd, releases):
 
 
 def fine(corner):
-    folder = corner.folder / "fine"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(corner))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise harness.BenchError(f"ngspice failed in {folder}")
+    folder = harness.run_ngspice(corner.folder / "fine", deck(corner))
     time, columns = harness.load_waves(folder / "waves.txt", TAPS)
     window = HOLD_TIME + RUN_TIME
     steps = fine_steps(time, columns, corner.vdd, [start * window + HOLD_TIME for start in range(3)])

@@ -19,7 +19,7 @@ PIN_EDGE = 200e-12
 CLOCK_EDGE = 100e-12
 # print step, which ngspice also takes as its largest time step
 TRANSIENT_STEP = 100e-12
-SAVED = ["pwm", "clkin", "xdut.hold0", "xdut.hold1", "xdut.hold2", "xdut.armed"]
+SAVED = ["pwm", "xdut.hold0", "xdut.hold1", "xdut.hold2"]
 
 
 class BenchError(RuntimeError):
@@ -148,7 +148,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=()):
         f"vdda vdda 0 {vdd}",
         "vref vref_src 0 0.9",
         "rref vref_src vref 1k",
-        f"iref vdda iref 10u",
+        "iref vdda iref 10u",
         *pins,
         f"xdut vdd vdda 0 vref iref clkin resetb {codes} {trims} start_force start_sel0 start_sel1 pwm vrail dalpwm",
         "cpwm pwm 0 20f",
@@ -180,17 +180,22 @@ def load_waves(path, names):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
-def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=()):
-    """One transient of the whole circuit over the given periods. Returns the Run."""
-    stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + tail
-    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra)
-    folder = corner.folder / name
+def run_ngspice(folder, deck):
+    """Runs the deck in batch mode in its own folder, which holds run.sp, run.log and what the deck writes."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "Error" in done.stdout or "error:" in done.stdout.lower():
         raise BenchError(f"ngspice failed in {folder}; see run.log")
+    return folder
+
+
+def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=()):
+    """One transient of the whole circuit over the given periods. Returns the Run."""
+    stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + tail
+    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra)
+    folder = run_ngspice(corner.folder / name, deck)
     time, columns = load_waves(folder / "waves.txt", saved)
     expected = [0] + [period.code for period in periods[:-1]]
     run = Run(time, columns, clock_rises, expected, corner.vdd)

@@ -46,7 +46,7 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints (
 | power | 591 | | |
 | supply, −40 C / 125 C | 193 / 158 | 184 / 175 | 181 / 143 |
 | fine, 30 samples | 144 in all | | |
-| rail_loop | about 4 | about 4 | about 4 |
+| rail_loop (a hand run of signoff sim, wall time) | about 4 | about 4 | about 4 |
 
 The sign-off run at commit b412cb2 took 26 minutes of wall time on 8 cores (169 CPU minutes), and the whole of .ci/run on a clean clone of commit edce7ff with an empty HOME took 28.6 minutes, ending in SIGNOFF OPEN. The ring block benches (`make ring`, about 40 s a corner) are run by hand and are not part of CI.
 
