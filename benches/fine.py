@@ -30,7 +30,8 @@ def deck(corner):
         "* ring core alone, fine steps from each start",
         corner.header,
         f".include {corner.netlist}",
-        f".include {harness.ROOT / 'spice' / 'ring_core.sp'}",
+        # the row is judged on the schematic, so the ring comes from its netlists even once drawn
+        *[f".include {harness.ROOT / path}" for path in harness.BLOCK_FILES["ring_core"]],
         f"vdd vdd 0 {vdd}",
         "vrail rail_src 0 1.45",
         "rrail rail_src vrail 1",

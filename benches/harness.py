@@ -19,7 +19,17 @@ PIN_EDGE = 200e-12
 CLOCK_EDGE = 100e-12
 # print step, which ngspice also takes as its largest time step
 TRANSIENT_STEP = 100e-12
+# PWM of the last period is high by then, for any code above 8
+LAST_PULSE_GUARD = 5e-9
 SAVED = ["pwm", "xdut.hold0", "xdut.hold1", "xdut.hold2"]
+# the tester trims every part at this supply and temperature
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+BLOCK_FILES = {
+    "ring_core": ["spice/ring_stage.sp", "spice/tap_conv.sp", "spice/ring_core.sp"],
+    "trim_dac": ["spice/trim_dac.sp"],
+    "rail_reg": ["spice/rail_reg.sp"],
+}
 
 
 class BenchError(RuntimeError):
@@ -52,6 +62,15 @@ class Corner:
                        Path(os.environ["SIGNOFF_NETLIST"]), folder)
         except KeyError as missing:
             raise BenchError(f"run under signoff: {missing} is not set") from None
+
+    def includes(self, blocks):
+        """.include lines for the blocks that signoff did not hand over as cells, from their schematics."""
+        given = self.netlist.read_text().lower()
+        lines = []
+        for block in blocks:
+            if f".subckt {block} " not in given:
+                lines += [f".include {ROOT / path}" for path in BLOCK_FILES[block]]
+        return lines
 
     def at(self, vdd=None, temp=None):
         """The same process corner at another supply or temperature."""
@@ -125,7 +144,7 @@ def stimulus(periods, vdd, trim):
     return lines, clock_rises
 
 
-def top_deck(corner, periods, trim, stop, saved=SAVED, extra=()):
+def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None):
     vdd = corner.vdd
     pins, clock_rises = stimulus(periods, vdd, trim)
     cosim = ROOT / "build" / "cosim" / "dalpwm_cosim.so"
@@ -139,7 +158,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=()):
         "* dalpwm whole circuit",
         corner.header,
         f".include {corner.netlist}",
-        f".include {ROOT / 'spice' / 'ring_core.sp'}",
+        *corner.includes(["ring_core", "trim_dac", "rail_reg"]),
         f".include {ROOT / 'spice' / 'dalpwm_core.sp'}",
         f".include {edge_path}",
         f".include {ROOT / 'spice' / 'dalpwm.sp'}",
@@ -158,6 +177,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=()):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        *([f"stop when time > {end_after:.6g} when v(pwm) < {vdd / 2:.6g}"] if end_after is not None else []),
         "run",
         "wrdata waves.txt " + " ".join(f"v({name})" if not name.startswith("i(") else name for name in saved),
         ".endc",
@@ -191,10 +211,15 @@ def run_ngspice(folder, deck):
     return folder
 
 
-def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=()):
-    """One transient of the whole circuit over the given periods. Returns the Run."""
+def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), last_pulse=False):
+    """One transient of the whole circuit over the given periods. Returns the Run.
+
+    With last_pulse the run ends as PWM falls in the last period, so its tail costs nothing once the
+    pulse is over.
+    """
     stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + tail
-    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra)
+    end_after = FIRST_CLOCK + (len(periods) - 1) * PERIOD + LAST_PULSE_GUARD if last_pulse else None
+    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after)
     folder = run_ngspice(corner.folder / name, deck)
     time, columns = load_waves(folder / "waves.txt", saved)
     expected = [0] + [period.code for period in periods[:-1]]
@@ -216,7 +241,7 @@ def starts(run):
 def trim_widths(corner, trim, name):
     """Widths of the two trim codes from one forced start."""
     low, high = measure.TRIM_CODES
-    run = simulate(corner, name, [Period(low, True, 0), Period(high, True, 0), Period(0, True, 0)], trim)
+    run = simulate(corner, name, [Period(low, True, 0), Period(high, True, 0), Period(0, True, 0)], trim, last_pulse=True)
     groups = run.groups()
     widths = []
     for index, code in ((1, low), (2, high)):
@@ -243,6 +268,21 @@ def tester_trim(corner, log=sys.stderr):
     low, _ = measure.TRIM_CODES
     offset = widths[code][0] - low * steps[code]
     return code, steps[code], offset
+
+
+def production_trim(corner, log=sys.stderr):
+    """The tester's code at 1.8 V and 27 C on the corner's process, then step and offset at the corner itself.
+
+    A part is trimmed once, at test, so the code the tester picks there is the one every corner of
+    supply and temperature runs with.
+    """
+    code, step, offset = tester_trim(corner.at(vdd=TRIM_VDD, temp=TRIM_TEMP), log)
+    if (corner.vdd, corner.temp) != (TRIM_VDD, TRIM_TEMP):
+        widths = trim_widths(corner, code, "corner")
+        step = measure.tester_step(*widths)
+        offset = widths[0] - measure.TRIM_CODES[0] * step
+        print(f"trim {code:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.2f} ps", file=log)
+    return code, step, offset
 
 
 def main(bench):

@@ -138,3 +138,63 @@ def judge_periods(expected_codes, groups, step, offset):
             error = (width - (code * step + offset)) / step
             faults.append(f"width off by {error:+.2f} LSB" if abs(error) > 1 else "")
     return faults
+
+
+def values_at(time, value, instants):
+    """The waveform's value at each instant, by linear interpolation; every instant must lie inside it."""
+    time, value = check_waveform(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise MeasureError("no instants to sample")
+    if np.any(~np.isfinite(instants)) or np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise MeasureError("an instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def releases(time, holds, level):
+    """Falling crossings of every HOLD line, merged in time order."""
+    if not holds:
+        raise MeasureError("no HOLD line")
+    found = np.concatenate([crossings(time, hold, level, False) for hold in holds])
+    return np.sort(found)
+
+
+def spread(values):
+    """Largest minus smallest of at least two values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a spread needs two or more numbers")
+    return float(values.max() - values.min())
+
+
+def history_lsb(after_short_hold, after_long_hold, step):
+    """Width difference of one code after a short and after a long hold, in LSB (signed: short minus long)."""
+    for width in (after_short_hold, after_long_hold):
+        if width is None or not math.isfinite(width):
+            raise MeasureError("a history width is missing")
+    if not (step > 0 and math.isfinite(step)):
+        raise MeasureError("step must be positive")
+    return (after_short_hold - after_long_hold) / step
+
+
+def ring_period(edges, after, laps):
+    """Mean period over laps whole ring periods, from the first rising edge of one tap output after the given time."""
+    edges = np.asarray(edges, dtype=float)
+    later = edges[edges > after]
+    if later.size < laps + 1:
+        raise MeasureError(f"{later.size} rising edges after {after:g} s, {laps + 1} needed")
+    period = (later[laps] - later[0]) / laps
+    if not period > 0:
+        raise MeasureError("edges are not in time order")
+    return float(period)
+
+
+def nearest_trim(step_of_code, target=STEP_TARGET, bits=TRIM_BITS):
+    """The code whose step is nearest the target, found in the tester's bit order and then checked against the next code up."""
+    code, measured = tester_trim(step_of_code, target, bits)
+    if code + 1 < 1 << bits:
+        if code + 1 not in measured:
+            measured[code + 1] = step_of_code(code + 1)
+        if abs(measured[code + 1] - target) < abs(measured[code] - target):
+            code += 1
+    return code, measured

@@ -9,7 +9,7 @@ CODE = 128
 
 
 def power(corner):
-    code, step, _ = harness.tester_trim(corner)
+    code, step, _ = harness.production_trim(corner)
     periods = [Period(CODE), Period(CODE), Period(CODE)]
     run = harness.simulate(corner, "power", periods, code, saved=harness.SAVED + ["i(vdda)"])
     widths = run.widths()

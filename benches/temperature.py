@@ -7,7 +7,7 @@ TEMPERATURES = (-40, 125)
 
 
 def temperature(corner):
-    code, trimmed, _ = harness.tester_trim(corner)
+    code, trimmed, _ = harness.production_trim(corner)
     worst = 0.0
     figures = {"trim_code": code, "step_27c_ps": trimmed * 1e12}
     for temp in TEMPERATURES:

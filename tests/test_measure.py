@@ -143,3 +143,66 @@ def test_judge_periods():
     assert faults[6] == "pulse never ends"
     with pytest.raises(measure.MeasureError):
         measure.judge_periods(codes[:-1], groups, step, offset)
+
+
+def test_values_at_known_and_outside():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([1.0, 3.0, 2.0])
+    assert list(measure.values_at(time, value, [0.5, 1.5])) == pytest.approx([2.0, 2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(time, value, [2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(time, value, [])
+
+
+def test_releases_are_falling_edges_in_order():
+    time = np.linspace(0, 10, 1001)
+    first = np.where((time > 1) & (time < 6), 1.8, 0.0)
+    second = np.where(time < 3, 1.8, 0.0)
+    found = measure.releases(time, [first, second], 0.9)
+    assert found == pytest.approx([3.0, 6.0], abs=0.011)
+    with pytest.raises(measure.MeasureError):
+        measure.releases(time, [], 0.9)
+
+
+def test_spread_either_order_and_garbled():
+    assert measure.spread([1.450, 1.4512, 1.4498]) == pytest.approx(1.4e-3)
+    assert measure.spread([1.4498, 1.4512, 1.450]) == pytest.approx(1.4e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.45])
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.45, math.nan])
+
+
+def test_history_sign_and_scale():
+    step = 300 * PS
+    assert measure.history_lsb(76.5e-9 - 0.6 * step, 76.5e-9, step) == pytest.approx(-0.6)
+    assert measure.history_lsb(76.5e-9, 76.5e-9 - 0.6 * step, step) == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.history_lsb(None, 76.5e-9, step)
+    with pytest.raises(measure.MeasureError):
+        measure.history_lsb(1e-9, 1e-9, -step)
+
+
+def test_ring_period_known():
+    edges = 3e-9 + 0.7e-9 + 2.4e-9 * np.arange(8)
+    assert measure.ring_period(edges, 3e-9, 4) == pytest.approx(2.4e-9)
+    assert measure.ring_period(np.concatenate([[1e-9], edges]), 3e-9, 4) == pytest.approx(2.4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_period(edges[:3], 3e-9, 4)
+
+
+def test_nearest_trim_takes_the_closer_neighbour():
+    def step(code):
+        return (360 - 3 * code) * PS + 1.8 * PS
+
+    # the bit order stops at 20 (301.8 ps); 21 gives 298.8 ps, which is nearer
+    code, measured = measure.nearest_trim(step)
+    assert code == 21 and 21 in measured and 20 in measured
+
+    def other(code):
+        return (360 - 3 * code) * PS + 0.5 * PS
+
+    assert measure.nearest_trim(other)[0] == 20
+    assert measure.nearest_trim(lambda code: 200 * PS)[0] == 0
+    assert measure.nearest_trim(lambda code: 400 * PS)[0] == 31
