@@ -53,3 +53,27 @@ ring:
 	for corner in tt ss ff; do signoff sim signoff/dalpwm.toml ring_itail --corner $$corner; done
 
 test: pytest signoff
+
+# layout
+
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout_png
+
+layout: build/gds/ring_core.gds
+
+layout_png: doc/ring_core_layout.png
+
+# magic exits with 0 after a script error, so the old GDS is removed first and
+# its absence is the failure
+build/gds/ring_core.gds: layout/ring_core.tcl spice/ring_stage.sp spice/tap_conv.sp
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/ring_core.tcl < /dev/null > build/gds/ring_core.log 2>&1
+	@test -f $@ || (tail -20 build/gds/ring_core.log; echo "magic wrote no $@"; false)
+	@grep -E "^ring_core|^links" build/gds/ring_core.log
+
+doc/ring_core_layout.png: build/gds/ring_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py --gds build/gds/ring_core.gds --output $@

@@ -1,0 +1,565 @@
+# device sizes as in the netlists, where w is the total width over nf fingers
+set size {
+    xinp    {w 6.8  l 0.15 nf 2}
+    xinn    {w 6.8  l 0.15 nf 2}
+    xloadp  {w 8    l 0.35 nf 2}
+    xloadn  {w 8    l 0.35 nf 2}
+    xcrossp {w 2.4  l 0.35 nf 1}
+    xcrossn {w 2.4  l 0.35 nf 1}
+    xtail   {w 48   l 0.5  nf 12}
+    xhold   {w 5    l 0.15 nf 2}
+    xholdd  {w 5    l 0.15 nf 2}
+
+    xpa1    {w 1    l 0.15 nf 1}
+    xpa2    {w 1    l 0.15 nf 1}
+    xma1    {w 2    l 0.15 nf 1}
+    xma2    {w 2    l 0.15 nf 1}
+    xta     {w 7    l 1    nf 1}
+    xia1    {w 0.5  l 0.15 nf 1}
+    xia2    {w 1    l 0.15 nf 1}
+    xia3    {w 1    l 0.15 nf 1}
+    xia4    {w 2    l 0.15 nf 1}
+    xpb1    {w 1    l 0.15 nf 1}
+    xpb2    {w 1    l 0.15 nf 1}
+    xmb1    {w 2    l 0.15 nf 1}
+    xmb2    {w 2    l 0.15 nf 1}
+    xtb     {w 7    l 1    nf 1}
+    xib1    {w 0.5  l 0.15 nf 1}
+    xib2    {w 1    l 0.15 nf 1}
+    xib3    {w 1    l 0.15 nf 1}
+    xib4    {w 2    l 0.15 nf 1}
+}
+
+# drain gate source of each device; the converter's b half is the a half mirrored
+set nets {
+    xinp    {OUTN INP  TAIL}
+    xinn    {OUTP INN  TAIL}
+    xloadp  {OUTP OUTP VRAIL}
+    xloadn  {OUTN OUTN VRAIL}
+    xcrossp {OUTP OUTN VRAIL}
+    xcrossn {OUTN OUTP VRAIL}
+    xtail   {TAIL VBN  VSS}
+    xhold   {OUTP HOLD TAIL}
+    xholdd  {OUTN VSS  TAIL}
+
+    xpa1    {MIR  G1   TAIL}
+    xpa2    {OUT  G2   TAIL}
+    xma1    {MIR  MIR  VDD}
+    xma2    {OUT  MIR  VDD}
+    xta     {TAIL VBC  VSS}
+    xia1    {MID  OUT  VSS}
+    xia2    {MID  OUT  VDD}
+    xia3    {TAP  MID  VSS}
+    xia4    {TAP  MID  VDD}
+}
+
+set order {0 7 1 6 2 5 3 4}
+set taps {0 2 4 6}
+set holds {0 HOLD0 2 HOLD1 4 HOLD2}
+
+# drawing rules in um
+set gate_row 0.4
+set row_pitch 0.6
+set track_row 0.45
+set track_pitch 0.6
+set strip_gap 0.5
+set spine_pitch 0.7
+set channel_pitch 0.8
+set link_pitch 1.2
+
+proc g {v} {expr {round($v * 200.0) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc sq {layer x y a {b ""}} {
+    if {$b eq ""} {set b $a}
+    rect $layer [expr {$x - $a / 2.0}] [expr {$y - $b / 2.0}] \
+        [expr {$x + $a / 2.0}] [expr {$y + $b / 2.0}]
+}
+
+proc via1 {x y} {sq m1 $x $y 0.32; sq m2 $x $y 0.32; sq v1 $x $y 0.26}
+proc via2 {x y} {sq m2 $x $y 0.37; sq m3 $x $y 0.37; sq v2 $x $y 0.28}
+proc via3 {x y} {sq m3 $x $y 0.38; sq m4 $x $y 0.38; sq v3 $x $y 0.32}
+
+proc place {cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [g $x]um [g $y]um
+    } else {
+        getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
+    }
+}
+
+proc label_on {name layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make
+}
+
+# finger pitch as the generator draws it: with several fingers it stretches a gate
+# shorter than 0.185 um, and it rounds half a gate up to the 5 nm grid
+proc pitch {l nf} {
+    set half [expr {$nf > 1 && $l < 0.185 ? 0.0925 : $l / 2.0}]
+    return [expr {2 * [g [expr {$half + 0.0024}]] + 0.29}]
+}
+
+proc finger {dev} {
+    set s [dict get $::size $dev]
+    set wf [expr {[dict get $s w] / double([dict get $s nf])}]
+    if {abs([g $wf] - $wf) > 1e-6} {error "$dev: finger width $wf is off the 5 nm grid"}
+    return [list $wf [expr {double([dict get $s l])}] [dict get $s nf]]
+}
+
+# two devices with equal fingers, interleaved abba around a shared source
+proc interleave {a b} {
+    set nf [lindex [finger $a] 2]
+    if {[finger $a] ne [finger $b]} {error "$a and $b must have equal sizes"}
+    set fingers {}
+    if {$nf % 2} {lappend fingers $a $b; set nf [expr {$nf - 1}]; set unit [list $b $a $a $b]} \
+    else {set unit [list $a $b $b $a]}
+    for {set i 0} {$i < $nf / 2} {incr i} {set fingers [concat $fingers $unit]}
+    return $fingers
+}
+
+# two devices side by side, mirrored about the axis
+proc mirrored {a b} {
+    if {[finger $a] ne [finger $b]} {error "$a and $b must have equal sizes"}
+    set nf [lindex [finger $a] 2]
+    return [concat [lrepeat $nf $a] [lrepeat $nf $b]]
+}
+
+# diffusion nets left to right
+proc diffusion {fingers} {
+    foreach first {0 2} {
+        set left [lindex [dict get $::nets [lindex $fingers 0]] $first]
+        set walk [list $left]
+        foreach dev $fingers {
+            lassign [dict get $::nets $dev] d gate s
+            if {$left eq $d} {set left $s} elseif {$left eq $s} {set left $d} else {set walk {}; break}
+            lappend walk $left
+        }
+        if {[llength $walk]} {return $walk}
+    }
+    error "no shared diffusion order for $fingers"
+}
+
+# a strip is one generator call; gates go to rows on side +1 (top) or -1 (bottom),
+# sources and drains to one m2 track each on the other side. A dummy finger is
+# poly over field just off the diffusion end, so it adds no device and no load.
+proc strip {name model fingers rows side {dummy VSS}} {
+    set dev [lindex [lsearch -all -inline -not $fingers dummy] 0]
+    lassign [finger $dev] w l
+    foreach f $fingers {
+        if {$f ne "dummy" && [lrange [finger $f] 0 1] ne [list $w $l]} {error "$name: $f differs from $dev"}
+    }
+    set real [lsearch -all -inline -not $fingers dummy]
+    set nf [llength $real]
+    set dx [pitch $l $nf]
+    set sd [diffusion $real]
+    set sources {}
+    foreach f $real {lappend sources [lindex [dict get $::nets $f] 2]}
+    set drains [lsort -unique [lmap net $sd {expr {$net in $sources ? [continue] : $net}}]]
+    set tracks [concat [lrange $drains 0 0] [lsort -unique $sources] [lrange $drains 1 end]]
+    set below [expr {$w / 2.0 + $::track_row + ([llength $tracks] - 1) * $::track_pitch + 0.2}]
+    set above [expr {$w / 2.0 + $::gate_row + ([llength [dict keys $rows]] - 1) * $::row_pitch + 0.2}]
+    set gates {}
+    foreach f $fingers {lappend gates [expr {$f eq "dummy" ? $dummy : [lindex [dict get $::nets $f] 1]}]}
+    return [dict create name $name model $model w $w l $l fingers $fingers nf $nf dx $dx sd $sd \
+        tracks $tracks gates $gates rows $rows side $side \
+        low [expr {$side > 0 ? $below : $above}] high [expr {$side > 0 ? $above : $below}]]
+}
+
+proc draw_strip {s cx cy spines} {
+    dict with s {}
+    set parent [cellname list self]
+
+    # devices from the kit's generator, in a cell of their own
+    load $name -silent
+    set p [sky130::sky130_fd_pr__${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
+    sky130::sky130_fd_pr__${model}_draw $p
+    select top cell
+    set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
+    set expect [expr {$nf * $dx + 0.29 + ([string match pfet* $model] ? 0.36 : 0)}]
+    if {abs($width - $expect) > 0.006} {error "$name: generator width $width, expected $expect"}
+    load $parent -silent
+    place $name $cx $cy
+
+    # finger centres; a dummy keeps 0.075 um of field to the diffusion end
+    set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
+    set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
+    set xs {}
+    set i 0
+    foreach f $fingers {
+        if {$f ne "dummy"} {lappend xs [expr {$x0 + $i * $dx}]; incr i} \
+        elseif {$i == 0} {lappend xs [expr {$x0 - $reach}]} \
+        else {lappend xs [expr {$x0 + ($nf - 1) * $dx + $reach}]}
+    }
+
+    # gate contacts: neighbouring fingers on one net share a pad
+    set edge [expr {$cy + $side * $w / 2.0}]
+    set half [expr {max($l / 2.0, 0.135)}]
+    set bars {}
+    foreach f $fingers net $gates x $xs next [lrange $gates 1 end] nx [lrange $xs 1 end] {
+        set y [expr {$edge + $side * ($::gate_row + [dict get $rows $net] * $::row_pitch)}]
+        set stub [expr {$f eq "dummy" ? $edge - $side * ($w + 0.13) : $edge}]
+        rect poly [expr {$x - $l / 2.0}] $stub [expr {$x + $l / 2.0}] $y
+        set right [expr {$next eq $net ? $nx : $x}]
+        rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$right + $half}] [expr {$y + 0.165}]
+        rect li [expr {$x - 0.095}] [expr {$y - 0.165}] [expr {$right + 0.095}] [expr {$y + 0.165}]
+        sq pc $x $y 0.17
+        sq mcon $x $y 0.17
+        dict lappend bars $net $x
+    }
+    foreach net [dict keys $bars] {
+        set y [expr {$edge + $side * ($::gate_row + [dict get $rows $net] * $::row_pitch)}]
+        set xs [concat [dict get $bars $net] [dict get $spines $net]]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.115}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.115}]
+        foreach x [dict get $spines $net] {via1 $x $y; via2 $x $y}
+    }
+
+    # source and drain tracks
+    set edge [expr {$cy - $side * $w / 2.0}]
+    set x0 [expr {$cx - $nf * $dx / 2.0}]
+    set k 0
+    foreach net $tracks {
+        set y [expr {$edge - $side * ($::track_row + $k * $::track_pitch)}]
+        set xs [dict get $spines $net]
+        for {set j 0} {$j <= $nf} {incr j} {
+            if {[lindex $sd $j] ne $net} continue
+            set x [expr {$x0 + $j * $dx}]
+            rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $y
+            via1 $x $y
+            lappend xs $x
+        }
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.16}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.16}]
+        foreach x [dict get $spines $net] {via2 $x $y}
+        incr k
+    }
+}
+
+# y of every gate row and track of a placed strip, by net
+proc strip_points {s cy} {
+    dict with s {}
+    set points {}
+    dict for {net row} $rows {
+        dict lappend points $net [expr {$cy + $side * ($w / 2.0 + $::gate_row + $row * $::row_pitch)}]
+    }
+    set k 0
+    foreach net $tracks {
+        dict lappend points $net [expr {$cy - $side * ($w / 2.0 + $::track_row + $k * $::track_pitch)}]
+        incr k
+    }
+    return $points
+}
+
+# stack strips upwards from y; where the well changes, a substrate tap row keeps
+# every nfet within the latch-up distance of a tap
+proc stack {strips y} {
+    set placed {}
+    set well ""
+    set tap ""
+    set previous ""
+    foreach s $strips {
+        set type [string range [dict get $s model] 0 3]
+        if {$previous eq "nfet" && $type eq "pfet"} {
+            set tap [expr {$y + 0.3}]
+            set well [expr {$y + 1.0}]
+            set y [expr {$y + 1.5}]
+        } elseif {$previous eq "pfet" && $type eq "nfet"} {
+            set well [expr {$y + 0.5}]
+            set tap [expr {$y + 1.2}]
+            set y [expr {$y + 2.0}]
+        }
+        set previous $type
+        set cy [expr {$y + [dict get $s low]}]
+        lappend placed [list $s [g $cy]]
+        set y [expr {$cy + [dict get $s high] + $::strip_gap}]
+    }
+    return [list $placed $y $well $tap]
+}
+
+proc tap_row {type contact y x1 x2} {
+    rect $type [expr {$x1 + 0.2}] [expr {$y - 0.25}] [expr {$x2 - 0.2}] [expr {$y + 0.25}]
+    rect li [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.38}] [expr {$y - 0.085}] [expr {$x2 - 0.38}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.38}] [expr {$y - 0.085}] [expr {$x2 - 0.38}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+# spine ranges of a cell from its strips, rails and edge pins
+proc spans {placed extra} {
+    set spans $extra
+    foreach item $placed {
+        lassign $item s cy
+        dict for {net ys} [strip_points $s $cy] {
+            foreach y $ys {dict lappend spans $net $y}
+        }
+    }
+    return $spans
+}
+
+proc draw_spines {spines spans} {
+    dict for {net xs} $spines {
+        set ys [dict get $spans $net]
+        foreach x $xs {
+            rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+                [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        }
+    }
+}
+
+# ring_stage
+set stage_strips [list \
+    [strip stage_tail nfet_01v8 [lrepeat [lindex [finger xtail] 2] xtail] {VBN 0} -1] \
+    [strip stage_pair nfet_01v8_lvt [concat dummy [interleave xinp xinn] dummy] {INP 0 INN 1 VSS 2} 1] \
+    [strip stage_hold nfet_01v8_lvt [concat dummy [interleave xholdd xhold] dummy] {HOLD 0 VSS 1} 1] \
+    [strip stage_cross pfet_01v8_lvt [mirrored xcrossp xcrossn] {OUTN 0 OUTP 1} -1] \
+    [strip stage_load pfet_01v8_lvt [mirrored xloadp xloadn] {OUTP 0 OUTN 1} 1]]
+set stage_spines {}
+foreach net {INP VSS OUTP HOLD TAIL VBN INN VRAIL OUTN} x {-4.2 -3.15 -2.1 -1.05 0 1.05 2.1 3.15 4.2} {
+    dict set stage_spines $net [list $x]
+}
+lassign [stack $stage_strips 1.2] stage_placed stage_top stage_well stage_tap
+set stage_height [g [expr {$stage_top + 0.7}]]
+
+# tap_conv, drawn as its a half and mirrored about the axis; the input pair
+# sits at the top, so that the ring nodes reach it with short wires
+set half_strips [list \
+    [strip conv_inv2p pfet_01v8 {xia4} {MID 0} 1] \
+    [strip conv_inv1p pfet_01v8 {xia2} {OUT 0} 1] \
+    [strip conv_mirror pfet_01v8 {xma1 xma2} {MIR 0} 1] \
+    [strip conv_inv2n nfet_01v8 {xia3} {MID 0} -1] \
+    [strip conv_inv1n nfet_01v8 {xia1} {OUT 0} -1] \
+    [strip conv_tail nfet_01v8 {xta} {VBC 0} -1] \
+    [strip conv_pair nfet_01v8_lvt {xpa1 xpa2} {G1 0 G2 1} 1]]
+foreach a {xpa1 xpa2 xma1 xma2 xta xia1 xia2 xia3 xia4} {
+    set b [string map {xpa xpb xma xmb xta xtb xia xib} $a]
+    if {[dict get $size $a] ne [dict get $size $b]} {error "$b must equal $a"}
+}
+lassign [stack $half_strips 1.3] half_placed half_top half_well half_tap
+set conv_rail [expr {$half_top + 0.3}]
+set conv_height [g [expr {$conv_rail + 2.5}]]
+set conv_bars [list G1 [expr {$conv_rail + 0.9}] G2 [expr {$conv_rail + 1.9}]]
+
+# converter spines: g1 and g2 next to the axis, the rest packed by height
+set half_spans [spans $half_placed [list VDD 0.5 VSS [list $half_tap $conv_rail] TAP 0.2 VBC 0.2 \
+    G1 [dict values $conv_bars] G2 [dict values $conv_bars]]]
+set half_spines [dict create G1 -0.45 G2 -1.15]
+set slots {}
+foreach net [lsort -command {apply {{a b} {
+    expr {[tcl::mathfunc::min {*}[dict get $::half_spans $a]] < [tcl::mathfunc::min {*}[dict get $::half_spans $b]] ? -1 : 1}
+}}} [lsearch -all -inline -not -regexp [dict keys $half_spans] {^G[12]$}]] {
+    set ys [dict get $half_spans $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    set k 0
+    while {[dict exists $slots $k] && [dict get $slots $k] + 1.0 > $low} {incr k}
+    dict set slots $k [tcl::mathfunc::max {*}$ys]
+    dict set half_spines $net [expr {-1.85 - $k * $spine_pitch}]
+}
+set half_width [expr {-[tcl::mathfunc::min {*}[dict values $half_spines]] + 0.6}]
+
+# one pitch for both cells, so that rails abut
+set strip_width 0
+foreach item [concat $stage_placed $half_placed] {
+    set s [lindex $item 0]
+    set strip_width [expr {max($strip_width, [llength [dict get $s fingers]] * [dict get $s dx] + 1.2)}]
+}
+set pitch [expr {ceil(2 * max($half_width, $strip_width / 2.0, 3.6) * 10) / 10.0}]
+set half_pitch [expr {$pitch / 2.0}]
+set half_x [expr {-$half_pitch / 2.0}]
+
+proc lists {d} {
+    set out {}
+    dict for {k v} $d {dict set out $k [list $v]}
+    return $out
+}
+
+load ring_stage -silent
+foreach item $stage_placed {
+    lassign $item s cy
+    draw_strip $s 0 $cy $stage_spines
+}
+tap_row psd psc 0.5 -$half_pitch $half_pitch
+tap_row psd psc $stage_tap -$half_pitch $half_pitch
+rect nwell -$half_pitch $stage_well $half_pitch $stage_height
+tap_row nsd nsc [expr {$stage_top + 0.2}] -$half_pitch $half_pitch
+foreach {net y} [list VSS 0.5 VSS $stage_tap VRAIL [expr {$stage_top + 0.2}]] {
+    set x [lindex [dict get $stage_spines $net] 0]
+    via1 $x $y
+    via2 $x $y
+}
+draw_spines $stage_spines [spans $stage_placed [list VSS [list 0.5 $stage_tap] VRAIL [expr {$stage_top + 0.2}] \
+    INP [expr {$stage_height - 0.2}] INN [expr {$stage_height - 0.2}] \
+    OUTP [list 0.2 [expr {$stage_height - 0.2}]] OUTN [list 0.2 [expr {$stage_height - 0.2}]] \
+    HOLD 0.2 VBN 0.2]]
+
+load conv_half -silent
+foreach item $half_placed {
+    lassign $item s cy
+    draw_strip $s $half_x $cy [lists $half_spines]
+}
+rect nwell -$half_pitch 0 0 $half_well
+tap_row nsd nsc 0.5 -$half_pitch 0
+tap_row psd psc $half_tap -$half_pitch 0
+tap_row psd psc $conv_rail -$half_pitch 0
+foreach {net y} [list VDD 0.5 VSS $half_tap VSS $conv_rail] {
+    via1 [dict get $half_spines $net] $y
+    via2 [dict get $half_spines $net] $y
+}
+draw_spines [lists $half_spines] $half_spans
+
+# converter inputs: each input bar joins one gate of each half
+load tap_conv -silent
+place conv_half 0 0
+place conv_half 0 0 h
+set conv_pins [list G1 [lindex [dict get $stage_spines OUTP] 0] G2 [lindex [dict get $stage_spines OUTN] 0]]
+foreach {bar other} {G1 G2 G2 G1} {
+    set y [dict get $conv_bars $bar]
+    set xs [list [dict get $half_spines $bar] [expr {-[dict get $half_spines $other]}] [dict get $conv_pins $bar]]
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$y - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.2}]
+    foreach x $xs {via3 $x $y}
+    set x [dict get $conv_pins $bar]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $conv_height
+}
+
+# ring links: each wire runs on its own track for two pitches; a link that spans
+# one pitch is lengthened beyond its far end, which sets the margins of the row
+set pin {}
+foreach net {INP INN OUTP OUTN} {dict set pin $net [lindex [dict get $stage_spines $net] 0]}
+set span [expr {2 * $pitch - [dict get $pin OUTP] + [dict get $pin INP]}]
+
+proc link {stage out x_first} {
+    set next [expr {($stage + 1) % 8}]
+    set in [string map {OUT IN} $out]
+    if {$stage == 7} {set in [string map {INP INN INN INP} $in]}
+    foreach end {x1 x2} s [list $stage $next] net [list $out $in] {
+        set $end [expr {$x_first + [lsearch $::order $s] * $::pitch + ($s < 4 ? 1 : -1) * [dict get $::pin $net]}]
+    }
+    if {abs($x2 - $x1) > $::span + 0.001} {error "link from stage $stage $out is longer than $::span um"}
+    return [list $x1 $x2 [expr {$x1 + ($x2 > $x1 ? 1 : -1) * $::span}]]
+}
+
+set reach {}
+for {set stage 0} {$stage < 8} {incr stage} {
+    foreach out {OUTP OUTN} {lappend reach [lindex [link $stage $out 0] 2]}
+}
+
+# ring_core: stages in one row in folded order, each over its converter
+set margin [expr {max(1.0, 0.5 - [tcl::mathfunc::min {*}$reach])}]
+set x_first [expr {$margin + $half_pitch}]
+set row_end [expr {$margin + 8 * $pitch}]
+set y_conv 2.0
+set y_vbc 1.0
+set y_channel [expr {$y_conv + $conv_height}]
+set y_stage [expr {$y_channel + 6 * $channel_pitch}]
+set y_links [expr {$y_stage + $stage_height}]
+set height [expr {$y_links + 5 * $link_pitch}]
+foreach {net k} {VBN 1 HOLD0 2 HOLD1 3 HOLD2 4 VSS 5} {
+    dict set channel $net [expr {$y_channel + $k * $channel_pitch}]
+}
+
+load ring_core -silent
+set ports {}
+for {set stage 0} {$stage < 8} {incr stage} {
+    set x [expr {$x_first + [lsearch $order $stage] * $pitch}]
+    set flip [expr {$stage < 4 ? 1 : -1}]
+    dict set stage_x $stage $x
+    dict set stage_flip $stage $flip
+    place ring_stage $x $y_stage [expr {$flip > 0 ? "" : "h"}]
+    place tap_conv $x $y_conv [expr {$flip > 0 ? "" : "h"}]
+
+    # ring nodes down to the converter inputs
+    foreach net {OUTP OUTN} {
+        set xn [expr {$x + $flip * [lindex [dict get $stage_spines $net] 0]}]
+        rect m3 [expr {$xn - 0.2}] $y_channel [expr {$xn + 0.2}] $y_stage
+    }
+
+    # hold and tail bias from the channel
+    set hold [expr {[dict exists $holds $stage] ? [dict get $holds $stage] : "VSS"}]
+    foreach {net track} [list HOLD $hold VBN VBN] {
+        set xn [expr {$x + $flip * [lindex [dict get $stage_spines $net] 0]}]
+        set y [dict get $channel $track]
+        rect m3 [expr {$xn - 0.2}] [expr {$y - 0.2}] [expr {$xn + 0.2}] $y_stage
+        via3 $xn $y
+        dict lappend track_x $track $xn
+    }
+
+    # converter bias below the row, and the tap outputs to the bottom edge
+    foreach side {-1 1} {
+        set xn [expr {$x + $side * [dict get $half_spines VBC]}]
+        rect m3 [expr {$xn - 0.2}] [expr {$y_vbc - 0.2}] [expr {$xn + 0.2}] $y_conv
+        via3 $xn $y_vbc
+        dict lappend track_x VBC $xn
+    }
+    set tap [lsearch $taps $stage]
+    if {$tap >= 0} {
+        foreach net [list TAPP$tap TAPN$tap] side [list $flip [expr {-$flip}]] {
+            set xn [expr {$x + $side * [dict get $half_spines TAP]}]
+            rect m3 [expr {$xn - 0.2}] 0 [expr {$xn + 0.2}] $y_conv
+            dict set ports $net [list m3 [expr {$xn - 0.2}] 0 [expr {$xn + 0.2}] 0.4]
+        }
+    }
+}
+
+# ground strap beyond the row joins both ground rails and the tie track
+set x_strap [expr {$row_end + 1.0}]
+dict lappend track_x VSS $x_strap
+foreach y [list [expr {$y_conv + $conv_rail}] [expr {$y_stage + 0.5}]] {
+    rect m1 [expr {$row_end - 0.5}] [expr {$y - 0.3}] [expr {$x_strap + 0.3}] [expr {$y + 0.3}]
+    via1 $x_strap $y
+    via2 $x_strap $y
+}
+rect m3 [expr {$x_strap - 0.2}] [expr {$y_conv + $conv_rail - 0.2}] [expr {$x_strap + 0.2}] [expr {$y_stage + 0.7}]
+via3 $x_strap [dict get $channel VSS]
+
+# bias and hold tracks start at the left edge, where the ports are
+dict set channel VBC $y_vbc
+dict for {net xs} $track_x {
+    set y [dict get $channel $net]
+    set x1 [expr {$net eq "VSS" ? [tcl::mathfunc::min {*}$xs] - 0.19 : 0}]
+    rect m4 $x1 [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.2}]
+    if {$net ne "VSS"} {dict set ports $net [list m4 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}]]}
+}
+
+# every wire rises to the top track, so that all have the same length
+for {set stage 0} {$stage < 8} {incr stage} {
+    foreach out {OUTP OUTN} k {0 1} {
+        lassign [link $stage $out $x_first] x1 x2 end
+        set y [expr {$y_links + ($stage < 4 ? $k + 1 : $k + 3) * $link_pitch}]
+        set direction [expr {$end > $x1 ? 1 : -1}]
+        rect m4 [expr {$x1 - $direction * 0.19}] [expr {$y - 0.2}] [expr {$end + $direction * 0.19}] [expr {$y + 0.2}]
+        foreach x [list $x1 $x2] {
+            rect m3 [expr {$x - 0.2}] $y_links [expr {$x + 0.2}] [expr {$y_links + 4 * $link_pitch + 0.19}]
+            via3 $x $y
+        }
+        lappend links [format "%d.%s %.2f" $stage [string tolower $out] [expr {abs($x2 - $x1)}]]
+    }
+}
+
+# supplies labelled on their rails at the left end
+dict set ports VRAIL [list m1 $margin [expr {$y_stage + $stage_top - 0.1}] [expr {$margin + 0.5}] [expr {$y_stage + $stage_top + 0.5}]]
+dict set ports VDD [list m1 $margin [expr {$y_conv + 0.2}] [expr {$margin + 0.5}] [expr {$y_conv + 0.8}]]
+dict set ports VSS [list m1 $margin [expr {$y_conv + $conv_rail - 0.3}] [expr {$margin + 0.5}] [expr {$y_conv + $conv_rail + 0.3}]]
+foreach net {HOLD0 HOLD1 HOLD2 TAPP0 TAPN0 TAPP1 TAPN1 TAPP2 TAPN2 TAPP3 TAPN3 VBN VBC VRAIL VDD VSS} {
+    label_on $net {*}[dict get $ports $net]
+}
+
+select top cell
+lassign [box values] left bottom right top
+puts [format "ring_core: %.2f x %.2f um, pitch %.2f um, order %s" \
+    [expr {($right - $left) * 0.005}] [expr {($top - $bottom) * 0.005}] $pitch $order]
+puts [format "links: %.2f um drawn on every wire; pin to pin: %s" $span [join $links {, }]]
+file mkdir build/gds
+gds write build/gds/ring_core.gds
+quit -noprompt
