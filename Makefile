@@ -73,7 +73,7 @@ build/gds/ring_core.gds: layout/ring_core.tcl spice/ring_stage.sp spice/tap_conv
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/ring_core.tcl < /dev/null > build/gds/ring_core.log 2>&1
 	@test -f $@ || (tail -20 build/gds/ring_core.log; echo "magic wrote no $@"; false)
-	@grep -E "^ring_core|^links" build/gds/ring_core.log
+	@grep -E "^ring_core|^cells|^links" build/gds/ring_core.log
 
 doc/ring_core_layout.png: build/gds/ring_core.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py --gds build/gds/ring_core.gds --output $@

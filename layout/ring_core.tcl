@@ -1,34 +1,28 @@
-# device sizes as in the netlists, where w is the total width over nf fingers
-set size {
-    xinp    {w 6.8  l 0.15 nf 2}
-    xinn    {w 6.8  l 0.15 nf 2}
-    xloadp  {w 8    l 0.35 nf 2}
-    xloadn  {w 8    l 0.35 nf 2}
-    xcrossp {w 2.4  l 0.35 nf 1}
-    xcrossn {w 2.4  l 0.35 nf 1}
-    xtail   {w 48   l 0.5  nf 12}
-    xhold   {w 5    l 0.15 nf 2}
-    xholdd  {w 5    l 0.15 nf 2}
-
-    xpa1    {w 1    l 0.15 nf 1}
-    xpa2    {w 1    l 0.15 nf 1}
-    xma1    {w 2    l 0.15 nf 1}
-    xma2    {w 2    l 0.15 nf 1}
-    xta     {w 7    l 1    nf 1}
-    xia1    {w 0.5  l 0.15 nf 1}
-    xia2    {w 1    l 0.15 nf 1}
-    xia3    {w 1    l 0.15 nf 1}
-    xia4    {w 2    l 0.15 nf 1}
-    xpb1    {w 1    l 0.15 nf 1}
-    xpb2    {w 1    l 0.15 nf 1}
-    xmb1    {w 2    l 0.15 nf 1}
-    xmb2    {w 2    l 0.15 nf 1}
-    xtb     {w 7    l 1    nf 1}
-    xib1    {w 0.5  l 0.15 nf 1}
-    xib2    {w 1    l 0.15 nf 1}
-    xib3    {w 1    l 0.15 nf 1}
-    xib4    {w 2    l 0.15 nf 1}
+# device sizes from the netlists, read when the script runs; w is the total over nf fingers
+proc read_sizes {paths} {
+    set size {}
+    foreach path $paths {
+        set file [open $path]
+        set text [read $file]
+        close $file
+        foreach line [split $text \n] {
+            set line [lindex [split $line \$] 0]
+            if {![regexp -nocase {^\s*(x\S+)\s} $line -> dev]} continue
+            set params [dict create nf 1]
+            foreach {-> key value} [regexp -all -inline -nocase {\s(w|l|nf)\s*=\s*(\S+)} $line] {
+                set key [string tolower $key]
+                if {$key eq "nf" ? ![string is integer -strict $value] || $value < 1 : ![string is double -strict $value] || $value <= 0} {
+                    error "$path: $dev has $key=$value, which the drawing cannot take"
+                }
+                dict set params $key $value
+            }
+            if {[dict exists $params w] && [dict exists $params l]} {dict set size [string tolower $dev] $params}
+        }
+    }
+    return $size
 }
+set spice [file join [file dirname [file dirname [file normalize [info script]]]] spice]
+set size [read_sizes [list [file join $spice ring_stage.sp] [file join $spice tap_conv.sp]]]
 
 # drain gate source of each device; the converter's b half is the a half mirrored
 set nets {
@@ -53,6 +47,10 @@ set nets {
     xia4    {TAP  MID  VDD}
 }
 
+foreach dev [concat [dict keys $nets] {xpb1 xpb2 xmb1 xmb2 xtb xib1 xib2 xib3 xib4}] {
+    if {![dict exists $size $dev]} {error "$dev is missing from the netlists"}
+}
+
 set order {0 7 1 6 2 5 3 4}
 set taps {0 2 4 6}
 set holds {0 HOLD0 2 HOLD1 4 HOLD2}
@@ -65,7 +63,7 @@ set track_pitch 0.6
 set strip_gap 0.5
 set spine_pitch 0.7
 set channel_pitch 0.8
-set link_pitch 1.2
+set link_pitch 2.0
 
 proc g {v} {expr {round($v * 200.0) / 200.0}}
 
@@ -325,12 +323,30 @@ set stage_strips [list \
     [strip stage_hold nfet_01v8_lvt [concat dummy [interleave xholdd xhold] dummy] {HOLD 0 VSS 1} 1] \
     [strip stage_cross pfet_01v8_lvt [mirrored xcrossp xcrossn] {OUTN 0 OUTP 1} -1] \
     [strip stage_load pfet_01v8_lvt [mirrored xloadp xloadn] {OUTP 0 OUTN 1} 1]]
-set stage_spines {}
-foreach net {INP VSS OUTP HOLD TAIL VBN INN VRAIL OUTN} x {-4.2 -3.15 -2.1 -1.05 0 1.05 2.1 3.15 4.2} {
-    dict set stage_spines $net [list $x]
-}
 lassign [stack $stage_strips 1.2] stage_placed stage_top stage_well stage_tap
 set stage_height [g [expr {$stage_top + 0.7}]]
+
+# the outputs take the two outer spines, each input sits a little left of its
+# output, so that the links of one track follow each other with a gap
+set ring_reach 0
+foreach item [lrange $stage_placed 1 end] {
+    set s [lindex $item 0]
+    set ring_reach [expr {max($ring_reach, [llength [dict get $s fingers]] * [dict get $s dx] / 2.0)}]
+}
+set out_x [g [expr {max(3.6, $ring_reach + 0.9)}]]
+set in_shift 1.3
+set stage_spines [dict create OUTP [list -$out_x] OUTN [list $out_x] \
+    INP [list [expr {-$out_x - $in_shift}]] INN [list [expr {$out_x - $in_shift}]]]
+set inner [expr {$out_x - $in_shift - 0.9}]
+foreach net {HOLD VSS TAIL VBN VRAIL} k {0 1 2 3 4} {
+    dict set stage_spines $net [list [g [expr {-$inner + $k * $inner / 2.0}]]]
+}
+
+# link band over the input pair, from its lowest track up: a ground shield,
+# four ring tracks and a second shield
+lassign [lindex $stage_placed 1] pair_strip pair_cy
+set band [expr {$pair_cy - [dict get $pair_strip low] + 0.2}]
+set band_ys [lmap k {1 2 3 4} {expr {$band + $k * $link_pitch}}]
 
 # tap_conv, drawn as its a half and mirrored about the axis; the input pair
 # sits at the top, so that the ring nodes reach it with short wires
@@ -399,8 +415,8 @@ foreach {net y} [list VSS 0.5 VSS $stage_tap VRAIL [expr {$stage_top + 0.2}]] {
     via2 $x $y
 }
 draw_spines $stage_spines [spans $stage_placed [list VSS [list 0.5 $stage_tap] VRAIL [expr {$stage_top + 0.2}] \
-    INP [expr {$stage_height - 0.2}] INN [expr {$stage_height - 0.2}] \
-    OUTP [list 0.2 [expr {$stage_height - 0.2}]] OUTN [list 0.2 [expr {$stage_height - 0.2}]] \
+    INP $band_ys INN $band_ys \
+    OUTP [concat [expr {$stage_height - 0.2}] $band_ys] OUTN [concat [expr {$stage_height - 0.2}] $band_ys] \
     HOLD 0.2 VBN 0.2]]
 
 load conv_half -silent
@@ -433,11 +449,10 @@ foreach {bar other} {G1 G2 G2 G1} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $conv_height
 }
 
-# ring links: each wire runs on its own track for two pitches; a link that spans
-# one pitch is lengthened beyond its far end, which sets the margins of the row
+# ring links: every wire is drawn as long as the longest, so a short link
+# runs on beyond its far end
 set pin {}
 foreach net {INP INN OUTP OUTN} {dict set pin $net [lindex [dict get $stage_spines $net] 0]}
-set span [expr {2 * $pitch - [dict get $pin OUTP] + [dict get $pin INP]}]
 
 proc link {stage out x_first} {
     set next [expr {($stage + 1) % 8}]
@@ -446,27 +461,34 @@ proc link {stage out x_first} {
     foreach end {x1 x2} s [list $stage $next] net [list $out $in] {
         set $end [expr {$x_first + [lsearch $::order $s] * $::pitch + ($s < 4 ? 1 : -1) * [dict get $::pin $net]}]
     }
-    if {abs($x2 - $x1) > $::span + 0.001} {error "link from stage $stage $out is longer than $::span um"}
     return [list $x1 $x2 [expr {$x1 + ($x2 > $x1 ? 1 : -1) * $::span}]]
 }
 
+set span 0
+for {set stage 0} {$stage < 8} {incr stage} {
+    foreach out {OUTP OUTN} {
+        lassign [link $stage $out 0] x1 x2
+        set span [expr {max($span, abs($x2 - $x1))}]
+    }
+}
 set reach {}
 for {set stage 0} {$stage < 8} {incr stage} {
-    foreach out {OUTP OUTN} {lappend reach [lindex [link $stage $out 0] 2]}
+    foreach out {OUTP OUTN} {lappend reach {*}[lrange [link $stage $out 0] 0 2]}
 }
 
-# ring_core: stages in one row in folded order, each over its converter
+# ring_core: stages in one row in folded order, each under its converter
 set margin [expr {max(1.0, 0.5 - [tcl::mathfunc::min {*}$reach])}]
 set x_first [expr {$margin + $half_pitch}]
 set row_end [expr {$margin + 8 * $pitch}]
-set y_conv 2.0
-set y_vbc 1.0
-set y_channel [expr {$y_conv + $conv_height}]
-set y_stage [expr {$y_channel + 6 * $channel_pitch}]
-set y_links [expr {$y_stage + $stage_height}]
-set height [expr {$y_links + 5 * $link_pitch}]
+set x_strap [expr {max($row_end, $x_first + [tcl::mathfunc::max {*}$reach] + 0.2) + 1.0}]
+set y_stage [expr {6 * $channel_pitch}]
+set y_conv [expr {$y_stage + $stage_height}]
+set y_top [expr {$y_conv + $conv_height}]
+set y_vbc [expr {$y_top + 1.0}]
+set height [expr {$y_vbc + 1.0}]
+set conv_vss [expr {$y_top - $conv_rail}]
 foreach {net k} {VBN 1 HOLD0 2 HOLD1 3 HOLD2 4 VSS 5} {
-    dict set channel $net [expr {$y_channel + $k * $channel_pitch}]
+    dict set channel $net [expr {$k * $channel_pitch}]
 }
 
 load ring_core -silent
@@ -474,16 +496,10 @@ set ports {}
 for {set stage 0} {$stage < 8} {incr stage} {
     set x [expr {$x_first + [lsearch $order $stage] * $pitch}]
     set flip [expr {$stage < 4 ? 1 : -1}]
-    dict set stage_x $stage $x
-    dict set stage_flip $stage $flip
     place ring_stage $x $y_stage [expr {$flip > 0 ? "" : "h"}]
-    place tap_conv $x $y_conv [expr {$flip > 0 ? "" : "h"}]
 
-    # ring nodes down to the converter inputs
-    foreach net {OUTP OUTN} {
-        set xn [expr {$x + $flip * [lindex [dict get $stage_spines $net] 0]}]
-        rect m3 [expr {$xn - 0.2}] $y_channel [expr {$xn + 0.2}] $y_stage
-    }
+    # the converter is turned upside down, so that its input gates face the loads
+    place tap_conv $x $y_top [expr {$flip > 0 ? "v" : "180"}]
 
     # hold and tail bias from the channel
     set hold [expr {[dict exists $holds $stage] ? [dict get $holds $stage] : "VSS"}]
@@ -495,10 +511,10 @@ for {set stage 0} {$stage < 8} {incr stage} {
         dict lappend track_x $track $xn
     }
 
-    # converter bias below the row, and the tap outputs to the bottom edge
+    # converter bias above the row, and the tap outputs to the top edge
     foreach side {-1 1} {
         set xn [expr {$x + $side * [dict get $half_spines VBC]}]
-        rect m3 [expr {$xn - 0.2}] [expr {$y_vbc - 0.2}] [expr {$xn + 0.2}] $y_conv
+        rect m3 [expr {$xn - 0.2}] $y_top [expr {$xn + 0.2}] [expr {$y_vbc + 0.2}]
         via3 $xn $y_vbc
         dict lappend track_x VBC $xn
     }
@@ -506,21 +522,20 @@ for {set stage 0} {$stage < 8} {incr stage} {
     if {$tap >= 0} {
         foreach net [list TAPP$tap TAPN$tap] side [list $flip [expr {-$flip}]] {
             set xn [expr {$x + $side * [dict get $half_spines TAP]}]
-            rect m3 [expr {$xn - 0.2}] 0 [expr {$xn + 0.2}] $y_conv
-            dict set ports $net [list m3 [expr {$xn - 0.2}] 0 [expr {$xn + 0.2}] 0.4]
+            rect m3 [expr {$xn - 0.2}] $y_top [expr {$xn + 0.2}] $height
+            dict set ports $net [list m3 [expr {$xn - 0.2}] [expr {$height - 0.4}] [expr {$xn + 0.2}] $height]
         }
     }
 }
 
-# ground strap beyond the row joins both ground rails and the tie track
-set x_strap [expr {$row_end + 1.0}]
+# ground strap beyond the row joins both ground rails, the tie track and the shields
 dict lappend track_x VSS $x_strap
-foreach y [list [expr {$y_conv + $conv_rail}] [expr {$y_stage + 0.5}]] {
+foreach y [list [expr {$y_stage + 0.5}] $conv_vss] {
     rect m1 [expr {$row_end - 0.5}] [expr {$y - 0.3}] [expr {$x_strap + 0.3}] [expr {$y + 0.3}]
     via1 $x_strap $y
     via2 $x_strap $y
 }
-rect m3 [expr {$x_strap - 0.2}] [expr {$y_conv + $conv_rail - 0.2}] [expr {$x_strap + 0.2}] [expr {$y_stage + 0.7}]
+rect m3 [expr {$x_strap - 0.2}] [expr {[dict get $channel VSS] - 0.2}] [expr {$x_strap + 0.2}] [expr {$conv_vss + 0.2}]
 via3 $x_strap [dict get $channel VSS]
 
 # bias and hold tracks start at the left edge, where the ports are
@@ -532,25 +547,31 @@ dict for {net xs} $track_x {
     if {$net ne "VSS"} {dict set ports $net [list m4 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}]]}
 }
 
-# every wire rises to the top track, so that all have the same length
+# links on their band tracks, the forward ones below the backward ones with
+# the p wires under the n wires, so that no stage's two outputs are neighbours
+set links {}
 for {set stage 0} {$stage < 8} {incr stage} {
-    foreach out {OUTP OUTN} k {0 1} {
+    foreach out {OUTP OUTN} {
         lassign [link $stage $out $x_first] x1 x2 end
-        set y [expr {$y_links + ($stage < 4 ? $k + 1 : $k + 3) * $link_pitch}]
+        set k [expr {($stage < 4 ? 1 : 2) + ($out eq "OUTN" ? 2 : 0)}]
+        set y [expr {$y_stage + $band + $k * $link_pitch}]
         set direction [expr {$end > $x1 ? 1 : -1}]
         rect m4 [expr {$x1 - $direction * 0.19}] [expr {$y - 0.2}] [expr {$end + $direction * 0.19}] [expr {$y + 0.2}]
-        foreach x [list $x1 $x2] {
-            rect m3 [expr {$x - 0.2}] $y_links [expr {$x + 0.2}] [expr {$y_links + 4 * $link_pitch + 0.19}]
-            via3 $x $y
-        }
+        via3 $x1 $y
+        via3 $x2 $y
         lappend links [format "%d.%s %.2f" $stage [string tolower $out] [expr {abs($x2 - $x1)}]]
     }
+}
+foreach k {0 5} {
+    set y [expr {$y_stage + $band + $k * $link_pitch}]
+    rect m4 [expr {$x_first + [tcl::mathfunc::min {*}$reach] - 0.4}] [expr {$y - 0.2}] [expr {$x_strap + 0.19}] [expr {$y + 0.2}]
+    via3 $x_strap $y
 }
 
 # supplies labelled on their rails at the left end
 dict set ports VRAIL [list m1 $margin [expr {$y_stage + $stage_top - 0.1}] [expr {$margin + 0.5}] [expr {$y_stage + $stage_top + 0.5}]]
-dict set ports VDD [list m1 $margin [expr {$y_conv + 0.2}] [expr {$margin + 0.5}] [expr {$y_conv + 0.8}]]
-dict set ports VSS [list m1 $margin [expr {$y_conv + $conv_rail - 0.3}] [expr {$margin + 0.5}] [expr {$y_conv + $conv_rail + 0.3}]]
+dict set ports VDD [list m1 $margin [expr {$y_top - 0.8}] [expr {$margin + 0.5}] [expr {$y_top - 0.2}]]
+dict set ports VSS [list m1 $margin [expr {$conv_vss - 0.3}] [expr {$margin + 0.5}] [expr {$conv_vss + 0.3}]]
 foreach net {HOLD0 HOLD1 HOLD2 TAPP0 TAPN0 TAPP1 TAPN1 TAPP2 TAPN2 TAPP3 TAPN3 VBN VBC VRAIL VDD VSS} {
     label_on $net {*}[dict get $ports $net]
 }
@@ -559,6 +580,7 @@ select top cell
 lassign [box values] left bottom right top
 puts [format "ring_core: %.2f x %.2f um, pitch %.2f um, order %s" \
     [expr {($right - $left) * 0.005}] [expr {($top - $bottom) * 0.005}] $pitch $order]
+puts [format "cells: ring_stage %.2f x %.2f um, tap_conv %.2f x %.2f um" $pitch $stage_height $pitch $conv_height]
 puts [format "links: %.2f um drawn on every wire; pin to pin: %s" $span [join $links {, }]]
 file mkdir build/gds
 gds write build/gds/ring_core.gds

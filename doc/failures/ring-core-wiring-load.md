@@ -3,3 +3,20 @@
 The first drawing of ring_core put 38 to 40 fF of wiring on every ring node, against the 3 fF that the schematic had assumed. Half of it was coupling between the two outputs of the same stage (19 fF), which the differential swing counts twice. Two long parallel wires caused most of it: the converter's input gates were at the bottom of the converter, so both inputs ran beside each other over its full height, and the stage's OUTP and OUTN spines were neighbours over the full stage height.
 
 The converter was restacked with its input pair at the top, next to the ring, and the stage's spines were reordered so that OUTP and OUTN lie 6.3 um apart with supply and bias spines between them. Inside each strip the source track now runs between the two drain tracks. The coupling between the outputs fell to 4.1 fF and the total to 25 to 28 fF a node. Found in the C-only extraction of ring_core (`signoff extract signoff/ring.toml ring_core`), before any bench ran on it.
+
+## Second drawing: 25 to 28 fF a node
+
+The restacked drawing still put 25 to 28 fF of wiring on every ring node, with 4.1 fF between the two outputs of a stage. A ring node ran the full 36.85 um height of the stage (the tail at the bottom included) and crossed the bias channel below it to reach the converter's input gates. Every link then climbed to its own track above the row, with a 4.8 um riser at each end, and the output spines lay 0.65 um from the ground and hold spines over their whole length.
+
+The converter is now placed upside down above its stage, so that its input gates face the loads and the output spines end at the top edge of the stage. The links run on metal4 in a band over the input pair, where the output spines already pass, between two grounded shield tracks. The p wire of a stage lies two tracks from its n wire. Each input spine sits 1.3 um inside its output spine, so that consecutive links on one track follow each other with a gap and every link is drawn 22.5 um long. The output spines are the two outer spines of the stage, 1.3 um from any other. Every size is read from the netlists when the layout is drawn.
+
+| Extracted wiring | Before | After |
+|---|---|---|
+| p0 to p7 | 25.2 to 26.1 fF | 20.6 to 21.1 fF |
+| n0 to n7 | 26.5 to 28.0 fF | 20.9 to 21.9 fF |
+| OUTP to OUTN of one stage | 4.1 fF | 3.0 to 3.3 fF |
+| TAPP, TAPN | 6.0 to 6.1 fF | 6.0 to 6.1 fF |
+
+This does not meet the 10 fF a node that the delay budget allows, so the failure stays open. An extraction of the stage cell alone puts about 12 fF of every node inside the stage: 4.5 fF to the n-well under the pfet strips, 3.8 fF to ground and 2.6 fF to the tail node. It comes from the metal1 and metal2 rows and tracks of the pair, hold, cross-coupled and load strips, which are stacked over 28 um, and from the metal3 spine that joins them. The converter adds about 3.6 fF, half of it between its two inputs, and the link with the next stage's input spine about 5 fF. A shorter stage is needed, with the pair and the hold switch side by side in one nfet row and the loads on either side of the cross-coupled pair in one pfet row. Wider track pitches and link pitches were extracted too and moved every node by less than 0.4 fF.
+
+Found in the C-only extraction of ring_core (`signoff extract signoff/ring.toml ring_core`).
