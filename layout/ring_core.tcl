@@ -61,9 +61,10 @@ set row_pitch 0.6
 set track_row 0.45
 set track_pitch 0.6
 set strip_gap 0.5
+set strip_space 0.6
 set spine_pitch 0.7
 set channel_pitch 0.8
-set link_pitch 2.0
+set link_pitch 1.0
 
 proc g {v} {expr {round($v * 200.0) / 200.0}}
 
@@ -166,83 +167,128 @@ proc strip {name model fingers rows side {dummy VSS}} {
     set above [expr {$w / 2.0 + $::gate_row + ([llength [dict keys $rows]] - 1) * $::row_pitch + 0.2}]
     set gates {}
     foreach f $fingers {lappend gates [expr {$f eq "dummy" ? $dummy : [lindex [dict get $::nets $f] 1]}]}
+    set half [expr {($nf * $dx + 0.29) / 2.0 + ([string match pfet* $model] ? 0.18 : 0)}]
+    if {"dummy" in $fingers} {
+        set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
+        set half [expr {max($half, ($nf - 1) * $dx / 2.0 + $reach + max($l / 2.0, 0.135))}]
+    }
     return [dict create name $name model $model w $w l $l fingers $fingers nf $nf dx $dx sd $sd \
-        tracks $tracks gates $gates rows $rows side $side \
+        tracks $tracks gates $gates rows $rows side $side half $half \
         low [expr {$side > 0 ? $below : $above}] high [expr {$side > 0 ? $above : $below}]]
 }
 
-proc draw_strip {s cx cy spines} {
-    dict with s {}
+proc y_key {y} {format %.3f [g $y]}
+
+# strips side by side, their diffusion edges on the track side lined up at edge;
+# rows and tracks map nets to their gate row and track. The gate bars and tracks
+# are returned as pieces, keyed by layer, net and y, and drawn once for the cell.
+proc draw_row {strips xs edge dir gate_rows track_rows pieces} {
+    set wide 0
+    foreach s $strips {set wide [expr {max($wide, [dict get $s w])}]}
     set parent [cellname list self]
+    foreach s $strips cx $xs {
+        dict with s {}
+        set side $dir
+        set cy [expr {$edge + $side * $w / 2.0}]
 
-    # devices from the kit's generator, in a cell of their own
-    load $name -silent
-    set p [sky130::sky130_fd_pr__${model}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
-    sky130::sky130_fd_pr__${model}_draw $p
-    select top cell
-    set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
-    set expect [expr {$nf * $dx + 0.29 + ([string match pfet* $model] ? 0.36 : 0)}]
-    if {abs($width - $expect) > 0.006} {error "$name: generator width $width, expected $expect"}
-    load $parent -silent
-    place $name $cx $cy
+        # devices from the kit's generator, in a cell of their own
+        load $name -silent
+        set p [sky130::sky130_fd_pr__${model}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf $nf
+        foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
 
-    # finger centres; a dummy keeps 0.075 um of field to the diffusion end
-    set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
-    set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
-    set xs {}
-    set i 0
-    foreach f $fingers {
-        if {$f ne "dummy"} {lappend xs [expr {$x0 + $i * $dx}]; incr i} \
-        elseif {$i == 0} {lappend xs [expr {$x0 - $reach}]} \
-        else {lappend xs [expr {$x0 + ($nf - 1) * $dx + $reach}]}
-    }
+        # metal1 only over the contact ends on the track side: full columns of
+        # drain and source metal beside each other load the outputs
+        dict set p viasrc [lindex {-1 +1} [expr {$side > 0}]]
+        dict set p viadrn [dict get $p viasrc]
+        sky130::sky130_fd_pr__${model}_draw $p
+        select top cell
+        set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
+        set expect [expr {$nf * $dx + 0.29 + ([string match pfet* $model] ? 0.36 : 0)}]
+        if {abs($width - $expect) > 0.006} {error "$name: generator width $width, expected $expect"}
+        load $parent -silent
+        place $name $cx $cy
 
-    # gate contacts: neighbouring fingers on one net share a pad
-    set edge [expr {$cy + $side * $w / 2.0}]
-    set half [expr {max($l / 2.0, 0.135)}]
-    set bars {}
-    foreach f $fingers net $gates x $xs next [lrange $gates 1 end] nx [lrange $xs 1 end] {
-        set y [expr {$edge + $side * ($::gate_row + [dict get $rows $net] * $::row_pitch)}]
-        set stub [expr {$f eq "dummy" ? $edge - $side * ($w + 0.13) : $edge}]
-        rect poly [expr {$x - $l / 2.0}] $stub [expr {$x + $l / 2.0}] $y
-        set right [expr {$next eq $net ? $nx : $x}]
-        rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$right + $half}] [expr {$y + 0.165}]
-        rect li [expr {$x - 0.095}] [expr {$y - 0.165}] [expr {$right + 0.095}] [expr {$y + 0.165}]
-        sq pc $x $y 0.17
-        sq mcon $x $y 0.17
-        dict lappend bars $net $x
-    }
-    foreach net [dict keys $bars] {
-        set y [expr {$edge + $side * ($::gate_row + [dict get $rows $net] * $::row_pitch)}]
-        set xs [concat [dict get $bars $net] [dict get $spines $net]]
-        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.115}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.115}]
-        foreach x [dict get $spines $net] {via1 $x $y; via2 $x $y}
-    }
-
-    # source and drain tracks
-    set edge [expr {$cy - $side * $w / 2.0}]
-    set x0 [expr {$cx - $nf * $dx / 2.0}]
-    set k 0
-    foreach net $tracks {
-        set y [expr {$edge - $side * ($::track_row + $k * $::track_pitch)}]
-        set xs [dict get $spines $net]
-        for {set j 0} {$j <= $nf} {incr j} {
-            if {[lindex $sd $j] ne $net} continue
-            set x [expr {$x0 + $j * $dx}]
-            rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $y
-            via1 $x $y
-            lappend xs $x
+        # finger centres; a dummy keeps 0.075 um of field to the diffusion end
+        set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
+        set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
+        set fx {}
+        set i 0
+        foreach f $fingers {
+            if {$f ne "dummy"} {lappend fx [expr {$x0 + $i * $dx}]; incr i} \
+            elseif {$i == 0} {lappend fx [expr {$x0 - $reach}]} \
+            else {lappend fx [expr {$x0 + ($nf - 1) * $dx + $reach}]}
         }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.16}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.16}]
-        foreach x [dict get $spines $net] {via2 $x $y}
-        incr k
+
+        # gate contacts: neighbouring fingers on one net share a pad
+        set gate_edge [expr {$edge + $side * $w}]
+        set pad [expr {max($l / 2.0, 0.135)}]
+        foreach f $fingers net $gates x $fx next [lrange $gates 1 end] nx [lrange $fx 1 end] {
+            set y [expr {$edge + $side * ($wide + $::gate_row + [dict get $gate_rows $net] * $::row_pitch)}]
+            set stub [expr {$f eq "dummy" ? $edge - $side * 0.13 : $gate_edge}]
+            rect poly [expr {$x - $l / 2.0}] $stub [expr {$x + $l / 2.0}] $y
+            set right [expr {$next eq $net ? $nx : $x}]
+            rect poly [expr {$x - $pad}] [expr {$y - 0.165}] [expr {$right + $pad}] [expr {$y + 0.165}]
+            rect li [expr {$x - 0.095}] [expr {$y - 0.165}] [expr {$right + 0.095}] [expr {$y + 0.165}]
+            sq pc $x $y 0.17
+            sq mcon $x $y 0.17
+            dict lappend pieces [list m1 $net [y_key $y]] $x
+        }
+
+        # source and drain stubs to their tracks
+        set x0 [expr {$cx - $nf * $dx / 2.0}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set net [lindex $sd $j]
+            set x [expr {$x0 + $j * $dx}]
+            set y [expr {$edge - $side * ($::track_row + [dict get $track_rows $net] * $::track_pitch)}]
+            rect m1 [expr {$x - 0.115}] [expr {$edge + $side * 0.3}] [expr {$x + 0.115}] $y
+            via1 $x $y
+            dict lappend pieces [list m2 $net [y_key $y]] $x
+        }
     }
+    return $pieces
+}
+
+# gate bars on m1 and tracks on m2, each reaching its net's spines. A net
+# paired in mirror is drawn over the mirror image of its partner's extent too,
+# so that both carry the same wire.
+proc draw_pieces {pieces spines {mirror {}}} {
+    set extent {}
+    dict for {key xs} $pieces {
+        lassign $key layer net y
+        if {[dict exists $spines $net]} {lappend xs {*}[dict get $spines $net]}
+        dict set extent $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    foreach {a b} $mirror {
+        foreach key [lsort -real -index 2 [dict keys $extent [list * $a *]]] other [lsort -real -index 2 [dict keys $extent [list * $b *]]] {
+            lassign [dict get $extent $key] a1 a2
+            lassign [dict get $extent $other] b1 b2
+            dict set extent $key [list [expr {min($a1, -$b2)}] [expr {max($a2, -$b1)}]]
+            dict set extent $other [list [expr {min($b1, -$a2)}] [expr {max($b2, -$a1)}]]
+        }
+    }
+    dict for {key range} $extent {
+        lassign $key layer net y
+        lassign $range x1 x2
+        set half [expr {$layer eq "m1" ? 0.115 : 0.16}]
+        rect $layer [expr {$x1 - 0.16}] [expr {$y - $half}] [expr {$x2 + 0.16}] [expr {$y + $half}]
+        if {![dict exists $spines $net]} continue
+        foreach x [dict get $spines $net] {
+            if {$layer eq "m1"} {via1 $x $y}
+            via2 $x $y
+        }
+    }
+}
+
+# y of every piece, by net
+proc piece_spans {pieces {spans {}}} {
+    foreach key [dict keys $pieces] {
+        lassign $key layer net y
+        dict lappend spans $net $y
+    }
+    return $spans
 }
 
 # y of every gate row and track of a placed strip, by net
@@ -316,36 +362,79 @@ proc draw_spines {spines spans} {
     }
 }
 
-# ring_stage
-set stage_strips [list \
-    [strip stage_tail nfet_01v8 [lrepeat [lindex [finger xtail] 2] xtail] {VBN 0} -1] \
-    [strip stage_pair nfet_01v8_lvt [concat dummy [interleave xinp xinn] dummy] {INP 0 INN 1 VSS 2} 1] \
-    [strip stage_hold nfet_01v8_lvt [concat dummy [interleave xholdd xhold] dummy] {HOLD 0 VSS 1} 1] \
-    [strip stage_cross pfet_01v8_lvt [mirrored xcrossp xcrossn] {OUTN 0 OUTP 1} -1] \
-    [strip stage_load pfet_01v8_lvt [mirrored xloadp xloadn] {OUTP 0 OUTN 1} 1]]
-lassign [stack $stage_strips 1.2] stage_placed stage_top stage_well stage_tap
-set stage_height [g [expr {$stage_top + 0.7}]]
-
-# the outputs take the two outer spines, each input sits a little left of its
-# output, so that the links of one track follow each other with a gap
-set ring_reach 0
-foreach item [lrange $stage_placed 1 end] {
-    set s [lindex $item 0]
-    set ring_reach [expr {max($ring_reach, [llength [dict get $s fingers]] * [dict get $s dx] / 2.0)}]
+# ring_stage, bottom up: the tail in rows, the pair between
+# the hold switch and its dummy, the output tracks of each row, then the loads
+# either side of the cross-coupled pair. The rows keep their own output tracks,
+# because stubs from both rows crossing shared tracks come too close.
+foreach {a b} {xinp xinn xhold xholdd xloadp xloadn xcrossp xcrossn} {
+    if {[dict get $size $a] ne [dict get $size $b]} {error "$b must equal $a"}
 }
-set out_x [g [expr {max(3.6, $ring_reach + 0.9)}]]
-set in_shift 1.3
-set stage_spines [dict create OUTP [list -$out_x] OUTN [list $out_x] \
-    INP [list [expr {-$out_x - $in_shift}]] INN [list [expr {$out_x - $in_shift}]]]
-set inner [expr {$out_x - $in_shift - 0.9}]
+set nfet_row [list \
+    [strip stage_hold nfet_01v8_lvt [lrepeat [lindex [finger xhold] 2] xhold] {} 1] \
+    [strip stage_pair nfet_01v8_lvt [concat dummy [interleave xinp xinn] dummy] {} 1] \
+    [strip stage_holdd nfet_01v8_lvt [lrepeat [lindex [finger xholdd] 2] xholdd] {} 1]]
+set pfet_row [list \
+    [strip stage_loadp pfet_01v8_lvt [lrepeat [lindex [finger xloadp] 2] xloadp] {} 1] \
+    [strip stage_cross pfet_01v8_lvt [mirrored xcrossp xcrossn] {} 1] \
+    [strip stage_loadn pfet_01v8_lvt [lrepeat [lindex [finger xloadn] 2] xloadn] {} 1]]
+
+# centres of three strips symmetric about the axis
+proc row_xs {strips} {
+    lassign [lmap s $strips {dict get $s half}] left middle right
+    set x [expr {$middle + $::strip_space + $left}]
+    return [list [expr {-$x}] 0 $x]
+}
+proc row_half {strips} {
+    set x [lindex [row_xs $strips] 2]
+    return [expr {$x + [dict get [lindex $strips 2] half]}]
+}
+set row_reach [expr {max([row_half $nfet_row], [row_half $pfet_row])}]
+lassign [finger xtail] tail_w tail_l tail_nf
+foreach {net} {nfet pfet} {
+    set ${net}_w [tcl::mathfunc::max {*}[lmap s [set ${net}_row] {dict get $s w}]]
+}
+
+# output spines just outside the rows; each input spine sits one link gap to
+# the left of its output, so that the links of one track follow each other
+set out_x [g [expr {$row_reach + 0.35}]]
+set in_shift 1.0
+set stage_spines [dict create OUTP [list -$out_x] OUTN [list [expr {$out_x + $in_shift}]] \
+    INP [list [expr {-$out_x - $in_shift}]] INN [list $out_x]]
+set inner [expr {$out_x - 0.8}]
 foreach net {HOLD VSS TAIL VBN VRAIL} k {0 1 2 3 4} {
     dict set stage_spines $net [list [g [expr {-$inner + $k * $inner / 2.0}]]]
 }
 
-# link band over the input pair, from its lowest track up: a ground shield,
-# four ring tracks and a second shield
-lassign [lindex $stage_placed 1] pair_strip pair_cy
-set band [expr {$pair_cy - [dict get $pair_strip low] + 0.2}]
+# tail rows of nearly equal finger counts, the fewest that fit the cell;
+# parallel fingers merge in the device count, so rows need not divide nf
+set stage_half [expr {$out_x + $in_shift + 0.55}]
+set per_row 1
+while {$per_row < $tail_nf && [dict get [strip stage_tail0 nfet_01v8 [lrepeat [expr {$per_row + 1}] xtail] {} 1] half] + 0.3 <= $stage_half} {
+    incr per_row
+}
+set tail_rows [expr {($tail_nf + $per_row - 1) / $per_row}]
+set tail_strips {}
+set y [expr {1.3 + $tail_w + $gate_row}]
+for {set i 0} {$i < $tail_rows} {incr i} {
+    set count [expr {($tail_nf + $i) / $tail_rows}]
+    set s [strip stage_tail$i nfet_01v8 [lrepeat $count xtail] {} 1]
+    lappend tail_strips [list $s [g $y] -1 {TAIL 0 VSS 1}]
+    set y [expr {$y + $track_row + $track_pitch + $row_pitch + $tail_w + $gate_row}]
+}
+set nfet_gates {INP 0 VSS 1 INN 2 HOLD 3}
+# a substrate tap row under the pair keeps it within the latch-up distance
+set pair_tap [g [expr {[lindex $tail_strips end 1] + $track_row + $track_pitch + 0.7}]]
+set hold_y [expr {$pair_tap + 0.7}]
+set nfet_edge [g [expr {$hold_y + 3 * $row_pitch + $gate_row + $nfet_w}]]
+set pfet_edge [g [expr {$nfet_edge + 2 * $track_row + 5 * $track_pitch}]]
+set pfet_gates {OUTP 0 OUTN 1}
+set stage_tap [g [expr {$pfet_edge + $pfet_w + $gate_row + $row_pitch + 1.3}]]
+set stage_top [expr {$stage_tap - 0.2}]
+set stage_height [g [expr {$stage_tap + 0.5}]]
+set stage_well [expr {$pfet_edge - 0.35}]
+
+# link band over the input pair: a ground shield, four ring tracks and a second shield
+set band [g [expr {$nfet_edge - $nfet_w / 2.0 - 2.5 * $link_pitch}]]
 set band_ys [lmap k {1 2 3 4} {expr {$band + $k * $link_pitch}}]
 
 # tap_conv, drawn as its a half and mirrored about the axis; the input pair
@@ -367,10 +456,12 @@ set conv_rail [expr {$half_top + 0.3}]
 set conv_height [g [expr {$conv_rail + 2.5}]]
 set conv_bars [list G1 [expr {$conv_rail + 0.9}] G2 [expr {$conv_rail + 1.9}]]
 
-# converter spines: g1 and g2 next to the axis, the rest packed by height
+# converter spines: g2 a slot off the axis and g1 a free slot further out, so
+# that no two inputs run side by side in one half or across the axis; the rest
+# packed by height
 set half_spans [spans $half_placed [list VDD 0.5 VSS [list $half_tap $conv_rail] TAP 0.2 VBC 0.2 \
     G1 [dict values $conv_bars] G2 [dict values $conv_bars]]]
-set half_spines [dict create G1 -0.45 G2 -1.15]
+set half_spines [dict create G2 -1.15 G1 -2.55]
 set slots {}
 foreach net [lsort -command {apply {{a b} {
     expr {[tcl::mathfunc::min {*}[dict get $::half_spans $a]] < [tcl::mathfunc::min {*}[dict get $::half_spans $b]] ? -1 : 1}
@@ -380,17 +471,16 @@ foreach net [lsort -command {apply {{a b} {
     set k 0
     while {[dict exists $slots $k] && [dict get $slots $k] + 1.0 > $low} {incr k}
     dict set slots $k [tcl::mathfunc::max {*}$ys]
-    dict set half_spines $net [expr {-1.85 - $k * $spine_pitch}]
+    dict set half_spines $net [expr {-3.25 - $k * $spine_pitch}]
 }
 set half_width [expr {-[tcl::mathfunc::min {*}[dict values $half_spines]] + 0.6}]
 
 # one pitch for both cells, so that rails abut
 set strip_width 0
-foreach item [concat $stage_placed $half_placed] {
-    set s [lindex $item 0]
-    set strip_width [expr {max($strip_width, [llength [dict get $s fingers]] * [dict get $s dx] + 1.2)}]
+foreach s [concat [lmap item $half_placed {lindex $item 0}] [lmap item $tail_strips {lindex $item 0}]] {
+    set strip_width [expr {max($strip_width, 2 * [dict get $s half] + 0.6)}]
 }
-set pitch [expr {ceil(2 * max($half_width, $strip_width / 2.0, 3.6) * 10) / 10.0}]
+set pitch [expr {ceil(2 * max($half_width, $stage_half, $strip_width / 2.0, 3.6) * 10) / 10.0}]
 set half_pitch [expr {$pitch / 2.0}]
 set half_x [expr {-$half_pitch / 2.0}]
 
@@ -401,29 +491,43 @@ proc lists {d} {
 }
 
 load ring_stage -silent
-foreach item $stage_placed {
-    lassign $item s cy
-    draw_strip $s 0 $cy $stage_spines
+set pieces {}
+foreach item $tail_strips {
+    lassign $item s edge side tracks
+    set pieces [draw_row [list $s] {0} $edge $side {VBN 0} $tracks $pieces]
 }
+set pieces [draw_row $nfet_row [row_xs $nfet_row] $nfet_edge -1 $nfet_gates {TAIL 0 OUTP 1 OUTN 2} $pieces]
+set pieces [draw_row $pfet_row [row_xs $pfet_row] $pfet_edge 1 $pfet_gates {VRAIL 0 OUTN 1 OUTP 2} $pieces]
+draw_pieces $pieces $stage_spines {OUTP OUTN INP INN}
 tap_row psd psc 0.5 -$half_pitch $half_pitch
-tap_row psd psc $stage_tap -$half_pitch $half_pitch
+tap_row psd psc $pair_tap -$half_pitch $half_pitch
 rect nwell -$half_pitch $stage_well $half_pitch $stage_height
-tap_row nsd nsc [expr {$stage_top + 0.2}] -$half_pitch $half_pitch
-foreach {net y} [list VSS 0.5 VSS $stage_tap VRAIL [expr {$stage_top + 0.2}]] {
+tap_row nsd nsc $stage_tap -$half_pitch $half_pitch
+foreach {net y} [list VSS 0.5 VSS $pair_tap VRAIL $stage_tap] {
     set x [lindex [dict get $stage_spines $net] 0]
     via1 $x $y
     via2 $x $y
 }
-draw_spines $stage_spines [spans $stage_placed [list VSS [list 0.5 $stage_tap] VRAIL [expr {$stage_top + 0.2}] \
-    INP $band_ys INN $band_ys \
+
+# both input spines reach the lower of the two input bars, so that they carry equal wire
+set in_low [expr {$nfet_edge - $nfet_w - $gate_row - [dict get $nfet_gates INN] * $row_pitch}]
+draw_spines $stage_spines [piece_spans $pieces [list VSS [list 0.5 $pair_tap] VRAIL $stage_tap \
+    INP [concat $band_ys $in_low] INN [concat $band_ys $in_low] \
     OUTP [concat [expr {$stage_height - 0.2}] $band_ys] OUTN [concat [expr {$stage_height - 0.2}] $band_ys] \
     HOLD 0.2 VBN 0.2]]
 
 load conv_half -silent
+set pieces {}
 foreach item $half_placed {
     lassign $item s cy
-    draw_strip $s $half_x $cy [lists $half_spines]
+    set tracks {}
+    set k 0
+    foreach net [dict get $s tracks] {dict set tracks $net $k; incr k}
+    set side [dict get $s side]
+    set edge [expr {$cy - $side * [dict get $s w] / 2.0}]
+    set pieces [draw_row [list $s] [list $half_x] $edge $side [dict get $s rows] $tracks $pieces]
 }
+draw_pieces $pieces [lists $half_spines]
 rect nwell -$half_pitch 0 0 $half_well
 tap_row nsd nsc 0.5 -$half_pitch 0
 tap_row psd psc $half_tap -$half_pitch 0
@@ -434,16 +538,24 @@ foreach {net y} [list VDD 0.5 VSS $half_tap VSS $conv_rail] {
 }
 draw_spines [lists $half_spines] $half_spans
 
-# converter inputs: each input bar joins one gate of each half
+# converter inputs: each input bar joins one gate of each half, and the shorter
+# bar runs on past its pin to the length of the other
 load tap_conv -silent
 place conv_half 0 0
 place conv_half 0 0 h
 set conv_pins [list G1 [lindex [dict get $stage_spines OUTP] 0] G2 [lindex [dict get $stage_spines OUTN] 0]]
-foreach {bar other} {G1 G2 G2 G1} {
-    set y [dict get $conv_bars $bar]
+foreach bar {G1 G2} other {G2 G1} {
     set xs [list [dict get $half_spines $bar] [expr {-[dict get $half_spines $other]}] [dict get $conv_pins $bar]]
-    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$y - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.2}]
+    dict set bar_ends $bar [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xs]
+}
+lassign [dict get $bar_ends G1] p1 p2
+lassign [dict get $bar_ends G2] n1 n2
+dict set bar_ends G1 [list [expr {min($p1, -$n2)}] [expr {max($p2, -$n1)}] [lindex [dict get $bar_ends G1] 2]]
+dict set bar_ends G2 [list [expr {min($n1, -$p2)}] [expr {max($n2, -$p1)}] [lindex [dict get $bar_ends G2] 2]]
+foreach bar {G1 G2} {
+    set y [dict get $conv_bars $bar]
+    lassign [dict get $bar_ends $bar] x1 x2 xs
+    rect m4 [expr {$x1 - 0.19}] [expr {$y - 0.2}] [expr {$x2 + 0.19}] [expr {$y + 0.2}]
     foreach x $xs {via3 $x $y}
     set x [dict get $conv_pins $bar]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $conv_height

@@ -20,3 +20,19 @@ The converter is now placed upside down above its stage, so that its input gates
 This does not meet the 10 fF a node that the delay budget allows, so the failure stays open. An extraction of the stage cell alone puts about 12 fF of every node inside the stage: 4.5 fF to the n-well under the pfet strips, 3.8 fF to ground and 2.6 fF to the tail node. It comes from the metal1 and metal2 rows and tracks of the pair, hold, cross-coupled and load strips, which are stacked over 28 um, and from the metal3 spine that joins them. The converter adds about 3.6 fF, half of it between its two inputs, and the link with the next stage's input spine about 5 fF. A shorter stage is needed, with the pair and the hold switch side by side in one nfet row and the loads on either side of the cross-coupled pair in one pfet row. Wider track pitches and link pitches were extracted too and moved every node by less than 0.4 fF.
 
 Found in the C-only extraction of ring_core (`signoff extract signoff/ring.toml ring_core`).
+
+## Third drawing: 18 to 20 fF a node
+
+The second drawing carried 20.6 to 21.9 fF a node because each output ran as metal1 and metal2 rows and tracks through five stacked strips 28 um tall, joined by a metal3 spine. The generator's metal1 also covered every source and drain contact over the full finger width, so drain and source columns faced each other along each finger.
+
+The stage is now three bands. The tail sits at the bottom in rows of nearly equal finger counts (parallel fingers merge in LVS, so the rows need not divide nf). Above it is one nfet row: the pair, interdigitated abba with dummies at both ends, with the hold switch on its left and the dummy on its right. A pfet row holds the cross-coupled pair between the two loads. Both rows are symmetric about the cell axis. The nfet gates face the tail and the pfet gates face the converter. Each row brings its drains out to its own two output tracks in the band between the rows, and the output spines stay outside the rows. The rows cannot share output tracks, because stubs from both rows that cross a shared track come closer than the metal1 spacing. The generator's metal1 now covers only the contact ends on the track side. Each output track and gate bar is drawn over the mirror image of its partner's extent too, so p and n carry the same wire. In the converter the two input spines are one free slot apart, and neither runs near the mirror image of the other across the axis.
+
+| Extracted wiring | Before | After |
+|---|---|---|
+| p0 to p7 | 22.7 to 23.5 fF | 18.1 to 18.6 fF |
+| n0 to n7 | 23.1 to 24.3 fF | 18.1 to 19.8 fF |
+| OUTP to OUTN of one stage | 3.3 to 3.8 fF | 2.4 to 3.1 fF |
+
+The "before" column is the second drawing with the netlist's current tail (100/0.5, 25 fingers). This still misses 10 fF, so the failure stays open. Extractions of the cells alone put 7.5 fF (OUTP) and 8.4 fF (OUTN) inside the stage. Most of it is in the devices' own contact columns: 3.0 to 3.7 fF to VRAIL in the load and cross-coupled fingers, and 1.4 to 1.7 fF to the tail node in the pair and hold fingers. The next stage's input adds 1.9 to 2.2 fF, and the converter adds 3.0 fF, of which 1.2 fF lies between its two inputs. The 14.7 um pitch gives links 25.6 um long, which with their coupling to the stages they pass over carry about 6 fF. The next steps are a narrower cell, so the links get shorter, and fewer, wider source and drain columns in the loads.
+
+Found in the C-only extraction of ring_core (`signoff extract signoff/ring.toml ring_core`) and in extractions of ring_stage and tap_conv alone.
