@@ -6,7 +6,7 @@ NGSPICE ?= ngspice
 
 .PHONY: all cosim edge_path smoke
 
-all: cosim edge_path
+all: cosim edge_path layout
 
 cosim: build/cosim/dalpwm_cosim.so
 
@@ -51,6 +51,16 @@ signoff: all
 
 ring:
 	for corner in tt ss ff; do signoff sim signoff/dalpwm.toml ring_itail --corner $$corner; done
+
+# each block's shortest bench and the trim procedure at the crossings that the
+# specification's ranges allow, by hand; doc/crossings.md keeps the figures
+CROSSINGS = ss,ff_low_supply,ss_passives_low,ff_passives_high
+CROSSING_BENCHES = tail_headroom ring bias rail_loop rail_history rail_startup
+
+.PHONY: crossings
+crossings: all layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim benches/crossings.toml trim_here --corner ss,ff_low_supply --out build/crossings/trim
 
 test: pytest signoff
 
