@@ -9,8 +9,8 @@ HOLD_TIME = 3e-9
 # laps skipped while the released ring settles, then laps averaged
 SETTLE_LAPS = 2
 LAPS = 4
-# long enough for six laps of a ring at 500 ps a step
-RUN_TIME = 26e-9
+# long enough for six laps of a ring at 800 ps a step, far slower than any trim code gives
+RUN_TIME = 40e-9
 TAPS = [f"tap{polarity}{tap}" for tap in range(4) for polarity in ("p", "n")]
 
 
