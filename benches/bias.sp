@@ -24,7 +24,7 @@ xring vdd 0 0 tapp0 tapn0 tapp1 tapn1 tapp2 tapn2 tapp3 tapn3 vbn vbc vrail vdd 
 
 * copy of one ring tail at its working drain voltage
 vtail tail 0 0.3
-xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
 
 .control
 * every trim code at the corner supply

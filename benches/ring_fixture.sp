@@ -9,6 +9,7 @@ rrail railsrc vrail 2
 * tail and converter bias
 * trim_dac is always present. With dac=0 its reference is off and its own diodes take
 * the ideal currents, so the tail is exactly itail. With dac=1 it runs from IREF at code trim.
+* ibn must follow the width ratio of the ring tail to the bias diode in trim_dac.
 iref vdd iref {dac == 1 ? 10u : 0}
 vt0 t0 0 {dac == 1 ? vdd*(trim - 2*floor(trim/2)) : 0}
 vt1 t1 0 {dac == 1 ? vdd*(floor(trim/2) - 2*floor(trim/4)) : 0}
@@ -16,7 +17,7 @@ vt2 t2 0 {dac == 1 ? vdd*(floor(trim/4) - 2*floor(trim/8)) : 0}
 vt3 t3 0 {dac == 1 ? vdd*(floor(trim/8) - 2*floor(trim/16)) : 0}
 vt4 t4 0 {dac == 1 ? vdd*floor(trim/16) : 0}
 xdac iref t0 t1 t2 t3 t4 vbn vbc vba vdd 0 trim_dac
-ibn vdd vbn {dac == 1 ? 0 : itail/4}
+ibn vdd vbn {dac == 1 ? 0 : itail*25.2/100}
 ibc vdd vbc {dac == 1 ? 0 : 10u}
 
 * hold lines

@@ -5,7 +5,8 @@ The plan of dalpwm was reviewed before any circuit was drawn, by working concret
 headroom, range, stability and start-up at the worst corner, the sequences of the logic, and the CPU
 time of the longest run. Each finding below gives the failing case, its severity, the fix that the
 design now carries (or the reason for none), and the bench or run in this tree that covers it.
-Findings 12 to 14 came from a second reading of the plan and the specification.
+Findings 12 to 14 came from a second reading of the plan and the specification, and findings 15
+to 19 from a reading of the first landed circuit and of the plan's changes.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,52 @@ Findings 12 to 14 came from a second reading of the plan and the specification.
        drawn ring_core with the same limits. Until then the two rows are met only on the
        schematic, which the ring_core layout item of the pending list states.
      - ring_core layout item of the pending list; trim and supply benches on the schematic
+   * - 15
+     - The ring is not a constant load and the rail remembers the last period. At ss, 1.62 V,
+       -40 C and TRIM 31 the tail node fell to 50 mV at every crossing, so the running ring drew
+       less than the held one, and the rail loop (crossover 2 to 3.6 MHz) carried the step for
+       50 to 80 ns. Code 255 after a 12 ns hold came 7 LSB shorter than in the first period
+       after reset, and long codes bowed by more than 1 LSB from the line.
+     - high
+     - Every tail is to stay in saturation through the running cycle (least Vds - Vdsat of
+       50 mV at ss TRIM 31 and ff TRIM 0), and VRAIL at release is to repeat within 1 mV, by a
+       constant load and decoupling sized for what remains.
+     - tail_headroom block bench; rail_history block bench; the function bench's history
+       figures, held by the rows history_width and history_rail; function_corners and
+       linearity_corners
+   * - 16
+     - The history case could not be built at tt and 1 LSB hides it. Against a line through
+       W8 and W200 a rail memory of 1 LSB leaves both widths inside the function row, and with
+       LFSR starts the two widths come from different starts.
+     - medium
+     - Code 255 after code 255 (the shortest hold) and after code 0 (a whole period held),
+       from forced start 0. The function bench prints their difference in LSB and the spread
+       of VRAIL at every release of its run, and the configuration holds them at 0.1 LSB and
+       1 mV at every corner.
+     - rows history_width and history_rail (function bench)
+   * - 17
+     - The dnl bench's bracketing trim contradicted the production convention: at ss, 1.62 V
+       and -40 C every code is above 300 ps, so the trim task would return 31 where a part
+       trimmed at 1.8 V and 27 C carries about 27.
+     - medium
+     - Every bench trims at 1.8 V and 27 C on its process corner and then runs at the corner's
+       own supply and temperature with that code, judging widths against step and offset
+       taken there.
+     - production trim in the function, linearity and power benches; the dnl bench waits for
+       the model (pending list)
+   * - 18
+     - Once ring_core is drawn, a slip planted in ring_stage.sp or tap_conv.sp changes nothing
+       that the benches simulate, because they run the extraction of the Magic script.
+     - medium
+     - The model-moving circuit fault is to land in what the benches simulate: a block that is
+       still a schematic, or the drawn core in its script and netlist alike.
+     - the layout fault tap_on_wrong_stage is planted in the script; the model-moving circuit
+       fault waits for the model (pending list)
+   * - 19
+     - CI time was not shown, and the supply bench brought back a transistor trim search per
+       temperature.
+     - medium
+     - The supply bench takes its code from a ring_core block search at 1.8 V and 27 C, trim
+       runs end once their last pulse has fallen, and the README keeps each bench's CPU time and
+       the CI wall time.
+     - README CPU table and CI wall time

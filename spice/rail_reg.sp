@@ -33,32 +33,39 @@ xrb17 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 l=9
 xrb18 B17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=9
 
 * input pair
-* w=8 l=2 for offset and first-stage gain, feedback on the diode side
-xinf MIR FB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 40 uA of tail puts the loop near 8 MHz; l=1 keeps about 45 dB of dc gain at ff and 125 C
+xinf MIR FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror load
-* lvt keeps the pair in saturation at 1.62 V and -40 C
-xmir MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout GATE MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt and wide, so that its vsg sits near the pass device's and the rail stays within 6 mV
+* of 1.45 V at every corner down to 1.62 V
+xmir MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xout GATE MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* tail, 10 uA copied from vba
-xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, four copies of the vba diode
+xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pass device
-* At ss, 1.62 V and -40 C it is in triode with 0.17 V across it. The lvt device at
-* w=200 still passes the full load with its gate near 0.67 V, so the first stage
-* stays in saturation. A standard pfet of the same size carries about an eighth as much.
-xpass VRAIL GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* At ss, 1.62 V and -40 C it is in triode with 0.17 V across it. Its gm sets the rail
+* impedance above the loop's crossover. A wider or shorter device sits so deep in
+* subthreshold at ff and 125 C that the amplifier output runs out of room and the loop
+* gain falls to about 22 dB.
+xpass VRAIL GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 
 * miller compensation
-* about 1.8 pF, with 2 kOhm that puts the zero in the left half plane near 45 MHz
-xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrz CZ VRAIL VSS sky130_fd_pr__res_high_po_0p35 l=1
+* about 3.5 pF, with about 4 kOhm that puts the zero near the 8 MHz crossover
+xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xrz CZ VRAIL VSS sky130_fd_pr__res_high_po_0p35 l=3
 
 * rail decoupling
-* About 20 pF. The phase margin does not need it, but the load step at each
-* release and hold of the ring needs it to stay inside the 20 mV ripple budget.
-xcl VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* About 80 pF, two mim layers stacked over two 100 x 100 um footprints. The charge that the
+* ring takes or returns at each hold and release must have settled within the shortest hold,
+* about 5 ns. Near 20 pF is the worst size: the time constant with the pass device's 1/gm
+* is then close to that hold.
+xcl1 VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcl2 VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcl3 VRAIL VSS sky130_fd_pr__cap_mim_m3_2 w=100 l=100
+xcl4 VRAIL VSS sky130_fd_pr__cap_mim_m3_2 w=100 l=100
 
 .ends rail_reg

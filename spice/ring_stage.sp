@@ -13,7 +13,7 @@ xcrossp OUTP OUTN VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 
 xcrossn OUTN OUTP VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.3 of the loads, no hysteresis
 
 * tail
-xtail TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ four times the 12/0.5 bias diode, w/l 96 keeps vdsat near 0.12 v at ss
+xtail TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 $ w/l 200 for a low vdsat, and its drain capacitance keeps the tail node from dipping as far at the crossings
 
 * hold switch and its dummy
 * The held stage's input is high, so xinp in triode competes with xhold for the tail current

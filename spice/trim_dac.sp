@@ -3,20 +3,20 @@
 * reference
 * l=4 because the copy's drain follows VDD: at l=1 the tail moved 5% from 1.62 V to 1.98 V
 xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* w=8.17 draws 10.3 uA, so the tail moves 4.12 uA a code
+* w=8.17 draws 10.3 uA
 xrefd PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8.17 l=4 ad=2.37 as=2.37 pd=16.92 ps=16.92
 * ten pmos units, so one unit carries 1.03 uA
 xpref PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 
-* The tail current is 4 x (23 + TRIM) units, 95 to 222 uA. K is the finger count of
+* The tail current is 100/25.2 x (52 + TRIM) units, 213 to 339 uA. K is the finger count of
 * xfix and xfixs, and every branch is built from fingers of the w=1.5 l=2 unit.
-* Code 0 is set by ff at 125 C, which must stay at or above 150 ps there, and the top by
-* ss at 27 C, which must reach 150 ps by code 28. Both ends have less than 1% to spare.
+* The range is set by the extracted ring at 1.8 V and 27 C: ff needs about 228 uA for
+* 150 ps, just above code 3, and tt about 310 uA. K = 52 keeps one code under 2% of current.
 
-* fixed branch, 23 units
-xfix FIX PREF VDD VDD sky130_fd_pr__pfet_01v8 w=34.5 l=2 nf=23 ad=10.005 as=10.005 pd=82.34 ps=82.34
+* fixed branch, 52 units
+xfix FIX PREF VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=2 nf=52 ad=22.62 as=22.62 pd=186.16 ps=186.16
 * held on so that it drops what a trim switch drops
-xfixs VBN VSS FIX VDD sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 nf=23 ad=3.335 as=3.335 pd=36.34 ps=36.34
+xfixs VBN VSS FIX VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=52 ad=7.54 as=7.54 pd=82.16 ps=82.16
 
 * binary branches
 xb0 B0 PREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -47,8 +47,9 @@ xi4n TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xi4p TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail bias
-* three fingers of the ring tail, so each tail carries four times the diode current
-xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* each tail carries 100/25.2 of the diode current, which sets the step a code without
+* moving the 1.03 uA unit that the converter and amplifier bias share
+xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=0.5 nf=7 ad=4.176 as=4.176 pd=31.12 ps=31.12
 
 * converter and amplifier bias, 10 units each, 10.3 uA
 xpbc VBC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
