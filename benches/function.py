@@ -1,3 +1,4 @@
+import math
 import sys
 
 import harness
@@ -17,7 +18,8 @@ def function(corner):
     periods = [Period(each) for each in RANDOM_CODES] + [Period(each, True, select) for each, select in FORCED]
     periods += [Period(each, True, 0) for each in HISTORY]
     periods.append(Period(0))
-    run = harness.simulate(corner, "function", periods, code, saved=harness.SAVED + ["vrail"], last_pulse=True)
+    run = harness.simulate(corner, "function", periods, code, saved=harness.SAVED + ["vrail"], last_pulse=True,
+                           settle=harness.SETTLE)
 
     faults = measure.judge_periods(run.expected, run.groups(), step, offset)
     widths = run.widths()
@@ -29,9 +31,14 @@ def function(corner):
 
     last = len(periods) - 1
     after_short, after_long = widths[last - 2], widths[last]
-    history = measure.history_lsb(after_short, after_long, step)
-    print(f"code {HISTORY_CODE} after a short hold {after_short * 1e9:.4f} ns, after a long hold {after_long * 1e9:.4f} ns",
-          file=sys.stderr)
+    if after_short is None or after_long is None:
+        # printed as nan, which signoff takes as no value, so the bad periods still reach the report
+        print(f"code {HISTORY_CODE} of the history case gave no single ended pulse", file=sys.stderr)
+        history = math.nan
+    else:
+        history = measure.history_lsb(after_short, after_long, step)
+        print(f"code {HISTORY_CODE} after a short hold {after_short * 1e9:.4f} ns, after a long hold "
+              f"{after_long * 1e9:.4f} ns", file=sys.stderr)
 
     holds = [run.columns[f"xdut.hold{line}"] for line in range(3)]
     instants = measure.releases(run.time, holds, corner.vdd / 2)

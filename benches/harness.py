@@ -14,7 +14,12 @@ import measure
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
 FIRST_CLOCK = 10e-9
-RESET_RELEASE = 4e-9
+# RESETB rises this long before the first CLKIN
+RESET_LEAD = 6e-9
+# The operating point is found with the control's outputs undefined and the ring not held, so
+# VRAIL starts about 50 mV off once HOLD0 asserts. Benches that judge the first periods keep
+# the part in reset this long first, as it sits after power-up.
+SETTLE = 200e-9
 PIN_EDGE = 200e-12
 CLOCK_EDGE = 100e-12
 # print step, which ngspice also takes as its largest time step
@@ -115,11 +120,12 @@ def pwl(changes, vdd, edge=PIN_EDGE):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def stimulus(periods, vdd, trim):
+def stimulus(periods, vdd, trim, first_clock=FIRST_CLOCK):
     """Pin sources: each period's pins settle half a period before its CLKIN rise."""
     lines = []
     count = len(periods)
-    clock_rises = [FIRST_CLOCK + index * PERIOD for index in range(count)]
+    clock_rises = [first_clock + index * PERIOD for index in range(count)]
+    reset_release = first_clock - RESET_LEAD
     set_times = [0.0] + [rise - PERIOD / 2 for rise in clock_rises[1:]]
 
     def pin(name, bits):
@@ -132,10 +138,10 @@ def stimulus(periods, vdd, trim):
     pin("start_force", [int(period.force) for period in periods])
     for bit in range(2):
         pin(f"start_sel{bit}", [(period.select >> bit) & 1 for period in periods])
-    lines.append(f"vresetb resetb_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + PIN_EDGE:.6g} {vdd})")
+    lines.append(f"vresetb resetb_src 0 pwl(0 0 {reset_release:.6g} 0 {reset_release + PIN_EDGE:.6g} {vdd})")
     lines.append("rresetb resetb_src resetb 1k")
     lines.append("cresetb resetb 0 5f")
-    lines.append(f"vclkin clkin_src 0 pulse(0 {vdd} {FIRST_CLOCK - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+    lines.append(f"vclkin clkin_src 0 pulse(0 {vdd} {first_clock - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
                  f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g})")
     lines.append("rclkin clkin_src clkin 50")
     for bit in range(5):
@@ -144,9 +150,9 @@ def stimulus(periods, vdd, trim):
     return lines, clock_rises
 
 
-def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None):
+def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None, first_clock=FIRST_CLOCK):
     vdd = corner.vdd
-    pins, clock_rises = stimulus(periods, vdd, trim)
+    pins, clock_rises = stimulus(periods, vdd, trim, first_clock)
     cosim = ROOT / "build" / "cosim" / "dalpwm_cosim.so"
     edge_path = ROOT / "build" / "spice" / "edge_path.sp"
     for needed in (cosim, edge_path):
@@ -211,15 +217,16 @@ def run_ngspice(folder, deck):
     return folder
 
 
-def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), last_pulse=False):
+def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), last_pulse=False, settle=0.0):
     """One transient of the whole circuit over the given periods. Returns the Run.
 
     With last_pulse the run ends as PWM falls in the last period, so its tail costs nothing once the
-    pulse is over.
+    pulse is over. settle holds the part in reset that much longer before the first CLKIN.
     """
-    stop = FIRST_CLOCK + (len(periods) - 1) * PERIOD + tail
-    end_after = FIRST_CLOCK + (len(periods) - 1) * PERIOD + LAST_PULSE_GUARD if last_pulse else None
-    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after)
+    first_clock = FIRST_CLOCK + settle
+    stop = first_clock + (len(periods) - 1) * PERIOD + tail
+    end_after = first_clock + (len(periods) - 1) * PERIOD + LAST_PULSE_GUARD if last_pulse else None
+    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after, first_clock)
     folder = run_ngspice(corner.folder / name, deck)
     time, columns = load_waves(folder / "waves.txt", saved)
     expected = [0] + [period.code for period in periods[:-1]]

@@ -9,7 +9,7 @@ CODES = [4, 5, 6, 7, 64, 200]
 def linearity(corner):
     code, step, _ = harness.production_trim(corner)
     periods = [Period(each, True, start) for start in range(3) for each in CODES] + [Period(0, True, 0)]
-    run = harness.simulate(corner, "linearity", periods, code)
+    run = harness.simulate(corner, "linearity", periods, code, settle=harness.SETTLE)
     widths = run.widths()
     table = {}
     for index, period in enumerate(periods[:-1]):

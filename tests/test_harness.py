@@ -68,3 +68,12 @@ def test_fine_steps_missing_edges_fail():
     time, columns = ring_waves(300 * PS, [2e-9])
     with pytest.raises(harness.BenchError):
         fine.fine_steps(time, columns, 1.8, [2e-9, 39e-9])
+
+
+def test_settle_moves_the_clock_and_reset_together():
+    lines, rises = harness.stimulus([harness.Period(5), harness.Period(7)], 1.8, 0, first_clock=210e-9)
+    assert rises == pytest.approx([210e-9, 310e-9])
+    reset = next(line for line in lines if line.startswith("vresetb "))
+    assert "pwl(0 0 2.04e-07 0 2.042e-07 1.8)" in reset
+    clock = next(line for line in lines if line.startswith("vclkin "))
+    assert "pulse(0 1.8 2.0995e-07 " in clock
