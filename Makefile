@@ -44,10 +44,14 @@ function: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs whole, and a failure of one still lets the others run
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/dalpwm.toml
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 ring:
 	for corner in tt ss ff; do signoff sim signoff/dalpwm.toml ring_itail --corner $$corner; done

@@ -123,10 +123,12 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        configuration judges them on the schematic. Folded-ring wiring 15% heavier than the
        estimate would leave ss at about 330 ps even at TRIM 31 while both rows pass.
      - high
-     - The trim, supply and temperature benches are to run in the analog configuration of the
-       drawn ring_core with the same limits. Until then the two rows are met only on the
-       schematic, which the ring_core layout item of the pending list states.
-     - ring_core layout item of the pending list; trim and supply benches on the schematic
+     - ring_core is drawn, and it is the listed cell of the models configuration with its layout
+       key, so every whole-circuit bench simulates its extraction. The analog configuration
+       judges the drawn ring alone (DRC, LVS, extraction and ring_step_supply).
+     - trim and supply benches on the extracted core, and ring_supply in signoff/ring.toml, in
+       the .ci/run of commit 2d3ade1 (step_trimmed met at tt and ff and missed at ss on the
+       extraction, step_supply and ring_step_supply met)
    * - 15
      - The ring is not a constant load and the rail remembers the last period. At ss, 1.62 V,
        -40 C and TRIM 31 the tail node fell to 50 mV at every crossing, so the running ring drew
@@ -137,9 +139,10 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
      - Every tail is to stay in saturation through the running cycle (least Vds - Vdsat of
        50 mV at ss TRIM 31 and ff TRIM 0), and VRAIL at release is to repeat within 1 mV, by a
        constant load and decoupling sized for what remains.
-     - tail_headroom block bench; rail_history block bench; the function bench's history
-       figures, held by the rows history_width and history_rail; function_corners and
-       linearity_corners
+     - rows tail_headroom, rail_history_spread, history_width and history_rail, all missed in the
+       .ci/run of commit 2d3ade1 (the held and running ring differ by 7% of current at tt and 28%
+       at ss, and VRAIL at release spreads by 5 to 9 mV), and function_corners and
+       linearity_corners; listed on the pending list with their attempts
    * - 16
      - The history case could not be built at tt and 1 LSB hides it. Against a line through
        W8 and W200 a rail memory of 1 LSB leaves both widths inside the function row, and with
@@ -149,7 +152,8 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        from forced start 0. The function bench prints their difference in LSB and the spread
        of VRAIL at every release of its run, and the configuration holds them at 0.1 LSB and
        1 mV at every corner.
-     - rows history_width and history_rail (function bench)
+     - rows history_width and history_rail (function bench), run at every corner in the .ci/run
+       of commit 2d3ade1
    * - 17
      - The dnl bench's bracketing trim contradicted the production convention: at ss, 1.62 V
        and -40 C every code is above 300 ps, so the trim task would return 31 where a part
@@ -158,16 +162,16 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
      - Every bench trims at 1.8 V and 27 C on its process corner and then runs at the corner's
        own supply and temperature with that code, judging widths against step and offset
        taken there.
-     - production trim in the function, linearity and power benches; the dnl bench waits for
-       the model (pending list)
+     - production trim in the function, linearity, power and temperature benches, run in the
+       .ci/run of commit 2d3ade1; the dnl bench waits for the model (pending list)
    * - 18
      - Once ring_core is drawn, a slip planted in ring_stage.sp or tap_conv.sp changes nothing
        that the benches simulate, because they run the extraction of the Magic script.
      - medium
      - The model-moving circuit fault is to land in what the benches simulate: a block that is
        still a schematic, or the drawn core in its script and netlist alike.
-     - the layout fault tap_on_wrong_stage is planted in the script; the model-moving circuit
-       fault waits for the model (pending list)
+     - the layout fault tap_on_wrong_stage is planted in the script and caught by LVS in
+       signoff/ring.toml; the model-moving circuit fault waits for the model (pending list)
    * - 19
      - CI time was not shown, and the supply bench brought back a transistor trim search per
        temperature.
@@ -175,4 +179,4 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
      - The supply bench takes its code from a ring_core block search at 1.8 V and 27 C, trim
        runs end once their last pulse has fallen, and the README keeps each bench's CPU time and
        the CI wall time.
-     - README CPU table and CI wall time
+     - README CPU table and CI wall time of commit 2d3ade1 (about 35 minutes on 8 cores)

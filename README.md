@@ -17,38 +17,46 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
 
 ## Results
 
-All figures come from one `signoff run signoff/dalpwm.toml` of the circuits at commit b412cb2 on 2026-12-23, on the schematic (no block is drawn yet, so nothing is extracted). Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C); the trim rows run at 1.8 V and 27 C on each process corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2d3ade1 on 2026-12-24, with an empty HOME, which ran `signoff run signoff/dalpwm.toml` and ended in SIGNOFF FAIL only because the function_corners row was missing from the pending list (the next commit adds it), and from `signoff run signoff/ring.toml` run by hand in the same clone right after it (SIGNOFF PASS), because the Makefile of that commit did not yet run the second configuration. ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics. The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). The trim code of every bench is the one that the tester's procedure picks at 1.8 V and 27 C on its process corner.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| function_tt, function_corners (bad periods) | 0 | 0 | 2 | 0 | tt met; ss open |
-| linearity_tt, linearity_corners (LSB) | 0.5 at tt, 1 at every corner | 0.175 | 0.351 | 0.286 | met |
-| step_trimmed (ps) | 288 to 312 | 300.5 (TRIM 13) | 301.7 (TRIM 27) | 303.7 (TRIM 4) | met on the schematic; set on the extracted ring, which is not drawn |
-| step_supply (%), −40 C / 125 C | 3 | 1.82 / 1.06 | 1.80 / 1.18 | 1.74 / 1.06 | met on the schematic; set on the extracted ring, which is not drawn |
-| rail_phase_margin (deg) | 55 | 79.4 | 83.7 | 78.4 | met |
-| analog_power (mW) | 4 | 3.10 (TRIM 13) | | | met |
-| step_temperature, stretch (%) | 20 | 10.8 | 16.7 | 10.1 | met |
-| fine_step_error, stretch (LSB, 3 sigma of 30 samples) | 0.25 | 0.306 | | | missed, gates nothing |
+| function_tt, function_corners (bad periods) | 0 | 0 | 4 | 0 | tt and ff met, ss missed |
+| linearity_tt, linearity_corners (LSB) | 0.5 at tt, 1 at every corner | 0.283 | 0.891 | 0.388 | met |
+| step_trimmed (ps) | 288 to 312 | 301.1 (TRIM 27) | 391.5 (TRIM 31) | 301.9 (TRIM 3) | tt and ff met, ss missed |
+| step_supply (%), −40 C / 125 C | 3 | 1.98 / 1.41 | 1.65 / 1.75 | 2.27 / 1.37 | met |
+| ring_step_supply (%), −40 C / 125 C, ring_core alone | 3 | 1.65 / 0.96 | 2.89 / 1.10 | 1.77 / 1.12 | met |
+| rail_phase_margin (deg) | 55 | 82.4 | 89.4 | 76.6 | met |
+| analog_power (mW) | 4 | 5.44 (TRIM 27) | | | missed |
+| history_width (LSB), own row | 0.1 | 0.249 | no value | 0.031 | missed |
+| history_rail (mV), own row | 1 | 5.27 | 8.56 | 1.16 | missed |
+| tail_headroom (mV), own row | at least 50 | 4.3 | −55.2 | 124.2 | missed at tt and ss |
+| rail_history_spread (mV), own row | 1 | 7.13 | 9.28 | 5.60 | missed |
+| rail_startup_level (V), own row | 1.44 to 1.46 | 1.4477 | 1.4480 | 1.4463 | met |
+| rail_startup_ring (edges), own row | at least 4 | 8 | 5 | 10 | met |
+| step_temperature, stretch (%) | 20 | 11.3 | 15.7 | 8.7 | met |
+| fine_step_error, stretch (LSB, 3 sigma of 30 samples, schematic) | 0.25 | 0.603 | | | missed, gates nothing |
+| ring_core DRC, LVS, extraction | | | | | pass (ring.toml) |
 | model_agreement, dnl, monotonic, logic_*, flow_* | | | | | not built |
 
-Every open item is listed with its reason in signoff/pending, which CI prints. The sign-off verdict of this tree is SIGNOFF OPEN, not SIGNOFF PASS.
+The drawn ring carries 18 to 20 fF of wiring on every ring node where the first schematic assumed 3 fF, so it needs close to twice the tail current for a 300 ps step. That sets the power over its limit at tt, and at ss the stage runs out of headroom before it reaches 300 ps. At ss and −40 C code 255 then lasts longer than a CLKIN period, which is why function_corners and the history case fail there. Every open item is listed with its reason, best figure and attempts in signoff/pending, which CI prints, and doc/crossings.md holds the runs at the crossings of the ranges. The sign-off verdict of this tree is SIGNOFF OPEN, not SIGNOFF PASS.
 
 ### CPU time
 
-One ngspice thread a run, from the cpu_s figure that each command bench prints (seconds):
+One ngspice thread a run, from the cpu_s figure that each command bench prints, in the same run (seconds):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| function | 868 | 731 | 846 |
-| linearity | 935 | 827 | 923 |
-| trim | 500 | 496 | 448 |
-| temperature | 642 | 595 | 602 |
-| power | 591 | | |
-| supply, −40 C / 125 C | 193 / 158 | 184 / 175 | 181 / 143 |
-| fine, 30 samples | 144 in all | | |
-| rail_loop (a hand run of signoff sim, wall time) | about 4 | about 4 | about 4 |
+| function | 1072 | 1160 | 1212 |
+| linearity | 896 | 1136 | 917 |
+| trim | 409 | 475 | 434 |
+| temperature | 720 | 774 | 719 |
+| power | 608 | | |
+| supply, −40 C / 125 C | 258 / 252 | 292 / 235 | 265 / 226 |
+| fine, 30 samples | 142 in all | | |
+| ring_supply (ring.toml), −40 C / 125 C | about 55 a run | | |
 
-The sign-off run at commit b412cb2 took 26 minutes of wall time on 8 cores (169 CPU minutes), and the whole of .ci/run on a clean clone of commit edce7ff with an empty HOME took 28.6 minutes, ending in SIGNOFF OPEN. The ring block benches (`make ring`, about 40 s a corner) are run by hand and are not part of CI.
+The plain decks (rail_loop, tail_headroom, rail_history, rail_startup) take a few seconds to about 70 s a corner. That .ci/run took 32.3 minutes of wall time on 8 cores (213 CPU minutes), and signoff/ring.toml 1.9 minutes more, so the whole of CI comes to about 35 minutes.
 
 ## Commands
 
@@ -57,7 +65,7 @@ The sign-off run at commit b412cb2 took 26 minutes of wall time on 8 cores (169 
 | Main job: the function bench at tt (whole circuit, tester trim, random and forced starts) | `make function` |
 | Tests: measurement tests and `signoff run` on every configuration in signoff/ | `make test` |
 
-Both build what they need from source (the Verilator model of the control logic and the SPICE view of the edge path) into build/.
+Both build what they need from source (the Verilator model of the control logic, the SPICE view of the edge path and the GDS of ring_core from its Magic script) into build/. `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, by hand.
 
 ## Tools
 
@@ -66,8 +74,9 @@ Both build what they need from source (the Verilator model of the control logic 
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator, with ngspice's vlnggen script | the control logic inside ngspice |
-| SKY130 PDK (sky130A) under PDK_ROOT | device models and sky130_fd_sc_hd cell netlists |
+| SKY130 PDK (sky130A) under PDK_ROOT | device models, sky130_fd_sc_hd cell netlists, Magic device generators |
+| Magic, Netgen, KLayout | the ring_core drawing, and the DRC, LVS and extraction that signoff runs |
 | Python 3 with NumPy, pytest | measurement code and its tests |
 | make, g++ | builds |
 
-ngspice, Verilator, signoff and the PDK come with the machine image, and .ci/run stops with a plain message where one is missing. .ci/run installs make, g++, patch and rsync from Debian where they are absent, and pytest and NumPy from PyPI.
+ngspice, Verilator, Magic, Netgen, KLayout, signoff and the PDK come with the machine image, and .ci/run stops with a plain message where one is missing. .ci/run installs make, g++, patch and rsync from Debian where they are absent, and pytest and NumPy from PyPI.
