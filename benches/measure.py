@@ -198,3 +198,10 @@ def nearest_trim(step_of_code, target=STEP_TARGET, bits=TRIM_BITS):
         if abs(measured[code + 1] - target) < abs(measured[code] - target):
             code += 1
     return code, measured
+
+
+def step_change_pct(step_low, step_high):
+    """Change of the step from the low to the high supply, in percent of the low-supply step."""
+    if not (step_low > 0 and step_high > 0 and math.isfinite(step_low) and math.isfinite(step_high)):
+        raise MeasureError("steps must be positive numbers")
+    return abs(step_high - step_low) / step_low * 100

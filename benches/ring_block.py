@@ -12,6 +12,7 @@ LAPS = 4
 # long enough for six laps of a ring at 800 ps a step, far slower than any trim code gives
 RUN_TIME = 40e-9
 TAPS = [f"tap{polarity}{tap}" for tap in range(4) for polarity in ("p", "n")]
+SUPPLIES = (1.62, 1.98)
 
 
 def deck(corner, trim):
@@ -73,3 +74,19 @@ def production_code(corner, log=sys.stderr):
 
     code, steps = measure.nearest_trim(step)
     return code, steps[code]
+
+
+def supply_change(corner, step_at, code, trimmed):
+    """The step that step_at measures at both ends of the supply range, one code, and its change."""
+    steps = {}
+    for vdd in SUPPLIES:
+        steps[vdd] = step_at(corner.at(vdd=vdd))
+        print(f"{vdd:.2f} V, {corner.temp} C: step {steps[vdd] * 1e12:.3f} ps", file=sys.stderr)
+    low, high = (steps[vdd] for vdd in SUPPLIES)
+    return {
+        "step_change_pct": measure.step_change_pct(low, high),
+        "step_low_ps": low * 1e12,
+        "step_high_ps": high * 1e12,
+        "trim_code": code,
+        "ring_step_ps": trimmed * 1e12,
+    }

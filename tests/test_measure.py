@@ -206,3 +206,12 @@ def test_nearest_trim_takes_the_closer_neighbour():
     assert measure.nearest_trim(other)[0] == 20
     assert measure.nearest_trim(lambda code: 200 * PS)[0] == 0
     assert measure.nearest_trim(lambda code: 400 * PS)[0] == 31
+
+
+def test_step_change_known_in_both_orders():
+    assert measure.step_change_pct(300 * PS, 291 * PS) == pytest.approx(3.0)
+    assert measure.step_change_pct(291 * PS, 300 * PS) == pytest.approx(9 / 291 * 100)
+    with pytest.raises(measure.MeasureError):
+        measure.step_change_pct(0.0, 300 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.step_change_pct(300 * PS, math.nan)
