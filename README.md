@@ -54,7 +54,7 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints, 
 | power | 608 | | |
 | supply, −40 C / 125 C | 258 / 252 | 292 / 235 | 265 / 226 |
 | fine, 30 samples | 142 in all | | |
-| ring_supply (ring.toml), −40 C / 125 C | about 55 a run | | |
+| ring_supply (ring.toml), −40 C / 125 C | 106 / 102 | 110 / 105 | 99 / 97 |
 
 The plain decks (rail_loop, tail_headroom, rail_history, rail_startup) take a few seconds to about 70 s a corner. That .ci/run took 32.3 minutes of wall time on 8 cores (213 CPU minutes), and signoff/ring.toml 1.9 minutes more, so the whole of CI comes to about 35 minutes.
 
