@@ -127,7 +127,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        key, so every whole-circuit bench simulates its extraction. The analog configuration
        judges the drawn ring alone (DRC, LVS, extraction and ring_step_supply).
      - trim and supply benches on the extracted core, and ring_supply in signoff/ring.toml, in
-       the .ci/run of commit 2d3ade1 (step_trimmed met at tt and ff and missed at ss on the
+       the .ci/run of commit 57a25b9 (step_trimmed met at tt and ff and missed at ss on the
        extraction, step_supply and ring_step_supply met)
    * - 15
      - The ring is not a constant load and the rail remembers the last period. At ss, 1.62 V,
@@ -140,7 +140,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        50 mV at ss TRIM 31 and ff TRIM 0), and VRAIL at release is to repeat within 1 mV, by a
        constant load and decoupling sized for what remains.
      - rows tail_headroom, rail_history_spread, history_width and history_rail, all missed in the
-       .ci/run of commit 2d3ade1 (the held and running ring differ by 7% of current at tt and 28%
+       .ci/run of commit 57a25b9 (the held and running ring differ by 7% of current at tt and 28%
        at ss, and VRAIL at release spreads by 5 to 9 mV), and function_corners and
        linearity_corners; listed on the pending list with their attempts
    * - 16
@@ -153,7 +153,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        of VRAIL at every release of its run, and the configuration holds them at 0.1 LSB and
        1 mV at every corner.
      - rows history_width and history_rail (function bench), run at every corner in the .ci/run
-       of commit 2d3ade1
+       of commit 57a25b9
    * - 17
      - The dnl bench's bracketing trim contradicted the production convention: at ss, 1.62 V
        and -40 C every code is above 300 ps, so the trim task would return 31 where a part
@@ -163,7 +163,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        own supply and temperature with that code, judging widths against step and offset
        taken there.
      - production trim in the function, linearity, power and temperature benches, run in the
-       .ci/run of commit 2d3ade1; the dnl bench waits for the model (pending list)
+       .ci/run of commit 57a25b9; the dnl bench waits for the model (pending list)
    * - 18
      - Once ring_core is drawn, a slip planted in ring_stage.sp or tap_conv.sp changes nothing
        that the benches simulate, because they run the extraction of the Magic script.
@@ -179,4 +179,4 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
      - The supply bench takes its code from a ring_core block search at 1.8 V and 27 C, trim
        runs end once their last pulse has fallen, and the README keeps each bench's CPU time and
        the CI wall time.
-     - README CPU table and CI wall time of commit 2d3ade1 (about 35 minutes on 8 cores)
+     - README CPU table and CI wall time of commit 57a25b9 (35.2 minutes on 8 cores)

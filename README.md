@@ -17,7 +17,7 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2d3ade1 on 2026-12-24, with an empty HOME, which ran `signoff run signoff/dalpwm.toml` and ended in SIGNOFF FAIL only because the function_corners row was missing from the pending list (the next commit adds it), and from `signoff run signoff/ring.toml` run by hand in the same clone right after it (SIGNOFF PASS), because the Makefile of that commit did not yet run the second configuration. ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics. The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). The trim code of every bench is the one that the tester's procedure picks at 1.8 V and 27 C on its process corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 57a25b9 on 2026-12-24, with an empty HOME. It ran `signoff run` on signoff/dalpwm.toml (SIGNOFF OPEN) and on signoff/ring.toml (SIGNOFF PASS), and gave the same figures as an earlier clean-clone run of commit 2d3ade1. ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics. The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). The trim code of every bench is the one that the tester's procedure picks at 1.8 V and 27 C on its process corner.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints, 
 | fine, 30 samples | 142 in all | | |
 | ring_supply (ring.toml), −40 C / 125 C | 106 / 102 | 110 / 105 | 99 / 97 |
 
-The plain decks (rail_loop, tail_headroom, rail_history, rail_startup) take a few seconds to about 70 s a corner. That .ci/run took 32.3 minutes of wall time on 8 cores (213 CPU minutes), and signoff/ring.toml 1.9 minutes more, so the whole of CI comes to about 35 minutes.
+The plain decks (rail_loop, tail_headroom, rail_history, rail_startup) take a few seconds to about 70 s a corner. That .ci/run took 35.2 minutes of wall time on 8 cores (234 CPU minutes), of which signoff/ring.toml took about 2 minutes.
 
 ## Commands
 
