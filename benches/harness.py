@@ -271,23 +271,29 @@ def tester_trim(corner, log=sys.stderr):
         print(f"trim {trim:2d}: step {value * 1e12:.2f} ps", file=log)
         return value
 
-    code, steps = measure.tester_trim(step)
-    low, _ = measure.TRIM_CODES
-    offset = widths[code][0] - low * steps[code]
-    return code, steps[code], offset
+    code, _ = measure.tester_trim(step)
+    return (code, *step_and_offset(widths[code]))
+
+
+def step_and_offset(widths):
+    """Step and offset from the widths of the two trim codes."""
+    step = measure.tester_step(*widths)
+    return step, widths[0] - measure.TRIM_CODES[0] * step
+
+
+def tested_trim(corner, log=sys.stderr):
+    """The code that the tester picks at 1.8 V and 27 C on the corner's process, with its step and offset there.
+
+    A part is trimmed once, at test, so this code is the one that every supply and temperature runs with.
+    """
+    return tester_trim(corner.at(vdd=TRIM_VDD, temp=TRIM_TEMP), log)
 
 
 def production_trim(corner, log=sys.stderr):
-    """The tester's code at 1.8 V and 27 C on the corner's process, then step and offset at the corner itself.
-
-    A part is trimmed once, at test, so the code the tester picks there is the one every corner of
-    supply and temperature runs with.
-    """
-    code, step, offset = tester_trim(corner.at(vdd=TRIM_VDD, temp=TRIM_TEMP), log)
+    """The tested code, with the step and offset that it gives at the corner's own supply and temperature."""
+    code, step, offset = tested_trim(corner, log)
     if (corner.vdd, corner.temp) != (TRIM_VDD, TRIM_TEMP):
-        widths = trim_widths(corner, code, "corner")
-        step = measure.tester_step(*widths)
-        offset = widths[0] - measure.TRIM_CODES[0] * step
+        step, offset = step_and_offset(trim_widths(corner, code, "corner"))
         print(f"trim {code:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.2f} ps", file=log)
     return code, step, offset
 

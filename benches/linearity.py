@@ -7,7 +7,8 @@ CODES = [4, 5, 6, 7, 64, 200]
 
 
 def linearity(corner):
-    code, step, _ = harness.production_trim(corner)
+    # the line through codes 4 and 200 sets its own slope, so only the code is needed
+    code, _, _ = harness.tested_trim(corner)
     periods = [Period(each, True, start) for start in range(3) for each in CODES] + [Period(0, True, 0)]
     run = harness.simulate(corner, "linearity", periods, code, settle=harness.SETTLE)
     widths = run.widths()

@@ -77,3 +77,11 @@ def test_settle_moves_the_clock_and_reset_together():
     assert "pwl(0 0 2.04e-07 0 2.042e-07 1.8)" in reset
     clock = next(line for line in lines if line.startswith("vclkin "))
     assert "pulse(0 1.8 2.0995e-07 " in clock
+
+
+def test_step_and_offset_known():
+    step, offset = 300 * PS, 40 * PS
+    found = harness.step_and_offset([8 * step + offset, 200 * step + offset])
+    assert found == pytest.approx((step, offset))
+    with pytest.raises(harness.measure.MeasureError):
+        harness.step_and_offset([200 * step, 8 * step])

@@ -1,10 +1,10 @@
 # Fine-step error above its stretch limit
 
-The fine bench (ring_core schematic from trim_dac at TRIM 16, ideal 1.45 V rail, 30 mismatch samples at tt) gives a worst fine-step error of 0.603 LSB at 3 sigma, against the stretch limit of 0.25 LSB. To find which device group dominates, the bench was run outside CI on copies of the tree in which every device but one group had its mismatch switched off (a mult of 1e12 on the kit model's instance, which scales only the mismatch terms), with trim_dac's mismatch off as well.
+The fine bench (ring_core schematic from trim_dac at TRIM 16, ideal 1.45 V rail, 30 mismatch samples at tt) gives a worst fine-step error of 0.603 LSB at 3 sigma, against the stretch limit of 0.25 LSB. To find which device group dominates, the bench was run outside CI, at commit 2d3ade1, on copies of the tree in which every device but one group had its mismatch switched off (a mult of 1e12 on the kit model's instance, which scales only the mismatch terms), with trim_dac's mismatch off as well.
 
 | Mismatch on | Fine-step error, 3 sigma of 30 samples (LSB) |
 |---|---|
-| every device (sign-off run) | 0.603 |
+| every device (.ci/run of commit 57a25b9) | 0.603 |
 | converters only | 0.604 |
 | input pairs only | 0.434 |
 | diode loads only | 0.400 |
