@@ -6,7 +6,7 @@ NGSPICE ?= ngspice
 
 .PHONY: all cosim edge_path smoke
 
-all: cosim edge_path layout
+all: cosim edge_path layout model
 
 cosim: build/cosim/dalpwm_cosim.so
 
@@ -33,6 +33,18 @@ smoke: all build/smoke/cosim_smoke.sp
 	cd build/smoke && $(NGSPICE) -b cosim_smoke.sp > cosim_smoke.log 2>&1 \
 		|| (tail -20 cosim_smoke.log; false)
 	$(PYTHON) benches/cosim_smoke.py --report build/smoke/cosim_smoke.log
+
+# real-number model and its testbenches in Icarus
+
+MODEL_SOURCES = model/dalpwm_model.sv rtl/dalpwm_control.sv
+
+.PHONY: model
+
+model: build/model/model_tb.vvp build/model/logic_tb.vvp
+
+build/model/%.vvp: model/%.sv model/periods.svh $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -I model -s $* -o $@ $< $(MODEL_SOURCES)
 
 # benches and sign-off
 

@@ -57,6 +57,7 @@ class Corner:
     header: str
     netlist: Path
     folder: Path
+    process: str = "tt"
 
     @classmethod
     def from_environment(cls):
@@ -64,7 +65,7 @@ class Corner:
             folder = Path(os.environ["SIGNOFF_DIR"])
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             return cls(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), header,
-                       Path(os.environ["SIGNOFF_NETLIST"]), folder)
+                       Path(os.environ["SIGNOFF_NETLIST"]), folder, os.environ["SIGNOFF_PROCESS"])
         except KeyError as missing:
             raise BenchError(f"run under signoff: {missing} is not set") from None
 
@@ -86,7 +87,8 @@ class Corner:
         if temp is not None:
             lines = [line for line in header.splitlines() if not line.lower().startswith(".temp")]
             header = "\n".join(lines + [f".temp {temp}"]) + "\n"
-        return Corner(self.vdd if vdd is None else vdd, self.temp if temp is None else temp, header, self.netlist, self.folder)
+        return Corner(self.vdd if vdd is None else vdd, self.temp if temp is None else temp, header, self.netlist,
+                      self.folder, self.process)
 
 
 @dataclass
@@ -289,12 +291,22 @@ def tested_trim(corner, log=sys.stderr):
     return tester_trim(corner.at(vdd=TRIM_VDD, temp=TRIM_TEMP), log)
 
 
-def production_trim(corner, log=sys.stderr):
-    """The tested code, with the step and offset that it gives at the corner's own supply and temperature."""
-    code, step, offset = tested_trim(corner, log)
-    if (corner.vdd, corner.temp) != (TRIM_VDD, TRIM_TEMP):
-        step, offset = step_and_offset(trim_widths(corner, code, "corner"))
-        print(f"trim {code:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.2f} ps", file=log)
+def production_trim(corner, log=sys.stderr, tester=False):
+    """The production code, with the step and offset that it gives at the corner's own supply and temperature.
+
+    The code is the one that the model's trim task picks on ring_core block runs at 1.8 V and 27 C, or
+    with tester set, the one that the tester's procedure picks on the whole circuit there.
+    """
+    import delays
+
+    if tester:
+        code, step, offset = tested_trim(corner, log)
+        if (corner.vdd, corner.temp) == (TRIM_VDD, TRIM_TEMP):
+            return code, step, offset
+    else:
+        code = delays.model_trim(corner, log)
+    step, offset = step_and_offset(trim_widths(corner, code, "corner"))
+    print(f"trim {code:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.2f} ps", file=log)
     return code, step, offset
 
 

@@ -1,5 +1,6 @@
 import sys
 
+import delays
 import harness
 from harness import Period
 
@@ -8,7 +9,7 @@ CODES = [4, 5, 6, 7, 64, 200]
 
 def linearity(corner):
     # the line through codes 4 and 200 sets its own slope, so only the code is needed
-    code, _, _ = harness.tested_trim(corner)
+    code = delays.model_trim(corner, sys.stderr)
     periods = [Period(each, True, start) for start in range(3) for each in CODES] + [Period(0, True, 0)]
     run = harness.simulate(corner, "linearity", periods, code, settle=harness.SETTLE)
     widths = run.widths()

@@ -205,3 +205,49 @@ def step_change_pct(step_low, step_high):
     if not (step_low > 0 and step_high > 0 and math.isfinite(step_low) and math.isfinite(step_high)):
         raise MeasureError("steps must be positive numbers")
     return abs(step_high - step_low) / step_low * 100
+
+
+def first_after(events, begin, end):
+    """The first event time inside (begin, end)."""
+    events = np.asarray(events, dtype=float)
+    inside = events[(events > begin) & (events < end)]
+    if inside.size == 0:
+        raise MeasureError(f"no event between {begin:g} s and {end:g} s")
+    return float(inside[0])
+
+
+def follow_delays(causes, effects, begin, end, skip):
+    """Delay of every effect inside (begin, end) from the latest cause before it, leaving out the first skip effects.
+
+    A stage's output crossing against its input's, or a converter's output edge against its stage's crossing.
+    """
+    causes = np.sort(np.asarray(causes, dtype=float))
+    effects = np.asarray(effects, dtype=float)
+    effects = effects[(effects > begin) & (effects < end)][skip:]
+    delays = []
+    for effect in effects:
+        index = int(np.searchsorted(causes, effect, side="right")) - 1
+        if index < 0 or causes[index] <= begin:
+            continue
+        delays.append(float(effect - causes[index]))
+    if not delays:
+        raise MeasureError(f"no effect between {begin:g} s and {end:g} s follows a cause")
+    return delays
+
+
+def dnl(widths, first=1, last=255):
+    """DNL of every code above the first, in LSB of the end-point line, and the codes that do not rise.
+
+    widths maps each code from first to last to its averaged width. Code 0 is left out, because the
+    output gate keeps it at no pulse rather than at the offset.
+    """
+    codes = list(range(first, last + 1))
+    missing = [code for code in codes if code not in widths or widths[code] is None or not math.isfinite(widths[code])]
+    if missing:
+        raise MeasureError(f"no averaged width for code {missing[0]}")
+    lsb = (widths[last] - widths[first]) / (last - first)
+    if not lsb > 0:
+        raise MeasureError("the end-point line does not rise")
+    steps = {code: (widths[code] - widths[code - 1]) / lsb - 1 for code in codes[1:]}
+    falling = [code for code in codes[1:] if widths[code] <= widths[code - 1]]
+    return steps, falling, lsb

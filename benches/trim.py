@@ -4,7 +4,7 @@ import harness
 
 
 def trim(corner):
-    code, step, offset = harness.production_trim(corner)
+    code, step, offset = harness.production_trim(corner, tester=True)
     return {"step_ps": step * 1e12, "trim_code": code, "offset_ps": offset * 1e12}
 
 

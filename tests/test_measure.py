@@ -215,3 +215,61 @@ def test_step_change_known_in_both_orders():
         measure.step_change_pct(0.0, 300 * PS)
     with pytest.raises(measure.MeasureError):
         measure.step_change_pct(300 * PS, math.nan)
+
+
+def code_widths(step=300 * PS, offset=50 * PS):
+    return {code: code * step + offset for code in range(1, 256)}
+
+
+def test_dnl_of_a_straight_line_is_zero():
+    steps, falling, lsb = measure.dnl(code_widths())
+    assert lsb == pytest.approx(300 * PS)
+    assert max(abs(value) for value in steps.values()) == pytest.approx(0, abs=1e-9)
+    assert falling == []
+
+
+def test_dnl_of_one_long_code_both_ways():
+    widths = code_widths()
+    widths[100] += 150 * PS
+    steps, falling, _ = measure.dnl(widths)
+    # the end points hold the line, so the long code is +0.5 LSB on its way up and -0.5 on the way down
+    assert steps[100] == pytest.approx(0.5, abs=1e-6)
+    assert steps[101] == pytest.approx(-0.5, abs=1e-6)
+    assert falling == []
+
+
+def test_dnl_counts_a_code_that_does_not_rise():
+    widths = code_widths()
+    widths[40] = widths[41] + 10 * PS
+    steps, falling, _ = measure.dnl(widths)
+    assert falling == [41]
+    assert steps[41] < -1
+
+
+def test_dnl_needs_every_code():
+    widths = code_widths()
+    del widths[17]
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(widths)
+    widths = code_widths()
+    widths[17] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(widths)
+
+
+def test_follow_delays_pairs_each_effect_with_its_latest_cause():
+    causes = np.array([1.0, 3.0, 5.0, 7.0])
+    effects = np.array([1.5, 3.2, 5.9, 7.4])
+    assert measure.follow_delays(causes, effects, 0.0, 10.0, 0) == pytest.approx([0.5, 0.2, 0.9, 0.4])
+    # the first effect is left out, and an effect whose cause lies before the window counts for nothing
+    assert measure.follow_delays(causes, effects, 2.0, 10.0, 1) == pytest.approx([0.9, 0.4])
+    assert measure.follow_delays(causes, effects, 1.2, 10.0, 0) == pytest.approx([0.2, 0.9, 0.4])
+    with pytest.raises(measure.MeasureError):
+        measure.follow_delays(causes, effects, 8.0, 10.0, 0)
+
+
+def test_first_after_in_window_only():
+    events = [1.0, 2.0, 3.0]
+    assert measure.first_after(events, 1.5, 4.0) == 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.first_after(events, 3.5, 4.0)

@@ -1,0 +1,290 @@
+"""Block runs that give the real-number model its delays: ring_core released from each start, and edge_path."""
+
+import numpy as np
+
+import harness
+import measure
+
+STAGES = 8
+TAPS = 4
+STARTS = 3
+HOLD_TIME = 4e-9
+HOLD_EDGE = 100e-12
+# laps left out after each release while the ring settles
+SETTLE_LAPS = 1
+# a release segment is this many ring laps at the slowest step that the trim range gives
+RUN_LAPS = 3
+SLOWEST_STEP = 500e-12
+TAP_LOAD = 10e-15
+# print step, which ngspice also takes as its largest time step
+PRINT_STEP = 50e-12
+RING_NODES = [f"xcore.xring.{side}{stage}" for stage in range(STAGES) for side in ("p", "n")]
+TAP_NODES = [f"tap{polarity}{tap}" for tap in range(TAPS) for polarity in ("p", "n")]
+HOLD_NODES = [f"hold{line}" for line in range(STARTS)]
+
+
+def hold_waves(vdd, run_time, starts):
+    """PWL of the HOLD lines: start 0 is released first, then the ring is held at and released from 2 and 4."""
+    segment = HOLD_TIME + run_time
+    waves = []
+    for line in range(starts):
+        rise = line * segment
+        fall = rise + HOLD_TIME
+        points = [(0.0, vdd if line == 0 else 0.0)]
+        if line > 0:
+            points += [(rise, 0.0), (rise + HOLD_EDGE, vdd)]
+        points += [(fall, vdd), (fall + HOLD_EDGE, 0.0)]
+        waves.append(" ".join(f"{t:.6g} {v:.6g}" for t, v in points))
+    waves += ["0 0"] * (STARTS - starts)
+    return waves, starts * segment
+
+
+def ring_deck(corner, trim, starts):
+    vdd = corner.vdd
+    run_time = RUN_LAPS * 8 * SLOWEST_STEP
+    waves, stop = hold_waves(vdd, run_time, starts)
+    trims = " ".join(f"trim{bit}" for bit in range(5))
+    taps = " ".join(TAP_NODES)
+    saved = RING_NODES + TAP_NODES + HOLD_NODES
+    lines = [
+        "* ring core released from each start, for the model's delays",
+        corner.header,
+        f".include {corner.netlist}",
+        *corner.includes(["ring_core", "trim_dac", "rail_reg"]),
+        f".include {harness.ROOT / 'spice' / 'dalpwm_core.sp'}",
+        f"vdd vdd 0 {vdd}",
+        "vref vref_src 0 0.9",
+        "rref vref_src vref 1k",
+        "iref vdd iref 10u",
+        *[f"vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)],
+        *[f"vhold{line} hold{line}_src 0 pwl({wave})" for line, wave in enumerate(waves)],
+        *[f"rhold{line} hold{line}_src hold{line} 200" for line in range(STARTS)],
+        f"xcore iref vref {trims} hold0 hold1 hold2 {taps} vrail vdd 0 dalpwm_core",
+        # two mux inputs and their wire on every converter output
+        *[f"c{name} {name} 0 {TAP_LOAD:.3g}" for name in TAP_NODES],
+        f".tran {PRINT_STEP:.6g} {stop:.6g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        "wrdata waves.txt " + " ".join(f"v({name})" for name in saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+def ring_delays(corner, trim, name, starts=STARTS):
+    """Stage rise and fall, release and converter delays of ring_core at one trim code, in seconds.
+
+    With starts=1 the ring is released from start 0 alone, and its release and launch delays stand
+    for all three starts. That serves the trim task, whose codes 8 and 200 have the same start
+    and end tap, so that neither delay enters the step.
+    """
+    deck, saved = ring_deck(corner, trim, starts)
+    folder = harness.run_ngspice(corner.folder / name, deck)
+    time, columns = harness.load_waves(folder / "waves.txt", saved)
+    level = corner.vdd / 2
+    releases = [measure.crossings(time, columns[f"hold{line}"], level, False) for line in range(starts)]
+    if any(found.size != 1 for found in releases):
+        raise harness.BenchError(f"ring run {name}: every HOLD line must fall exactly once")
+    releases = [float(found[0]) for found in releases]
+    # each segment ends where the next HOLD line rises and stops the ring
+    stops = [measure.crossings(time, columns[f"hold{line}"], level, True) for line in range(1, starts)]
+    if any(found.size != 1 for found in stops):
+        raise harness.BenchError(f"ring run {name}: HOLD1 and HOLD2 must rise exactly once")
+    ends = [float(found[0]) for found in stops] + [float(time[-1])]
+
+    outputs = []
+    for stage in range(STAGES):
+        difference = columns[f"xcore.xring.p{stage}"] - columns[f"xcore.xring.n{stage}"]
+        outputs.append((measure.crossings(time, difference, 0.0, True), measure.crossings(time, difference, 0.0, False)))
+    taps = [(measure.crossings(time, columns[f"tapp{tap}"], level, True),
+             measure.crossings(time, columns[f"tapn{tap}"], level, True)) for tap in range(TAPS)]
+
+    rise = [[] for _ in range(STAGES)]
+    fall = [[] for _ in range(STAGES)]
+    release, launch, conv_p, conv_n = [], [], [[] for _ in range(TAPS)], [[] for _ in range(TAPS)]
+    for start, (begin, end) in enumerate(zip(releases, ends)):
+        # the held stage sits a few tens of mV from its crossing, so it can cross before HOLD is halfway down
+        first = measure.first_after(outputs[2 * start][0], begin - HOLD_EDGE, end)
+        release.append(first - begin)
+        second = measure.first_after(outputs[2 * start + 1][0], first, end)
+        third = measure.first_after(outputs[2 * start + 2][0], second, end)
+        launch.append([second - first, third - second])
+        for stage in range(STAGES):
+            # stage 0 takes stage 7 crossed, so its rise follows stage 7's fall
+            before_rise, before_fall = outputs[stage - 1] if stage else outputs[STAGES - 1][::-1]
+            rise[stage] += measure.follow_delays(before_rise, outputs[stage][0], begin, end, SETTLE_LAPS)
+            fall[stage] += measure.follow_delays(before_fall, outputs[stage][1], begin, end, SETTLE_LAPS)
+        for tap in range(TAPS):
+            conv_p[tap] += measure.follow_delays(outputs[2 * tap][0], taps[tap][0], begin, end, SETTLE_LAPS)
+            conv_n[tap] += measure.follow_delays(outputs[2 * tap][1], taps[tap][1], begin, end, SETTLE_LAPS)
+    release += release[-1:] * (STARTS - starts)
+    launch += launch[-1:] * (STARTS - starts)
+    return {
+        "stage_rise": [float(np.mean(values)) for values in rise],
+        "stage_fall": [float(np.mean(values)) for values in fall],
+        "release": release,
+        "launch": launch,
+        "conv_p": [float(np.mean(values)) for values in conv_p],
+        "conv_n": [float(np.mean(values)) for values in conv_n],
+    }
+
+
+# each end mux input once, with a start on another tap so that the start edge never clocks the end flop
+EDGE_CASES = [((tap + 1) % STARTS, tap, polarity) for tap in range(TAPS) for polarity in ("p", "n")]
+EDGE_PERIOD = 8e-9
+EDGE_FIRST = 6e-9
+START_EDGE_AT = 2e-9
+END_EDGE_AT = 4e-9
+TAP_EDGE = 60e-12
+EDGE_NODES = ["clkin", "pwm", *HOLD_NODES, *TAP_NODES]
+
+
+def edge_deck(corner):
+    vdd = corner.vdd
+    clocks = [EDGE_FIRST + index * EDGE_PERIOD for index in range(len(EDGE_CASES))]
+    stop = clocks[-1] + EDGE_PERIOD
+
+    def levels(bits):
+        """PWL of a static pin that takes each case's value before its CLKIN, while armed is low."""
+        changes = [(0.0, bits[0])] + [(clock - EDGE_PERIOD / 3, bit) for clock, bit in zip(clocks[1:], bits[1:])]
+        return harness.pwl(changes, vdd)
+
+    def pulses(times):
+        points = [(0.0, 0.0)]
+        for time in times:
+            points += [(time, 0.0), (time + TAP_EDGE, vdd), (time + 3e-9, vdd), (time + 3e-9 + TAP_EDGE, 0.0)]
+        return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+    pins = {
+        **{f"ssel{bit}": [(start >> bit) & 1 for start, _, _ in EDGE_CASES] for bit in range(2)},
+        "ssel2": [0] * len(EDGE_CASES),
+        **{f"esel{bit}": [(tap >> bit) & 1 for _, tap, _ in EDGE_CASES] for bit in range(2)},
+        "esel2": [int(polarity == "n") for _, _, polarity in EDGE_CASES],
+        **{f"hsel{line}": [int(start == line) for start, _, _ in EDGE_CASES] for line in range(STARTS)},
+    }
+    lines = [
+        "* edge path alone, each end mux input once, for the model's delays",
+        corner.header,
+        f".include {corner.netlist}",
+        f".include {harness.ROOT / 'build' / 'spice' / 'edge_path.sp'}",
+        f"vdd vdd 0 {vdd}",
+        f"vclkin clkin_src 0 pulse(0 {vdd} {EDGE_FIRST - 50e-12:.6g} 100p 100p {EDGE_PERIOD / 2:.6g} {EDGE_PERIOD:.6g})",
+        "rclkin clkin_src clkin 50",
+        "xclkin_buffer clkin 0 0 vdd vdd clkin_core sky130_fd_sc_hd__buf_2",
+        f"vresetb resetb 0 {vdd}",
+        f"vmatch match 0 {vdd}",
+        f"vcode_nz code_nz 0 {vdd}",
+    ]
+    for name, bits in pins.items():
+        lines += [f"v{name} {name}_src 0 pwl({levels(bits)})", f"r{name} {name}_src {name} 1k", f"c{name} {name} 0 5f"]
+    for tap in range(TAPS):
+        starts = [clock + START_EDGE_AT for clock, (start, _, _) in zip(clocks, EDGE_CASES) if start == tap]
+        for polarity in ("p", "n"):
+            times = [clock + END_EDGE_AT for clock, (_, each, kind) in zip(clocks, EDGE_CASES)
+                     if each == tap and kind == polarity]
+            if polarity == "p":
+                times = sorted(times + starts)
+            name = f"tap{polarity}{tap}"
+            wave = pulses(times) if times else "0 0"
+            lines += [f"v{name} {name}_src 0 pwl({wave})", f"r{name} {name}_src {name} 200"]
+    taps = " ".join(f"tapp{tap}" for tap in range(TAPS)) + " " + " ".join(f"tapn{tap}" for tap in range(TAPS))
+    lines += [
+        f"xedge {taps} clkin_core resetb ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz "
+        "pwm hold0 hold1 hold2 armed vdd 0 edge_path",
+        # the hold gates of a stage and their line, the pin and its wire
+        *[f"chold{line} hold{line} 0 20f" for line in range(STARTS)],
+        "cpwm pwm 0 20f",
+        f".tran {PRINT_STEP:.6g} {stop:.6g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        "wrdata waves.txt " + " ".join(f"v({name})" for name in EDGE_NODES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", clocks
+
+
+def edge_delays(corner, name):
+    """Start, end, arm and stop path delays of edge_path on the kit's transistors, in seconds."""
+    deck, clocks = edge_deck(corner)
+    folder = harness.run_ngspice(corner.folder / name, deck)
+    time, columns = harness.load_waves(folder / "waves.txt", EDGE_NODES)
+    level = corner.vdd / 2
+
+    def edge(node, rising, begin, end):
+        return measure.first_after(measure.crossings(time, columns[node], level, rising), begin, end)
+
+    start_path = [[] for _ in range(STARTS)]
+    arm_path = [[] for _ in range(STARTS)]
+    end_path, stop_path = {}, []
+    for clock, (start, tap, polarity) in zip(clocks, EDGE_CASES):
+        begin, end = clock - 1e-9, clock + EDGE_PERIOD - 1e-9
+        clock_edge = edge("clkin", True, begin, end)
+        start_edge = edge(f"tapp{start}", True, begin, end)
+        end_edge = edge(f"tap{polarity}{tap}", True, start_edge + 1e-9, end)
+        arm_path[start].append(edge(f"hold{start}", False, begin, end) - clock_edge)
+        start_path[start].append(edge("pwm", True, begin, end) - start_edge)
+        end_path[(tap, polarity)] = edge("pwm", False, start_edge, end) - end_edge
+        stop_path.append(edge(f"hold{start}", True, end_edge, end) - end_edge)
+    return {
+        "start_path": [float(np.mean(values)) for values in start_path],
+        "end_path": end_path,
+        "arm_path": [float(np.mean(values)) for values in arm_path],
+        "stop_path": float(np.mean(stop_path)),
+    }
+
+
+DAC_OFFSET = 52
+# trim codes that bracket each process's production code at 1.8 V and 27 C, from the trim bench
+BRACKETS = {"tt": (23, 31), "ss": (23, 31), "ff": (0, 8)}
+
+
+def write_file(path, ring_sets, edge):
+    """The model's delay file: ring delays at one or two trim codes, then the edge path, in ps."""
+    lines = [f"dac_offset {DAC_OFFSET}"]
+    for trim, ring in sorted(ring_sets.items()):
+        lines.append(f"set {trim}")
+        for name in ("stage_rise", "stage_fall", "release", "conv_p", "conv_n"):
+            lines += [f"{name} {index} {value * 1e12:.4f}" for index, value in enumerate(ring[name])]
+        lines += [f"launch {start} {stage} {value * 1e12:.4f}" for start, pair in enumerate(ring["launch"])
+                  for stage, value in enumerate(pair)]
+    lines += [f"start_path {start} {value * 1e12:.4f}" for start, value in enumerate(edge["start_path"])]
+    lines += [f"end_path {tap} {polarity} {value * 1e12:.4f}" for (tap, polarity), value in sorted(edge["end_path"].items())]
+    lines += [f"arm_path {start} {value * 1e12:.4f}" for start, value in enumerate(edge["arm_path"])]
+    lines.append(f"stop_path {edge['stop_path'] * 1e12:.4f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def trim_file(corner, edge, log):
+    """Delays at the two bracketing codes, at 1.8 V and 27 C on the corner's process, for the trim task.
+
+    Codes 8 and 200 both end on TAPP of their start tap, so the edge path drops out of the step and
+    the corner's own edge delays serve.
+    """
+    tested = corner.at(vdd=harness.TRIM_VDD, temp=harness.TRIM_TEMP)
+    sets = {}
+    for trim in BRACKETS[corner.process]:
+        sets[trim] = ring_delays(tested, trim, f"model_ring{trim:02d}", starts=1)
+        print(f"ring at trim {trim:2d}: half lap {sum(sets[trim]['stage_rise']) * 1e12:.1f} ps rising, "
+              f"{sum(sets[trim]['stage_fall']) * 1e12:.1f} ps falling", file=log)
+    return write_file(corner.folder / "trim_delays.txt", sets, edge)
+
+
+def model_trim(corner, log, edge=None):
+    """The code that the model's trim task picks on ring_core block runs at 1.8 V and 27 C."""
+    import model_sim
+
+    if edge is None:
+        edge = edge_delays(corner, "corner_edge")
+    code, steps = model_sim.trim(trim_file(corner, edge, log), corner.folder / "model_trim")
+    for trial, step in sorted(steps.items()):
+        print(f"model trim {trial:2d}: step {step * 1e12:.2f} ps", file=log)
+    return code

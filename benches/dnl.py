@@ -1,0 +1,43 @@
+import math
+import sys
+
+import delays
+import harness
+from harness import measure
+
+PERIODS = 48
+
+
+def dnl(corner):
+    import model_sim
+
+    edge = delays.edge_delays(corner, "corner_edge")
+    code = delays.model_trim(corner, sys.stderr, edge)
+    ring = delays.ring_delays(corner, code, "corner_ring")
+    path = delays.write_file(corner.folder / "corner_delays.txt", {code: ring}, edge)
+    averaged = model_sim.sweep(path, corner.folder / "model_sweep", code, PERIODS)
+    with (corner.folder / "widths.txt").open("w") as table:
+        for each, width in sorted(averaged.items()):
+            table.write(f"{each} {'none' if width is None else f'{width * 1e12:.4f}'}\n")
+
+    # a code that outlasts CLKIN has no averaged width, so the row gets no value and the codes
+    # below the first such code are judged for the record
+    overrun = [each for each, width in averaged.items() if width is None]
+    last = min(overrun) - 1 if overrun else 255
+    steps, falling, lsb = measure.dnl(averaged, last=last)
+    worst = max(steps, key=lambda each: abs(steps[each]))
+    print(f"trim {code}: lsb {lsb * 1e12:.2f} ps, worst dnl {steps[worst]:+.3f} LSB at code {worst} of 1 to {last}, "
+          f"codes not rising: {falling or 'none'}, codes without one pulse a period: {overrun or 'none'}",
+          file=sys.stderr)
+    figures = {"dnl_abs_max_lsb": abs(steps[worst]), "nonmonotonic_codes": len(falling), "trim_code": code,
+               "lsb_ps": lsb * 1e12, "overrun_codes": len(overrun)}
+    if overrun:
+        figures["dnl_below_overrun_lsb"] = figures["dnl_abs_max_lsb"]
+        figures["nonmonotonic_below_overrun"] = figures["nonmonotonic_codes"]
+        figures["dnl_abs_max_lsb"] = math.nan
+        figures["nonmonotonic_codes"] = math.nan
+    return figures
+
+
+if __name__ == "__main__":
+    harness.main(dnl)

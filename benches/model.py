@@ -1,0 +1,40 @@
+import sys
+
+import delays
+import harness
+from harness import Period
+
+CODE = 64
+
+
+def model(corner):
+    import model_sim
+
+    edge = delays.edge_delays(corner, "corner_edge")
+    code = delays.model_trim(corner, sys.stderr, edge)
+    ring = delays.ring_delays(corner, code, "corner_ring")
+    path = delays.write_file(corner.folder / "corner_delays.txt", {code: ring}, edge)
+
+    # code 64 from each start, then the tester's two codes for the model's own step
+    periods = [Period(CODE, True, start) for start in range(3)] + [Period(8, True, 0), Period(200, True, 0), Period(0, True, 0)]
+    modelled = model_sim.widths(path, corner.folder / "model_widths", code, periods)
+    step = harness.measure.tester_step(modelled[4][1], modelled[5][1])
+
+    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, settle=harness.SETTLE)
+    measured = run.widths()
+    worst = 0.0
+    for start in range(3):
+        simulated, width = measured[start + 1], modelled[start + 1][1]
+        if simulated is None or width is None:
+            raise harness.BenchError(f"code {CODE} from start {start} gave no single pulse")
+        if run.starts[start + 1] != start or modelled[start + 1][0] != start:
+            raise harness.BenchError(f"period {start + 1} did not run from start {start}")
+        error = (width - simulated) / step
+        print(f"code {CODE} start {start}: transistors {simulated * 1e9:.4f} ns, model {width * 1e9:.4f} ns, "
+              f"{error:+.3f} LSB", file=sys.stderr)
+        worst = max(worst, abs(error))
+    return {"code64_error_lsb": worst, "trim_code": code, "model_step_ps": step * 1e12}
+
+
+if __name__ == "__main__":
+    harness.main(model)
