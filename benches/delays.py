@@ -17,7 +17,7 @@ RUN_LAPS = 3
 SLOWEST_STEP = 500e-12
 TAP_LOAD = 10e-15
 # print step, which ngspice also takes as its largest time step
-PRINT_STEP = 50e-12
+PRINT_STEP = 20e-12
 RING_NODES = [f"xcore.xring.{side}{stage}" for stage in range(STAGES) for side in ("p", "n")]
 TAP_NODES = [f"tap{polarity}{tap}" for tap in range(TAPS) for polarity in ("p", "n")]
 HOLD_NODES = [f"hold{line}" for line in range(STARTS)]

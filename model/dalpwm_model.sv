@@ -372,13 +372,20 @@ module dalpwm_model (
         end
 
     // stop, which drops the pending ring event and sets the held pattern
+    real settle;
+
     always @(HOLD)
         if (HOLD != 3'b000 && !$isunknown(HOLD)) begin
             disable running;
             held_start = HOLD[0] ? 0 : HOLD[1] ? 1 : 2;
+
+            // a converter edge that the run scheduled before the stop may still be on its way, so
+            // the held pattern lands after the slowest converter delay
+            settle = 1.0;
             for (int tap = 0; tap < 4; tap++)
-                if (TAPP[tap] !== (tap < held_start))
-                    TAPP[tap] <= #((tap < held_start) ? conv_p[tap] : conv_n[tap]) (tap < held_start);
+                settle = (conv_p[tap] > settle) ? conv_p[tap] : (conv_n[tap] > settle) ? conv_n[tap] : settle;
+            for (int tap = 0; tap < 4; tap++)
+                TAPP[tap] <= #(settle + 1.0) (tap < held_start);
         end
 
     // converters, whose TAPN falls as TAPP rises and rises as TAPP falls

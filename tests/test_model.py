@@ -259,3 +259,21 @@ def test_sweep_marks_codes_that_outlast_the_period(tmp_path):
     assert averaged[100] == pytest.approx(100 * 460 * PS + OFFSET, abs=0.01 * PS)
     assert averaged[255] is None
     assert averaged[0] == 0.0
+
+
+def test_starts_that_change_every_period_on_slow_converters(tmp_path):
+    # converters and edge paths as slow as the extracted ring's, so that a converter edge is still
+    # on its way when the ring stops and the next start's held pattern is set
+    slow = ring(conv=560 * PS)
+    delays = DelaySet(rings={16: slow}, start_path=[640 * PS] * 3,
+                      end_path={(tap, polarity): 650 * PS for tap in range(4) for polarity in "pn"},
+                      arm_path=[570 * PS] * 3, stop_path=950 * PS, dac_offset=DAC_OFFSET)
+    path = delays.write(tmp_path / "slow.delays")
+    periods = [(code, False, 0) for code in (2, 2, 2, 2, 2, 2, 1, 3, 5, 6, 7, 2, 2, 2, 0)]
+    found = model_sim.records(path, tmp_path / "run", 16, periods)
+    assert len({record.start for record in found[1:]}) == 3
+    for previous, record in zip(periods, found[1:]):
+        code = previous[0]
+        assert record.pulses == (1 if code else 0)
+        if code:
+            assert record.width() == pytest.approx(2 * 150 * PS * code + 10 * PS, abs=EXACT), f"code {code}"
