@@ -104,3 +104,14 @@ build/gds/ring_core.gds: layout/ring_core.tcl spice/ring_stage.sp spice/tap_conv
 
 doc/ring_core_layout.png: build/gds/ring_core.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py --gds build/gds/ring_core.gds --output $@
+
+# flow
+
+.PHONY: flow reset_test
+
+# the stock OpenROAD flow of the logic with its timing, spread and power figures
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow.py
+
+reset_test:
+	$(PYTHON) benches/reset_test.py --folder build/reset

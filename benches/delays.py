@@ -8,12 +8,15 @@ import measure
 STAGES = 8
 TAPS = 4
 STARTS = 3
-HOLD_TIME = 4e-9
+HOLD_TIME = 2e-9
 HOLD_EDGE = 100e-12
 # laps left out after each release while the ring settles
 SETTLE_LAPS = 1
-# a release segment is this many ring laps at the slowest step that the trim range gives
+# a release runs this many ring laps at the slowest step that the trim range gives
 RUN_LAPS = 3
+# At ss the ring speeds up over a pulse as the rail settles to the running load, so the model
+# bench averages over as many laps as code 64 spans there.
+PULSE_LAPS = 9
 SLOWEST_STEP = 500e-12
 TAP_LOAD = 10e-15
 # print step, which ngspice also takes as its largest time step
@@ -23,31 +26,21 @@ TAP_NODES = [f"tap{polarity}{tap}" for tap in range(TAPS) for polarity in ("p", 
 HOLD_NODES = [f"hold{line}" for line in range(STARTS)]
 
 
-def hold_waves(vdd, run_time, starts):
-    """PWL of the HOLD lines: start 0 is released first, then the ring is held at and released from 2 and 4."""
-    segment = HOLD_TIME + run_time
-    waves = []
-    for line in range(starts):
-        rise = line * segment
-        fall = rise + HOLD_TIME
-        points = [(0.0, vdd if line == 0 else 0.0)]
-        if line > 0:
-            points += [(rise, 0.0), (rise + HOLD_EDGE, vdd)]
-        points += [(fall, vdd), (fall + HOLD_EDGE, 0.0)]
-        waves.append(" ".join(f"{t:.6g} {v:.6g}" for t, v in points))
-    waves += ["0 0"] * (STARTS - starts)
-    return waves, starts * segment
+def ring_deck(corner, trim, start, laps):
+    """ring_core held at one start from its operating point, then released and left running.
 
-
-def ring_deck(corner, trim, starts):
+    In the macro a release follows a hold of most of a period. A run that stops and restarts the
+    ring after a few ns would release it on a rail that has not recovered, which at ss slows the
+    first edges by about 40%, so each start has a run of its own.
+    """
     vdd = corner.vdd
-    run_time = RUN_LAPS * 8 * SLOWEST_STEP
-    waves, stop = hold_waves(vdd, run_time, starts)
+    stop = HOLD_TIME + laps * 8 * SLOWEST_STEP
+    hold = f"pwl(0 {vdd} {HOLD_TIME:.6g} {vdd} {HOLD_TIME + HOLD_EDGE:.6g} 0)"
     trims = " ".join(f"trim{bit}" for bit in range(5))
     taps = " ".join(TAP_NODES)
-    saved = RING_NODES + TAP_NODES + HOLD_NODES
+    saved = RING_NODES + TAP_NODES + [f"hold{start}"]
     lines = [
-        "* ring core released from each start, for the model's delays",
+        "* ring core released from one start, for the model's delays",
         corner.header,
         f".include {corner.netlist}",
         *corner.includes(["ring_core", "trim_dac", "rail_reg"]),
@@ -57,7 +50,7 @@ def ring_deck(corner, trim, starts):
         "rref vref_src vref 1k",
         "iref vdd iref 10u",
         *[f"vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)],
-        *[f"vhold{line} hold{line}_src 0 pwl({wave})" for line, wave in enumerate(waves)],
+        *[f"vhold{line} hold{line}_src 0 {hold if line == start else 0}" for line in range(STARTS)],
         *[f"rhold{line} hold{line}_src hold{line} 200" for line in range(STARTS)],
         f"xcore iref vref {trims} hold0 hold1 hold2 {taps} vrail vdd 0 dalpwm_core",
         # two mux inputs and their wire on every converter output
@@ -75,44 +68,49 @@ def ring_deck(corner, trim, starts):
     return "\n".join(lines) + "\n", saved
 
 
-def ring_delays(corner, trim, name, starts=STARTS):
-    """Stage rise and fall, release and converter delays of ring_core at one trim code, in seconds.
-
-    With starts=1 the ring is released from start 0 alone, and its release and launch delays stand
-    for all three starts. That serves the trim task, whose codes 8 and 200 have the same start
-    and end tap, so that neither delay enters the step.
-    """
-    deck, saved = ring_deck(corner, trim, starts)
+def released_run(corner, trim, start, name, laps):
+    """Crossing times of every stage and converter edges after one release."""
+    deck, saved = ring_deck(corner, trim, start, laps)
     folder = harness.run_ngspice(corner.folder / name, deck)
     time, columns = harness.load_waves(folder / "waves.txt", saved)
     level = corner.vdd / 2
-    releases = [measure.crossings(time, columns[f"hold{line}"], level, False) for line in range(starts)]
-    if any(found.size != 1 for found in releases):
-        raise harness.BenchError(f"ring run {name}: every HOLD line must fall exactly once")
-    releases = [float(found[0]) for found in releases]
-    # each segment ends where the next HOLD line rises and stops the ring
-    stops = [measure.crossings(time, columns[f"hold{line}"], level, True) for line in range(1, starts)]
-    if any(found.size != 1 for found in stops):
-        raise harness.BenchError(f"ring run {name}: HOLD1 and HOLD2 must rise exactly once")
-    ends = [float(found[0]) for found in stops] + [float(time[-1])]
-
+    found = measure.crossings(time, columns[f"hold{start}"], level, False)
+    if found.size != 1:
+        raise harness.BenchError(f"ring run {name}: HOLD{start} must fall exactly once")
     outputs = []
     for stage in range(STAGES):
         difference = columns[f"xcore.xring.p{stage}"] - columns[f"xcore.xring.n{stage}"]
         outputs.append((measure.crossings(time, difference, 0.0, True), measure.crossings(time, difference, 0.0, False)))
     taps = [(measure.crossings(time, columns[f"tapp{tap}"], level, True),
              measure.crossings(time, columns[f"tapn{tap}"], level, True)) for tap in range(TAPS)]
+    return float(found[0]), float(time[-1]), outputs, taps
 
+
+def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
+    """Stage rise and fall, release, launch and converter delays of ring_core at one trim code, in seconds.
+
+    Each release runs for laps ring periods at the slowest step, and the delays are averaged over
+    every lap after the first.
+
+    With starts=1 the ring is released from start 0 alone, and its release and launch delays stand
+    for all three starts. That serves the trim task, whose codes 8 and 200 have the same start
+    and end tap, so that neither delay enters the step.
+    """
     rise = [[] for _ in range(STAGES)]
     fall = [[] for _ in range(STAGES)]
     release, launch, conv_p, conv_n = [], [], [[] for _ in range(TAPS)], [[] for _ in range(TAPS)]
-    for start, (begin, end) in enumerate(zip(releases, ends)):
+    first_tap = []
+    for start in range(starts):
+        begin, end, outputs, taps = released_run(corner, trim, start, f"{name}_start{start}", laps)
+
         # the held stage sits a few tens of mV from its crossing, so it can cross before HOLD is halfway down
         first = measure.first_after(outputs[2 * start][0], begin - HOLD_EDGE, end)
         release.append(first - begin)
         second = measure.first_after(outputs[2 * start + 1][0], first, end)
         third = measure.first_after(outputs[2 * start + 2][0], second, end)
         launch.append([second - first, third - second])
+        first_tap.append(measure.first_after(taps[start][0], begin, end) - begin)
+
         for stage in range(STAGES):
             # stage 0 takes stage 7 crossed, so its rise follows stage 7's fall
             before_rise, before_fall = outputs[stage - 1] if stage else outputs[STAGES - 1][::-1]
@@ -130,16 +128,18 @@ def ring_delays(corner, trim, name, starts=STARTS):
         "launch": launch,
         "conv_p": [float(np.mean(values)) for values in conv_p],
         "conv_n": [float(np.mean(values)) for values in conv_n],
+        "first_tap": first_tap,
     }
 
 
 # each end mux input once, with a start on another tap so that the start edge never clocks the end flop
 EDGE_CASES = [((tap + 1) % STARTS, tap, polarity) for tap in range(TAPS) for polarity in ("p", "n")]
-EDGE_PERIOD = 8e-9
+EDGE_PERIOD = 7e-9
 EDGE_FIRST = 6e-9
-START_EDGE_AT = 2e-9
-END_EDGE_AT = 4e-9
+START_EDGE_AT = 1.5e-9
+END_EDGE_AT = 3e-9
 TAP_EDGE = 60e-12
+TAP_HIGH = 2e-9
 EDGE_NODES = ["clkin", "pwm", *HOLD_NODES, *TAP_NODES]
 
 
@@ -150,13 +150,13 @@ def edge_deck(corner):
 
     def levels(bits):
         """PWL of a static pin that takes each case's value before its CLKIN, while armed is low."""
-        changes = [(0.0, bits[0])] + [(clock - EDGE_PERIOD / 3, bit) for clock, bit in zip(clocks[1:], bits[1:])]
+        changes = [(0.0, bits[0])] + [(clock - EDGE_PERIOD / 4, bit) for clock, bit in zip(clocks[1:], bits[1:])]
         return harness.pwl(changes, vdd)
 
     def pulses(times):
         points = [(0.0, 0.0)]
         for time in times:
-            points += [(time, 0.0), (time + TAP_EDGE, vdd), (time + 3e-9, vdd), (time + 3e-9 + TAP_EDGE, 0.0)]
+            points += [(time, 0.0), (time + TAP_EDGE, vdd), (time + TAP_HIGH, vdd), (time + TAP_HIGH + TAP_EDGE, 0.0)]
         return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
     pins = {

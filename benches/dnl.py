@@ -13,7 +13,9 @@ def dnl(corner):
 
     edge = delays.edge_delays(corner, "corner_edge")
     code = delays.model_trim(corner, sys.stderr, edge)
-    ring = delays.ring_delays(corner, code, "corner_ring")
+    # a start's release and launch delays move every code from that start alike, which the
+    # average over starts turns into an offset, so one start serves the DNL
+    ring = delays.ring_delays(corner, code, "corner_ring", starts=1)
     path = delays.write_file(corner.folder / "corner_delays.txt", {code: ring}, edge)
     averaged = model_sim.sweep(path, corner.folder / "model_sweep", code, PERIODS)
     with (corner.folder / "widths.txt").open("w") as table:

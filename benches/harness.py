@@ -152,7 +152,8 @@ def stimulus(periods, vdd, trim, first_clock=FIRST_CLOCK):
     return lines, clock_rises
 
 
-def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None, first_clock=FIRST_CLOCK):
+def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None, first_clock=FIRST_CLOCK,
+             step=TRANSIENT_STEP):
     vdd = corner.vdd
     pins, clock_rises = stimulus(periods, vdd, trim, first_clock)
     cosim = ROOT / "build" / "cosim" / "dalpwm_cosim.so"
@@ -180,7 +181,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None,
         f"xdut vdd vdda 0 vref iref clkin resetb {codes} {trims} start_force start_sel0 start_sel1 pwm vrail dalpwm",
         "cpwm pwm 0 20f",
         *extra,
-        f".tran {TRANSIENT_STEP:.6g} {stop:.6g}",
+        f".tran {step:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -219,7 +220,8 @@ def run_ngspice(folder, deck):
     return folder
 
 
-def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), last_pulse=False, settle=0.0):
+def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), last_pulse=False, settle=0.0,
+             step=TRANSIENT_STEP):
     """One transient of the whole circuit over the given periods. Returns the Run.
 
     With last_pulse the run ends as PWM falls in the last period, so its tail costs nothing once the
@@ -228,7 +230,7 @@ def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), la
     first_clock = FIRST_CLOCK + settle
     stop = first_clock + (len(periods) - 1) * PERIOD + tail
     end_after = first_clock + (len(periods) - 1) * PERIOD + LAST_PULSE_GUARD if last_pulse else None
-    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after, first_clock)
+    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after, first_clock, step)
     folder = run_ngspice(corner.folder / name, deck)
     time, columns = load_waves(folder / "waves.txt", saved)
     expected = [0] + [period.code for period in periods[:-1]]

@@ -5,6 +5,9 @@ import harness
 from harness import Period
 
 CODE = 64
+# The whole circuit's usual 100 ps step makes code 64 about 0.2 LSB long at tt against a 20 ps
+# step, which is as fine as the block runs that the model takes its delays from.
+STEP = 20e-12
 
 
 def model(corner):
@@ -12,7 +15,7 @@ def model(corner):
 
     edge = delays.edge_delays(corner, "corner_edge")
     code = delays.model_trim(corner, sys.stderr, edge)
-    ring = delays.ring_delays(corner, code, "corner_ring")
+    ring = delays.ring_delays(corner, code, "corner_ring", laps=delays.PULSE_LAPS)
     path = delays.write_file(corner.folder / "corner_delays.txt", {code: ring}, edge)
 
     # code 64 from each start, then the tester's two codes for the model's own step
@@ -20,7 +23,8 @@ def model(corner):
     modelled = model_sim.widths(path, corner.folder / "model_widths", code, periods)
     step = harness.measure.tester_step(modelled[4][1], modelled[5][1])
 
-    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, settle=harness.SETTLE)
+    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, settle=harness.SETTLE,
+                           step=STEP)
     measured = run.widths()
     worst = 0.0
     for start in range(3):
@@ -33,7 +37,8 @@ def model(corner):
         print(f"code {CODE} start {start}: transistors {simulated * 1e9:.4f} ns, model {width * 1e9:.4f} ns, "
               f"{error:+.3f} LSB", file=sys.stderr)
         worst = max(worst, abs(error))
-    return {"code64_error_lsb": worst, "trim_code": code, "model_step_ps": step * 1e12}
+    return {"code64_error_lsb": worst, "trim_code": code, "model_step_ps": step * 1e12,
+            "first_tap_ps": min(ring["first_tap"]) * 1e12}
 
 
 if __name__ == "__main__":
