@@ -115,3 +115,10 @@ flow:
 
 reset_test:
 	$(PYTHON) benches/reset_test.py --folder build/reset
+
+# the first tap edge after a release, which the reset-removal check of the flow needs, from the
+# ring_core block runs of the model bench at the flow's two corners; the file is committed
+.PHONY: first_edge
+first_edge: all
+	-signoff sim signoff/dalpwm.toml model --corner ss,ff --out build/first_edge
+	$(PYTHON) tools/first_edge.py --runs build/first_edge --output flow/first_edge.tcl

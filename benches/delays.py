@@ -99,7 +99,7 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
     rise = [[] for _ in range(STAGES)]
     fall = [[] for _ in range(STAGES)]
     release, launch, conv_p, conv_n = [], [], [[] for _ in range(TAPS)], [[] for _ in range(TAPS)]
-    first_tap = []
+    first_tap, first_conv = [], []
     for start in range(starts):
         begin, end, outputs, taps = released_run(corner, trim, start, f"{name}_start{start}", laps)
 
@@ -110,6 +110,7 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
         third = measure.first_after(outputs[2 * start + 2][0], second, end)
         launch.append([second - first, third - second])
         first_tap.append(measure.first_after(taps[start][0], begin, end) - begin)
+        first_conv.append(first_tap[-1] - release[-1])
 
         for stage in range(STAGES):
             # stage 0 takes stage 7 crossed, so its rise follows stage 7's fall
@@ -121,10 +122,12 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
             conv_n[tap] += measure.follow_delays(outputs[2 * tap][1], taps[tap][1], begin, end, SETTLE_LAPS)
     release += release[-1:] * (STARTS - starts)
     launch += launch[-1:] * (STARTS - starts)
+    first_conv += first_conv[-1:] * (STARTS - starts)
     return {
         "stage_rise": [float(np.mean(values)) for values in rise],
         "stage_fall": [float(np.mean(values)) for values in fall],
         "release": release,
+        "first_conv": first_conv,
         "launch": launch,
         "conv_p": [float(np.mean(values)) for values in conv_p],
         "conv_n": [float(np.mean(values)) for values in conv_n],
@@ -175,7 +178,8 @@ def edge_deck(corner):
         f"vclkin clkin_src 0 pulse(0 {vdd} {EDGE_FIRST - 50e-12:.6g} 100p 100p {EDGE_PERIOD / 2:.6g} {EDGE_PERIOD:.6g})",
         "rclkin clkin_src clkin 50",
         "xclkin_buffer clkin 0 0 vdd vdd clkin_core sky130_fd_sc_hd__buf_2",
-        f"vresetb resetb 0 {vdd}",
+        # the operating point leaves the flops where it finds them, so RESETB clears armed first
+        f"vresetb resetb 0 pwl(0 0 {EDGE_FIRST / 2:.6g} 0 {EDGE_FIRST / 2 + 100e-12:.6g} {vdd})",
         f"vmatch match 0 {vdd}",
         f"vcode_nz code_nz 0 {vdd}",
     ]
@@ -251,7 +255,7 @@ def write_file(path, ring_sets, edge):
     lines = [f"dac_offset {DAC_OFFSET}"]
     for trim, ring in sorted(ring_sets.items()):
         lines.append(f"set {trim}")
-        for name in ("stage_rise", "stage_fall", "release", "conv_p", "conv_n"):
+        for name in ("stage_rise", "stage_fall", "release", "first_conv", "conv_p", "conv_n"):
             lines += [f"{name} {index} {value * 1e12:.4f}" for index, value in enumerate(ring[name])]
         lines += [f"launch {start} {stage} {value * 1e12:.4f}" for start, pair in enumerate(ring["launch"])
                   for stage, value in enumerate(pair)]

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 IMAGE = ROOT / "build" / "model" / "model_tb.vvp"
 PS = 1e-12
-RING_COUNTS = {"stage_rise": 8, "stage_fall": 8, "release": 3, "conv_p": 4, "conv_n": 4}
+RING_COUNTS = {"stage_rise": 8, "stage_fall": 8, "release": 3, "first_conv": 3, "conv_p": 4, "conv_n": 4}
 # first-edge delays of the two stages after the released one, a pair for each start
 LAUNCHES = 3
 

@@ -16,6 +16,7 @@ module dalpwm_model (
     real stage_fall [8];
     real release_delay [3];
     real launch [3][2];
+    real first_conv [3];
     real conv_p [4];
     real conv_n [4];
     real start_path [3];
@@ -147,6 +148,9 @@ module dalpwm_model (
             end else if (name == "release") begin
                 expect_words(words, 3, name);
                 indexed(name, first, 3, second, 1);
+            end else if (name == "first_conv") begin
+                expect_words(words, 3, name);
+                indexed(name, first, 3, second, 1);
             end else if (name == "launch") begin
                 expect_words(words, 4, name);
                 if (index_of(second, 2) < 0)
@@ -199,6 +203,7 @@ module dalpwm_model (
             end
             for (int s = 0; s < 3; s++) begin
                 void'(entry($sformatf("set %0d release %0d", set_code[set], s)));
+                void'(entry($sformatf("set %0d first_conv %0d", set_code[set], s)));
                 void'(entry($sformatf("set %0d launch 0 %0d", set_code[set], s)));
                 void'(entry($sformatf("set %0d launch 1 %0d", set_code[set], s)));
             end
@@ -241,6 +246,7 @@ module dalpwm_model (
         end
         for (int s = 0; s < 3; s++) begin
             release_delay[s] = at_trim("release", s);
+            first_conv[s]    = positive(at_trim("first_conv", s), "first_conv", s);
             launch[s][0]     = positive(at_trim("launch 0", s), "launch 0", s);
             launch[s][1]     = positive(at_trim("launch 1", s), "launch 1", s);
             void'(positive(arm_path[s] + release_delay[s], "arm_path plus release", s));
@@ -352,7 +358,8 @@ module dalpwm_model (
             start = held_start;
             tap   = esel[1:0];
             #(arm_path[start] + release_delay[start]);
-            TAPP[start] <= #(conv_p[start]) 1'b1;
+            // the released stage starts near its crossing, so its converter answers sooner than in the run
+            TAPP[start] <= #(first_conv[start]) 1'b1;
 
             elapsed  = 0.0;
             tap_edge = (tap == start) ? 1 : 0;

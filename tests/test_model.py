@@ -24,7 +24,7 @@ def built():
 
 def ring(stage=150 * PS, conv=110 * PS):
     return {"stage_rise": [stage] * 8, "stage_fall": [stage] * 8, "release": [60 * PS] * 3,
-            "conv_p": [conv] * 4, "conv_n": [conv] * 4, "launch": [[stage, stage] for _ in range(3)]}
+            "first_conv": [conv] * 3, "conv_p": [conv] * 4, "conv_n": [conv] * 4, "launch": [[stage, stage] for _ in range(3)]}
 
 
 def delay_set(rings):
@@ -91,6 +91,7 @@ def test_every_code_from_every_start_on_unequal_delays(tmp_path):
     rings = {"stage_rise": [v * PS for v in (143.0, 156.5, 149.25, 161.0, 138.5, 152.0, 147.75, 158.0)],
              "stage_fall": [v * PS for v in (151.5, 139.0, 163.25, 144.0, 157.5, 141.25, 154.0, 146.5)],
              "release": [v * PS for v in (55.0, 63.5, 71.0)],
+             "first_conv": [v * PS for v in (104.0, 117.5, 109.25)],
              "conv_p": [v * PS for v in (104.0, 117.5, 109.25, 121.0)],
              "conv_n": [v * PS for v in (112.5, 101.0, 118.75, 106.0)]}
     # launch pairs equal to the stage delays that they stand for, so the hand sum holds
@@ -277,3 +278,15 @@ def test_starts_that_change_every_period_on_slow_converters(tmp_path):
         assert record.pulses == (1 if code else 0)
         if code:
             assert record.width() == pytest.approx(2 * 150 * PS * code + 10 * PS, abs=EXACT), f"code {code}"
+
+
+def test_first_converter_edge_moves_the_start_alone(tmp_path):
+    quick = ring()
+    quick["first_conv"] = [110 * PS, 80 * PS, 110 * PS]
+    path = delay_set({16: quick}).write(tmp_path / "first.delays")
+    codes = [1, 4, 64, 255]
+    for start in range(3):
+        widths = forced_widths(path, tmp_path / f"start{start}", 16, codes, start)
+        shift = 30 * PS if start == 1 else 0.0
+        for code, width in zip(codes, widths):
+            assert width == pytest.approx(2 * 150 * PS * code + OFFSET + shift, abs=EXACT), f"start {start} code {code}"

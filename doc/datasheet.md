@@ -1,0 +1,74 @@
+# dalpwm datasheet
+
+dalpwm is an 8-bit digital pulse-width modulator for the digital loop of a buck converter, a hard macro on SKY130. It gives one pulse of CODE steps in every 10 MHz CLKIN period, with a step trimmed to 300 ps at test, so the duty spans 0 to 76.5%. A fully differential ring of eight delay stages is held still between pulses and released on every CLKIN rise at stage 0, 2 or 4, drawn by an LFSR so that no start repeats. The two low bits of CODE pick one of four ring taps and the upper six count half ring periods, so the stage-delay mismatch that a code sees is averaged over time (dynamic element matching). The technique follows "Digital PWM Generation Circuit Using a Ring Oscillator" (Gunma University and Toshiba LSI System Support, 2008), sections on the ring oscillator part and its dynamic matching.
+
+## Block diagram
+
+```
+            VREF ──► rail_reg ──► VRAIL (1.45 V)
+                                    │
+ IREF ──► trim_dac ── VBN ──► ring_core: 8 x ring_stage ──► 4 x tap_conv ──► TAPP[3:0], TAPN[3:0]
+ TRIM[4:0]    └────── VBC ──►           (+ 4 dummy converters)                      │
+                                  ▲ HOLD[2:0]                                       ▼
+                                  │                          edge_path (kit cells): start and end
+ CLKIN, RESETB ──────────────────►├──────────────────────────  edge muxes, start, end and armed
+                                  │                            flops, PWM gate, HOLD drivers ──► PWM
+ CODE[7:0], START_FORCE, ────► dalpwm_control: LFSR start draw, tap decode, counters, match
+ START_SEL[1:0]
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | logic supply, 1.62 V to 1.98 V |
+| VDDA | supply | analog supply (regulator, converters, trim DAC), same range |
+| VSS | supply | ground |
+| VREF | analog in | 0.90 V reference |
+| IREF | analog in | 10 uA reference current, sunk by the macro |
+| CLKIN | in | 10 MHz period clock |
+| RESETB | in | asynchronous reset, active low |
+| CODE[7:0] | in | duty code, sampled on CLKIN rising, applied in the next period |
+| TRIM[4:0] | in | step trim, static |
+| START_FORCE, START_SEL[1:0] | in | sampled on CLKIN rising; force start START_SEL in place of the LFSR draw, and 3 is read as 0 (test) |
+| PWM | out | one pulse of CODE steps each period, none for code 0 |
+| VRAIL | analog out | ring rail, for test |
+
+## Operation
+
+CODE, START_FORCE and START_SEL are registered on every CLKIN rise and take effect in the next period. On the rise the ring is released at the start stage chosen for the period, PWM rises on that stage's first edge at its own tap, and it falls on edge CODE[7:2] of tap (CODE[1:0] + start) mod 4. The width is therefore CODE × step plus a fixed offset from every start. After the end edge the ring is held again at the next start stage until the next CLKIN rise. Code 0 gives no pulse. RESETB low clears the period and loads code 0 and start 0, so the first period after RESETB rises gives no pulse.
+
+| Timing | Value |
+|---|---|
+| CLKIN | 10 MHz |
+| CODE, START_FORCE, START_SEL setup to CLKIN rising | half a period in the benches |
+| CLKIN rising to PWM rising | TIMING_RISE |
+| Widest pulse, code 255 at a 300 ps step | 76.5 ns |
+
+## Trim
+
+The step is trimmed once, at test, at 1.8 V and 27 C. The tester applies codes 8 and 200, measures the average duty of each, computes step = (W200 − W8)/192, and sets TRIM by successive approximation from the top bit: a higher code gives more tail current and a shorter step, so a bit is kept while the step it gives is still at or above 300 ps. Both trim codes end on the start's own tap, so the offset and the start drop out of the step. The model carries the same procedure as its trim task.
+
+STEP_TABLE
+
+![step against trim code](step_trim.png)
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+![DNL and INL](dnl_inl.png)
+
+![step against temperature](step_temperature.png)
+
+## Power
+
+POWER_TEXT
+
+## Layout
+
+ring_core, the eight stages, four converters and four dummy converters with the hold lines, is drawn in Magic from the PDK's device generators (layout/ring_core.tcl) and simulated from its C-only extraction. The eight stages are one cell placed in the folded order 0 7 1 6 2 5 3 4, so every stage-to-stage link spans the same distance, and each converter sits above its stage. The logic goes through the stock OpenROAD flow on sky130hd. trim_dac and rail_reg are not drawn yet.
+
+![ring_core](ring_core_layout.png)
+
+LAYOUT_TEXT
