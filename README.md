@@ -65,7 +65,9 @@ The plain decks (rail_loop, tail_headroom, rail_history, rail_startup) take a fe
 | Main job: the function bench at tt (whole circuit, tester trim, random and forced starts) | `make function` |
 | Tests: measurement tests and `signoff run` on every configuration in signoff/ | `make test` |
 
-Both build what they need from source (the Verilator model of the control logic, the SPICE view of the edge path and the GDS of ring_core from its Magic script) into build/. `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, by hand.
+Both build what they need from source (the Verilator model of the control logic, the SPICE view of the edge path, the Icarus images of the real-number model and the GDS of ring_core from its Magic script) into build/. By hand, outside CI: `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, `make flow` runs the OpenROAD flow of the logic alone, `make first_edge` renews flow/first_edge.tcl from the model bench at ss and ff, and `signoff sim signoff/dalpwm.toml trim_sweep --corner tt,ss,ff` gives the step at every trim code for the datasheet, whose plots tools/datasheet_plots.py draws from such runs.
+
+The datasheet is doc/datasheet.md.
 
 ## Tools
 
@@ -74,9 +76,12 @@ Both build what they need from source (the Verilator model of the control logic,
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator, with ngspice's vlnggen script | the control logic inside ngspice |
+| Icarus Verilog 13 | the real-number model, its trim task and logic bench, and the reset test on the RTL with the kit's cell models |
+| OpenROAD flow scripts (ORFS, under FLOW_HOME) with Yosys and OpenROAD | the logic's stock flow on sky130hd, with OpenSTA for slack and power |
 | SKY130 PDK (sky130A) under PDK_ROOT | device models, sky130_fd_sc_hd cell netlists, Magic device generators |
 | Magic, Netgen, KLayout | the ring_core drawing, and the DRC, LVS and extraction that signoff runs |
 | Python 3 with NumPy, pytest | measurement code and its tests |
+| Matplotlib | the datasheet's plots, by hand |
 | make, g++ | builds |
 
-ngspice, Verilator, Magic, Netgen, KLayout, signoff and the PDK come with the machine image, and .ci/run stops with a plain message where one is missing. .ci/run installs make, g++, patch and rsync from Debian where they are absent, and pytest and NumPy from PyPI.
+ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow scripts, Magic, Netgen, KLayout, signoff and the PDK come with the machine image, and .ci/run stops with a plain message where one is missing. .ci/run installs make, g++, patch and rsync from Debian where they are absent, and pytest and NumPy from PyPI.
