@@ -145,12 +145,17 @@ def build_deck(output):
         lines.append(f"v{node} {node}_source 0 pwl({text})")
         lines.append(f"x{node}_buffer {node}_source 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_1")
 
-    din = ([f"d_tapn{k}" for k in (3, 2, 1, 0)] + [f"d_tapp{k}" for k in (3, 2, 1, 0)]
-           + ["d_armed", "d_start_sel1", "d_start_sel0", "d_start_force"]
-           + [f"d_code{b}" for b in range(7, -1, -1)] + ["d_resetb", "d_clkin"])
+    din = ([f"d_counter_tapn{k}" for k in (3, 2, 1, 0)] + [f"d_counter_tapp{k}" for k in (3, 2, 1, 0)]
+           + ["d_armed_control", "d_start_sel1", "d_start_sel0", "d_start_force"]
+           + [f"d_code{b}" for b in range(7, -1, -1)] + ["d_resetb_control", "d_clkin_control"])
     dout = (["d_code_nz"] + [f"d_hsel{i}" for i in (2, 1, 0)] + ["d_match"]
             + [f"d_esel{i}" for i in (2, 1, 0)] + [f"d_ssel{i}" for i in (2, 1, 0)])
     lines += [
+        "",
+        "* the control's own copies of CLKIN, RESETB and armed",
+        "xclkin_control_buffer clkin 0 0 vdd vdd clkin_control sky130_fd_sc_hd__buf_1",
+        "xresetb_control_buffer resetb 0 0 vdd vdd resetb_control sky130_fd_sc_hd__buf_1",
+        "xarmed_buffer armed 0 0 vdd vdd armed_control sky130_fd_sc_hd__buf_1",
         "",
         "* control through d_cosim",
         "* d_cosim hands out vector bits from the most significant one down",
@@ -169,7 +174,9 @@ def build_deck(output):
         "",
         "* edge path",
         "xdut tapp0 tapp1 tapp2 tapp3 tapn0 tapn1 tapn2 tapn3 clkin resetb ssel0 ssel1 ssel2",
-        "+ esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz pwm hold0 hold1 hold2 armed vdd 0 edge_path",
+        "+ esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz",
+        "+ counter_tapp0 counter_tapp1 counter_tapp2 counter_tapp3 counter_tapn0 counter_tapn1 counter_tapn2 counter_tapn3",
+        "+ pwm hold0 hold1 hold2 armed vdd 0 edge_path",
         "cpwm pwm 0 20f",
         "chold0 hold0 0 5f",
         "chold1 hold1 0 5f",

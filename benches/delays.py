@@ -198,7 +198,7 @@ def edge_deck(corner):
     taps = " ".join(f"tapp{tap}" for tap in range(TAPS)) + " " + " ".join(f"tapn{tap}" for tap in range(TAPS))
     lines += [
         f"xedge {taps} clkin_core resetb ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz "
-        "pwm hold0 hold1 hold2 armed vdd 0 edge_path",
+        + " ".join(f"counter_{name}" for name in taps.split()) + " pwm hold0 hold1 hold2 armed vdd 0 edge_path",
         # the hold gates of a stage and their line, the pin and its wire
         *[f"chold{line} hold{line} 0 20f" for line in range(STARTS)],
         "cpwm pwm 0 20f",

@@ -23,8 +23,9 @@ def model(corner):
     modelled = model_sim.widths(path, corner.folder / "model_widths", code, periods)
     step = harness.measure.tester_step(modelled[4][1], modelled[5][1])
 
-    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, settle=harness.SETTLE,
-                           step=STEP)
+    # The empty first period after reset gives the rail 100 ns to settle from the operating point,
+    # which is enough here, so no longer reset is added at this fine step.
+    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, step=STEP)
     measured = run.widths()
     worst = 0.0
     for start in range(3):

@@ -48,7 +48,8 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
      - high
      - Every cell that times a PWM or HOLD edge is a structural kit cell in edge_path, simulated
        as the kit's transistor netlist. One end flop sits behind an edge mux, and PWM is
-       start AND NOT end AND armed AND code_nz, so each edge passes the same pins every period.
+       start AND NOT end AND armed, with code 0 keeping the start flop clear, so each edge
+       passes the same pins every period.
      - function and linearity benches (edge_path in transistors); the routed spread is not
        measured yet (flow not built, see the pending list)
    * - 5

@@ -33,6 +33,17 @@ export PRE_IO_PLACEMENT_TCL = $(FLOW_DIR)/pins.tcl
 
 export NUM_CORES ?= 2
 
-# The tap and CLKIN nets carry edge_path pins and stay as written, so the
-# tree builder gets only the counters' own clock nets.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {control.clock_p control.clock_n}
+# Delay cells time the edge path only. Left to the flow, they turned up in the
+# buffer tree of armed and made the counter resets lift after the first tap edge.
+export DONT_USE_CELLS += \
+    sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+    sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+    sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+    sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+    sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1
+
+# The tap and CLKIN nets carry edge_path pins and stay as written, and every
+# counter takes its clock straight from an edge_path buffer, so the tree
+# builder gets only the control's own copy of CLKIN.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clkin_control}

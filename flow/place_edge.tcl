@@ -1,20 +1,35 @@
 # Matched placement of the edge path, fixed before global placement so that
 # every tap branch and both pulse edges see nearly the same wiring. The tap
 # muxes stand in one column, the p side below the n side, with the 2-input
-# muxes, the pulse flops and the output gate beside them.
+# muxes, their delay cells, the pulse flops and the output gate beside them.
+# The counter buffers stand two to a row at the core's edge, each next to the
+# pin of its tap, so that every tap net carries nearly the same wire.
+
+# The tap cells stand 13.8 um into the core in rows 0 and 2 and 27.6 um into
+# it in rows 1 and 3, so the start and end paths skip both places alike.
 
 # instance, row above the base row, offset from the core's left edge in um
 set edge_placement {
-  {start_mux_p 0 1.0}
-  {end_mux_p   1 1.0}
-  {end_mux_n   2 1.0}
-  {start_mux_n 3 1.0}
-  {start_mux   1 11.6}
-  {end_mux     2 11.6}
-  {start_flop  1 16.6}
-  {end_flop    2 16.6}
-  {pwm_and     2 26.8}
-  {pwm_buffer  2 31.4}
+  {counter_buffer_p0 0 0.0}
+  {counter_buffer_p1 0 2.76}
+  {counter_buffer_p2 1 0.0}
+  {counter_buffer_p3 1 2.76}
+  {counter_buffer_n0 2 0.0}
+  {counter_buffer_n1 2 2.76}
+  {counter_buffer_n2 3 0.0}
+  {counter_buffer_n3 3 2.76}
+  {start_mux_p       0 5.52}
+  {end_mux_p         1 5.52}
+  {end_mux_n         2 5.52}
+  {start_mux_n       3 5.52}
+  {start_mux         1 14.26}
+  {end_mux           2 14.26}
+  {start_delay       1 18.4}
+  {end_delay         2 18.4}
+  {start_flop        1 28.06}
+  {end_flop          2 28.06}
+  {pwm_nand          2 41.86}
+  {pwm_inverter      2 45.54}
 }
 
 set block [ord::get_db_block]

@@ -73,12 +73,25 @@ report_checks -path_delay min -group_path_count 5 -sort_by_slack -scenes fast -f
   > $::env(REPORTS_DIR)/dalpwm_hold_fast.rpt
 
 # reset removal before the first tap edge
+# The control takes armed through buffers that the flow may add to, so the
+# reset pins are gathered over every buffer that armed drives.
 set armed_q [get_pins edges.armed_flop/Q]
-set armed_net [get_nets -of_objects $armed_q]
 set reset_pins {}
-foreach pin [get_pins -of_objects $armed_net] {
-  if { [regexp {/(RESET_B|SET_B)$} [get_full_name $pin]] } {
-    lappend reset_pins $pin
+set nets [list [get_nets -of_objects $armed_q]]
+while { [llength $nets] > 0 } {
+  set net [lindex $nets 0]
+  set nets [lrange $nets 1 end]
+  foreach pin [get_pins -of_objects $net] {
+    set name [get_full_name $pin]
+    if { [regexp {/(RESET_B|SET_B)$} $name] } {
+      lappend reset_pins $pin
+      continue
+    }
+    set cell [get_cells -of_objects $pin]
+    set lib_cell [lindex [get_lib_cells -of_objects $cell] 0]
+    if { [get_property $lib_cell is_buffer] && [get_property $pin direction] == "input" } {
+      lappend nets [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == output"]]
+    }
   }
 }
 if { [llength $reset_pins] < 3 } {
@@ -164,7 +177,7 @@ foreach corner {slow fast} {
   }
   foreach port $tap_ports clock $tap_clocks {
     sta::arrivals_invalid
-    set ends [find_timing_paths -from [get_clocks $clock] -through [get_pins edges.end_flop/Q] \
+    set ends [find_timing_paths -from [get_clocks $clock] -through [get_pins edges.end_flop/Q_N] \
       -fall_to [get_ports PWM] -unconstrained -path_delay max -scenes $corner]
     if { [llength $ends] != 1 } {
       error "no end path from $clock at $corner"

@@ -419,7 +419,7 @@ module dalpwm_model (
         if (!armed)
             start_q <= 1'b0;
         else
-            start_q <= 1'b1;
+            start_q <= code_nz;
 
     always @(posedge end_clock or negedge armed)
         if (!armed)
@@ -439,7 +439,7 @@ module dalpwm_model (
         else
             armed <= 1'b1;
 
-    assign PWM = start_q && !end_q && armed && code_nz;
+    assign PWM = start_q && !end_q && armed;
 
     // hold drivers
     always @(posedge armed) begin

@@ -19,11 +19,14 @@ module dalpwm_control (
     // start draw lfsr, x^16 + x^14 + x^13 + x^11 + 1
     localparam logic [15:0] DRAW_SEED = 16'hACE1;
 
-    // edge counter lfsr, x^6 + x^5 + 1
-    localparam logic [5:0] COUNT_SEED = 6'b000001;
+    // Edge counter lfsr, x^6 + x^5 + 1 with XNOR feedback, so that the seed is
+    // all zeros and every counter bit resets rather than sets. All ones is the
+    // state that it never enters.
+    localparam logic [5:0] COUNT_SEED = 6'b000000;
+    localparam logic [5:0] COUNT_NEVER = 6'b111111;
 
     function automatic logic [5:0] count_step(input logic [5:0] state);
-        return {state[4:0], state[5] ^ state[4]};
+        return {state[4:0], !(state[5] ^ state[4])};
     endfunction
 
     function automatic logic [5:0] count_state(input logic [5:0] edges);
@@ -104,36 +107,76 @@ module dalpwm_control (
     assign target_state = count_state(target);
     assign preset       = (target == 6'd0);
 
-    // edge counters on the end tap
-    logic       clock_p;
-    logic       clock_n;
-    logic [5:0] count_p;
-    logic [5:0] count_n;
-    logic       match_p;
-    logic       match_n;
+    // The compare is made bit by bit and registered one edge ahead, against the
+    // state two edges before the target, because a whole 6-bit compare and the
+    // setup of its flop do not fit in one ring period at the slow corner. The
+    // first edge has no registered compare yet and takes its answer from the
+    // decode. A counter that does not watch the end edge compares with a state
+    // that it never reaches.
+    logic [5:0] before_target;
+    logic [5:0] two_before_target;
+    logic       target_one;
 
-    assign clock_p = TAPP[end_tap];
-    assign clock_n = TAPN[end_tap];
+    assign before_target     = {!(target_state[0] ^ target_state[5]), target_state[5:1]};
+    assign two_before_target = {!(before_target[0] ^ before_target[5]), before_target[5:1]};
+    assign target_one        = (target == 6'd1);
 
-    always_ff @(posedge clock_p or negedge armed)
-        if (!armed) begin
-            count_p <= COUNT_SEED;
-            match_p <= 1'b0;
-        end else begin
-            count_p <= count_step(count_p);
-            match_p <= (count_step(count_p) == target_state);
-        end
+    // Every tap has its own pair of counters, clocked from its buffered copy of
+    // the tap, so that no clock passes a mux in the control. Only the pair on
+    // the end tap can raise a match, so the choice is an OR of registered bits.
+    logic [3:0] match_p;
+    logic [3:0] match_n;
 
-    always_ff @(posedge clock_n or negedge armed)
-        if (!armed) begin
-            count_n <= COUNT_SEED;
-            match_n <= 1'b0;
-        end else begin
-            count_n <= count_step(count_n);
-            match_n <= (count_step(count_n) == target_state);
-        end
+    for (genvar tap = 0; tap < 4; tap++) begin : counters
+        logic       watch_p;
+        logic       watch_n;
+        logic [5:0] expected_p;
+        logic [5:0] expected_n;
+        logic [5:0] count_p;
+        logic [5:0] count_n;
+        logic [5:0] same_p;
+        logic [5:0] same_n;
+        logic       seen_p;
+        logic       seen_n;
+        logic       hit_p;
+        logic       hit_n;
 
-    // the end flop samples on one polarity, so its match comes from the other
-    assign match = preset | (end_on_n ? match_p : match_n);
+        // the end flop samples one polarity, so its match comes from the other
+        assign watch_p    = (end_tap == 2'(tap)) && end_on_n;
+        assign watch_n    = (end_tap == 2'(tap)) && !end_on_n;
+        assign expected_p = watch_p ? two_before_target : COUNT_NEVER;
+        assign expected_n = watch_n ? two_before_target : COUNT_NEVER;
+
+        always_ff @(posedge TAPP[tap] or negedge armed)
+            if (!armed) begin
+                count_p <= COUNT_SEED;
+                same_p  <= 6'b000000;
+                seen_p  <= 1'b0;
+                hit_p   <= 1'b0;
+            end else begin
+                count_p <= count_step(count_p);
+                same_p  <= ~(count_p ^ expected_p);
+                seen_p  <= 1'b1;
+                hit_p   <= seen_p ? &same_p : watch_p && target_one;
+            end
+
+        always_ff @(posedge TAPN[tap] or negedge armed)
+            if (!armed) begin
+                count_n <= COUNT_SEED;
+                same_n  <= 6'b000000;
+                seen_n  <= 1'b0;
+                hit_n   <= 1'b0;
+            end else begin
+                count_n <= count_step(count_n);
+                same_n  <= ~(count_n ^ expected_n);
+                seen_n  <= 1'b1;
+                hit_n   <= seen_n ? &same_n : watch_n && target_one;
+            end
+
+        assign match_p[tap] = hit_p;
+        assign match_n[tap] = hit_n;
+    end
+
+    assign match = preset | (|match_p) | (|match_n);
 
 endmodule

@@ -8,6 +8,8 @@ module edge_path (
     input  wire       match,
     input  wire [2:0] hsel,
     input  wire       code_nz,
+    output wire [3:0] counter_tapp,
+    output wire [3:0] counter_tapn,
     output wire       PWM,
     output wire [2:0] HOLD,
     output wire       armed
@@ -17,12 +19,16 @@ module edge_path (
     wire tie_low;
     wire start_p;
     wire start_n;
+    wire start_edge;
     wire start_clock;
     wire end_p;
     wire end_n;
+    wire end_edge;
     wire end_clock;
     wire start_q;
+    wire start_q_n;
     wire end_q;
+    wire end_q_n;
     wire armed_reset_b;
     wire pwm_gate;
     wire [2:0] hold_gate;
@@ -32,8 +38,21 @@ module edge_path (
         .LO (tie_low)
     );
 
+    // Every tap drives one buffer into its own counters, so that each tap net
+    // carries the same three pins whatever the control makes of its copy.
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_p0 (.A (TAPP[0]), .X (counter_tapp[0]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_p1 (.A (TAPP[1]), .X (counter_tapp[1]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_p2 (.A (TAPP[2]), .X (counter_tapp[2]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_p3 (.A (TAPP[3]), .X (counter_tapp[3]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_n0 (.A (TAPN[0]), .X (counter_tapn[0]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_n1 (.A (TAPN[1]), .X (counter_tapn[1]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_n2 (.A (TAPN[2]), .X (counter_tapn[2]));
+    sky130_fd_sc_hd__clkbuf_4 counter_buffer_n3 (.A (TAPN[3]), .X (counter_tapn[3]));
+
     // start edge mux
-    sky130_fd_sc_hd__mux4_1 start_mux_p (
+    // mux4_2 throughout, because the inputs of mux4_1 differ by up to 24 ps at
+    // the slow corner
+    sky130_fd_sc_hd__mux4_2 start_mux_p (
         .A0 (TAPP[0]),
         .A1 (TAPP[1]),
         .A2 (TAPP[2]),
@@ -43,7 +62,7 @@ module edge_path (
         .X  (start_p)
     );
 
-    sky130_fd_sc_hd__mux4_1 start_mux_n (
+    sky130_fd_sc_hd__mux4_2 start_mux_n (
         .A0 (TAPN[0]),
         .A1 (TAPN[1]),
         .A2 (TAPN[2]),
@@ -53,15 +72,15 @@ module edge_path (
         .X  (start_n)
     );
 
-    sky130_fd_sc_hd__mux2_1 start_mux (
+    sky130_fd_sc_hd__mux2_2 start_mux (
         .A0 (start_p),
         .A1 (start_n),
         .S  (ssel[2]),
-        .X  (start_clock)
+        .X  (start_edge)
     );
 
     // end edge mux
-    sky130_fd_sc_hd__mux4_1 end_mux_p (
+    sky130_fd_sc_hd__mux4_2 end_mux_p (
         .A0 (TAPP[0]),
         .A1 (TAPP[1]),
         .A2 (TAPP[2]),
@@ -71,7 +90,7 @@ module edge_path (
         .X  (end_p)
     );
 
-    sky130_fd_sc_hd__mux4_1 end_mux_n (
+    sky130_fd_sc_hd__mux4_2 end_mux_n (
         .A0 (TAPN[0]),
         .A1 (TAPN[1]),
         .A2 (TAPN[2]),
@@ -81,26 +100,43 @@ module edge_path (
         .X  (end_n)
     );
 
-    sky130_fd_sc_hd__mux2_1 end_mux (
+    sky130_fd_sc_hd__mux2_2 end_mux (
         .A0 (end_p),
         .A1 (end_n),
         .S  (esel[2]),
-        .X  (end_clock)
+        .X  (end_edge)
+    );
+
+    // Both pulse flops take their clock one delay cell behind the mux. The end
+    // flop's match is registered half a ring period ahead on a counter clock that
+    // passes no mux, and at the slow corner its clock-to-Q, the OR of the
+    // matches and the setup need about 0.8 ns more than the half period.
+    sky130_fd_sc_hd__clkdlybuf4s50_1 start_delay (
+        .A (start_edge),
+        .X (start_clock)
+    );
+
+    sky130_fd_sc_hd__clkdlybuf4s50_1 end_delay (
+        .A (end_edge),
+        .X (end_clock)
     );
 
     // pulse flops
-    sky130_fd_sc_hd__dfrtp_1 start_flop (
+    // Code 0 keeps the start flop clear, because its start and end edges are one edge.
+    sky130_fd_sc_hd__dfrbp_1 start_flop (
         .CLK     (start_clock),
-        .D       (tie_high),
+        .D       (code_nz),
         .RESET_B (armed),
-        .Q       (start_q)
+        .Q       (start_q),
+        .Q_N     (start_q_n)
     );
 
-    sky130_fd_sc_hd__dfrtp_1 end_flop (
+    sky130_fd_sc_hd__dfrbp_1 end_flop (
         .CLK     (end_clock),
         .D       (match),
         .RESET_B (armed),
-        .Q       (end_q)
+        .Q       (end_q),
+        .Q_N     (end_q_n)
     );
 
     // armed until the end edge
@@ -118,17 +154,20 @@ module edge_path (
     );
 
     // output
-    sky130_fd_sc_hd__and4b_1 pwm_and (
-        .A_N (end_q),
-        .B   (start_q),
-        .C   (armed),
-        .D   (code_nz),
-        .X   (pwm_gate)
+    // PWM rises on start_q and falls on end_q_n, so the rising edge takes the
+    // flop's rising Q and the gate's falling output, and the falling edge the
+    // opposite pair. The inverter is sized so that the two sums match with the
+    // routed load of the PWM pin.
+    sky130_fd_sc_hd__nand3_2 pwm_nand (
+        .A (start_q),
+        .B (armed),
+        .C (end_q_n),
+        .Y (pwm_gate)
     );
 
-    sky130_fd_sc_hd__buf_4 pwm_buffer (
+    sky130_fd_sc_hd__inv_8 pwm_inverter (
         .A (pwm_gate),
-        .X (PWM)
+        .Y (PWM)
     );
 
     // hold drivers

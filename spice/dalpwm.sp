@@ -9,13 +9,21 @@ xclkin_buffer CLKIN VSS VSS VDD VDD clkin_core sky130_fd_sc_hd__buf_2
 xresetb_buffer RESETB VSS VSS VDD VDD resetb_core sky130_fd_sc_hd__buf_2
 
 xedge TAPP0 TAPP1 TAPP2 TAPP3 TAPN0 TAPN1 TAPN2 TAPN3 clkin_core resetb_core
-+ ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz PWM HOLD0 HOLD1 HOLD2 armed VDD VSS edge_path
++ ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz
++ counter_tapp0 counter_tapp1 counter_tapp2 counter_tapp3 counter_tapn0 counter_tapn1 counter_tapn2 counter_tapn3
++ PWM HOLD0 HOLD1 HOLD2 armed VDD VSS edge_path
+
+* the control's own copies of CLKIN, RESETB and armed
+xclkin_control_buffer clkin_core VSS VSS VDD VDD clkin_control sky130_fd_sc_hd__buf_2
+xresetb_control_buffer resetb_core VSS VSS VDD VDD resetb_control sky130_fd_sc_hd__buf_2
+xarmed_buffer armed VSS VSS VDD VDD armed_control sky130_fd_sc_hd__buf_2
 
 
 * control logic through d_cosim, whose model line the testbench gives
 * vectors are handed out from the most significant bit down
-abridge_in [TAPN3 TAPN2 TAPN1 TAPN0 TAPP3 TAPP2 TAPP1 TAPP0 armed START_SEL1 START_SEL0 START_FORCE
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 resetb_core clkin_core]
+abridge_in [counter_tapn3 counter_tapn2 counter_tapn1 counter_tapn0 counter_tapp3 counter_tapp2 counter_tapp1 counter_tapp0
++ armed_control START_SEL1 START_SEL0 START_FORCE
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 resetb_control clkin_control]
 + [d_tapn3 d_tapn2 d_tapn1 d_tapn0 d_tapp3 d_tapp2 d_tapp1 d_tapp0 d_armed d_start_sel1 d_start_sel0 d_start_force
 + d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_resetb d_clkin] to_logic
 acontrol [d_tapn3 d_tapn2 d_tapn1 d_tapn0 d_tapp3 d_tapp2 d_tapp1 d_tapp0 d_armed d_start_sel1 d_start_sel0 d_start_force
@@ -31,6 +39,7 @@ xcode_nz_buffer a_code_nz VSS VSS VDD VDD code_nz sky130_fd_sc_hd__buf_2
 xhsel2_buffer a_hsel2 VSS VSS VDD VDD hsel2 sky130_fd_sc_hd__buf_2
 xhsel1_buffer a_hsel1 VSS VSS VDD VDD hsel1 sky130_fd_sc_hd__buf_2
 xhsel0_buffer a_hsel0 VSS VSS VDD VDD hsel0 sky130_fd_sc_hd__buf_2
+* the logic top has no match buffer, and this one stands for the control's output gate
 xmatch_buffer a_match VSS VSS VDD VDD match sky130_fd_sc_hd__buf_2
 xesel2_buffer a_esel2 VSS VSS VDD VDD esel2 sky130_fd_sc_hd__buf_2
 xesel1_buffer a_esel1 VSS VSS VDD VDD esel1 sky130_fd_sc_hd__buf_2

@@ -47,13 +47,15 @@ def test_pin_order(netlist):
     assert pins[:8] == ["TAPP0", "TAPP1", "TAPP2", "TAPP3", "TAPN0", "TAPN1", "TAPN2", "TAPN3"]
     assert pins[8:10] == ["CLKIN", "RESETB"]
     assert pins[-6:] == ["HOLD0", "HOLD1", "HOLD2", "armed", "VDD", "VSS"]
-    assert len(pins) == 28
+    assert pins[21:29] == ["counter_tapp0", "counter_tapp1", "counter_tapp2", "counter_tapp3",
+                           "counter_tapn0", "counter_tapn1", "counter_tapn2", "counter_tapn3"]
+    assert len(pins) == 36
 
 
 def test_every_instance_with_its_nets(netlist):
     text = re.sub(r"//[^\n]*", "", SOURCE.read_text())
     instances = re.findall(r"(sky130_fd_sc_hd__\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", text)
-    assert len(instances) == 19
+    assert len(instances) == 29
 
     kit_pins = {}
     for line in netlist.splitlines():
@@ -72,12 +74,13 @@ def test_every_instance_with_its_nets(netlist):
 
 def test_known_rows(netlist):
     lines = netlist.splitlines()
-    assert ("Xend_flop end_clock match armed VSS VSS VDD VDD end_q sky130_fd_sc_hd__dfrtp_1"
+    assert ("Xend_flop end_clock match armed VSS VSS VDD VDD end_q end_q_n sky130_fd_sc_hd__dfrbp_1"
             in lines)
-    assert ("Xpwm_and end_q start_q armed code_nz VSS VSS VDD VDD pwm_gate "
-            "sky130_fd_sc_hd__and4b_1" in lines)
+    assert ("Xpwm_nand start_q armed end_q_n VSS VSS VDD VDD pwm_gate "
+            "sky130_fd_sc_hd__nand3_2" in lines)
     assert ("Xend_mux_n TAPN0 TAPN1 TAPN2 TAPN3 esel0 esel1 VSS VSS VDD VDD end_n "
-            "sky130_fd_sc_hd__mux4_1" in lines)
+            "sky130_fd_sc_hd__mux4_2" in lines)
+    assert "Xcounter_buffer_n2 TAPN2 VSS VSS VDD VDD counter_tapn2 sky130_fd_sc_hd__clkbuf_4" in lines
 
 
 def test_each_kit_cell_copied_once(netlist):
@@ -95,7 +98,7 @@ GARBLED = {
     "bit out of range": (".B   (hsel[2])", ".B   (hsel[3])"),
     "missing pin": ("        .S0 (esel[0]),\n        .S1 (esel[1]),\n        .X  (end_n)",
                     "        .S0 (esel[0]),\n        .X  (end_n)"),
-    "not a kit cell": ("sky130_fd_sc_hd__buf_4 pwm_buffer", "sky130_fd_sc_hd__buf_99 pwm_buffer"),
+    "not a kit cell": ("sky130_fd_sc_hd__inv_8 pwm_inverter", "sky130_fd_sc_hd__inv_99 pwm_inverter"),
     "truncated": (None, None),
 }
 
