@@ -398,21 +398,18 @@ module dalpwm_model (
     // converters, whose TAPN falls as TAPP rises and rises as TAPP falls
     assign TAPN = ~TAPP;
 
-    // edge muxes, each with its lumped path delay ahead of its flop
+    // edge muxes; the start path is lumped ahead of its flop, whose D is static
     wire start_mux = ssel[2] ? TAPN[ssel[1:0]] : TAPP[ssel[1:0]];
     wire end_mux   = esel[2] ? TAPN[esel[1:0]] : TAPP[esel[1:0]];
     logic start_clock;
-    logic end_clock;
 
     always @(start_mux)
         start_clock <= #(start_path[ssel[1:0]]) start_mux;
 
-    always @(end_mux)
-        end_clock <= #(esel[2] ? end_path_n[esel[1:0]] : end_path_p[esel[1:0]]) end_mux;
-
     // pulse flops
     logic start_q;
-    logic end_q;
+    logic end_hit;
+    logic end_q = 1'b0;
     real  stop_delay;
 
     always @(posedge start_clock or negedge armed)
@@ -421,14 +418,28 @@ module dalpwm_model (
         else
             start_q <= code_nz;
 
-    always @(posedge end_clock or negedge armed)
+    // The end flop samples the match at the mux input edge and its answer reaches PWM a whole
+    // end path later. Lumped ahead of the flop, an end path of about 1 ns sampled the match
+    // after the other polarity's edge of the first half lap had already raised it.
+    always @(posedge end_mux or negedge armed)
         if (!armed)
-            end_q <= 1'b0;
+            end_hit <= 1'b0;
         else begin
             if (match)
                 stop_delay = stop_path - (esel[2] ? end_path_n[esel[1:0]] : end_path_p[esel[1:0]]);
-            end_q <= match;
+            end_hit <= match;
         end
+
+    always @(posedge end_hit) begin : end_answer
+        #(esel[2] ? end_path_n[esel[1:0]] : end_path_p[esel[1:0]]);
+        end_q = 1'b1;
+    end
+
+    // a reset inside the end path drops the answer on its way
+    always @(negedge end_hit) begin
+        disable end_answer;
+        end_q = 1'b0;
+    end
 
     // armed until the end edge
     wire armed_reset_b = RESETB && !end_q;

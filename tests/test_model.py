@@ -290,3 +290,19 @@ def test_first_converter_edge_moves_the_start_alone(tmp_path):
         shift = 30 * PS if start == 1 else 0.0
         for code, width in zip(codes, widths):
             assert width == pytest.approx(2 * 150 * PS * code + OFFSET + shift, abs=EXACT), f"start {start} code {code}"
+
+
+def test_end_path_longer_than_the_first_half_lap(tmp_path):
+    # an end path of 1.15 ns is longer than the first half lap after a fast launch (1.11 ns),
+    # so the end flop must take the match at the mux input, not an end path later
+    quick = ring()
+    quick["launch"] = [[80 * PS, 130 * PS] for _ in range(3)]
+    delays = DelaySet(rings={16: quick}, start_path=[1140 * PS] * 3,
+                      end_path={(tap, polarity): 1150 * PS for tap in range(4) for polarity in "pn"},
+                      arm_path=[570 * PS] * 3, stop_path=1500 * PS, dac_offset=DAC_OFFSET)
+    path = delays.write(tmp_path / "long.delays")
+    codes = [1, 4, 8, 12, 64]
+    for start in range(3):
+        widths = forced_widths(path, tmp_path / f"start{start}", 16, codes, start)
+        for code, width in zip(codes, widths):
+            assert width == pytest.approx(2 * 150 * PS * code + 10 * PS - 90 * PS, abs=EXACT), f"start {start} code {code}"

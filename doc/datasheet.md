@@ -49,7 +49,17 @@ CODE, START_FORCE and START_SEL are registered on every CLKIN rise and take effe
 
 The step is trimmed once, at test, at 1.8 V and 27 C. The tester applies codes 8 and 200, measures the average duty of each, computes step = (W200 − W8)/192, and sets TRIM by successive approximation from the top bit: a higher code gives more tail current and a shorter step, so a bit is kept while the step it gives is still at or above 300 ps. Both trim codes end on the start's own tap, so the offset and the start drop out of the step. The model carries the same procedure as its trim task.
 
-STEP_TABLE
+The step of the untrimmed and trimmed ring at 1.8 V and 27 C, from a ring_core block run (ring period over eight, ring_core extracted, trim_dac and rail_reg from their schematics; `signoff sim signoff/dalpwm.toml trim_sweep` on the circuit of commit 3ad633e, which later commits leave unchanged):
+
+| TRIM | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| 0 | 386.3 | 480.0 | 314.0 |
+| 8 | 351.1 | 443.9 | 286.0 |
+| 16 | 325.5 | 420.3 | 264.4 |
+| 24 | 307.2 | 404.8 | 247.4 |
+| 31 | 295.7 | 397.8 | 235.4 |
+
+On tt and ff the procedure reaches 300 ps (TRIM 27 and TRIM 3), and one code moves the step by at most 1.3%. On ss the step stops near 398 ps at TRIM 31 (391.5 ps from the whole circuit, in the trim bench), because the drawn ring's wiring needs about twice the tail current of the first schematic and the stage runs out of headroom there, so an ss part can't be trimmed to 300 ps (see Electrical characteristics).
 
 ![step against trim code](step_trim.png)
 
