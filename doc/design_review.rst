@@ -110,7 +110,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        tap edge (routed HOLD path plus the release and converter delay of the ring_core block
        runs, flow/first_edge.tcl) at both corners and adds the margin to the reported slack. The
        budget is 0.3 ns at the slow corner.
-     - flow bench, slow and fast corners, in the .ci/run of FINALRUN (margins RESET_MARGINS)
+     - flow bench, slow and fast corners, in the .ci/run of commit 5cd2739 (margins 0.84 ns slow, 0.46 ns fast)
    * - 13
      - Routing can buffer one tap's branch to the end mux (a tap is a clock net), adding about
        150 ps (0.5 LSB) on codes that end at that tap while every row passes, because linearity
@@ -120,8 +120,8 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        netlist, and fails when the routed spread exceeds the 30 ps mux and 50 ps path budgets.
        The routed delays are written out, but the model still takes its edge-path delays from
        the transistor netlist before routing.
-     - flow bench in the .ci/run of FINALRUN, which stops on both budgets at the slow corner
-       (SPREADS); the rows and the item edge_path_routing are on the pending list
+     - flow bench in the .ci/run of commit 5cd2739 (end-mux spread 21.7 ps and start against end path 26.7 ps at the slow corner); feeding the routed delays to the model
+       is the item edge_path_routing of the pending list
    * - 14
      - The trimmed step and the supply change are set on the extracted ring, yet the models
        configuration judges them on the schematic. Folded-ring wiring 15% heavier than the
@@ -168,7 +168,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        taken there.
      - production trim in the function, linearity, power and temperature benches, and the dnl
        bench's per-sample trim at 1.8 V and 27 C (bracketing codes 23 and 31 on tt and ss, 0 and
-       8 on ff), in the .ci/run of FINALRUN
+       8 on ff), in the .ci/run of commit 5cd2739
    * - 18
      - Once ring_core is drawn, a slip planted in ring_stage.sp or tap_conv.sp changes nothing
        that the benches simulate, because they run the extraction of the Magic script.
@@ -176,9 +176,10 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
      - The model-moving circuit fault is to land in what the benches simulate: a block that is
        still a schematic, or the drawn core in its script and netlist alike.
      - the layout fault tap_on_wrong_stage is planted in the script and caught by LVS in
-       signoff/ring.toml; the model-moving circuit fault trim_bus_reversed lands in the macro
+       signoff/ring.toml; the model-moving circuit fault trim_bits_swapped lands in the macro
        netlist, which the whole circuit simulates and the model's block runs do not, and moves
-       model.code64_error_lsb, caught by model_agreement in the .ci/run of FINALRUN
+       model.code64_error_lsb; it waits on the pending list (fault_model_circuit) because
+       model_agreement, which catches it, is still missed at ss
    * - 19
      - CI time was not shown, and the supply bench brought back a transistor trim search per
        temperature.

@@ -42,7 +42,7 @@ CODE, START_FORCE and START_SEL are registered on every CLKIN rise and take effe
 |---|---|
 | CLKIN | 10 MHz |
 | CODE, START_FORCE, START_SEL setup to CLKIN rising | half a period in the benches |
-| CLKIN rising to PWM rising | TIMING_RISE |
+| CLKIN rising to PWM rising, tt | 2.09 ns (model on the block runs of the model bench, same run) |
 | Widest pulse, code 255 at a 300 ps step | 76.5 ns |
 
 ## Trim
@@ -65,15 +65,37 @@ On tt and ff the procedure reaches 300 ps (TRIM 27 and TRIM 3), and one code mov
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+Figures from the .ci/run of commit 5cd2739 (clean clone, empty HOME). ring_core is simulated from its C-only extraction, trim_dac and rail_reg from their schematics, and the edge path as the kit's transistor netlists, so "extracted" below means the whole circuit on the extracted ring. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Every part is trimmed at 1.8 V and 27 C on its own process and then run at the corner's supply and temperature with that code.
+
+| Parameter | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Trim code picked by the procedure | 27 | 31 | 3 | | trim bench, extracted |
+| Trimmed step at 1.8 V and 27 C (ps) | 300.8 | 391.4 | 301.9 | 288 to 312 | trim bench, extracted |
+| Step at the corner with that code (ps) | 300.8 | 459.1 | 277.8 | | function bench, extracted |
+| Offset, W8 − 8 × step (ps) | −44 | −196 | 19 | | function bench, extracted |
+| Bad periods of the function run | 0 | 4 | 0 | 0 | function bench, extracted |
+| Worst distance from the line through codes 4 and 200 (LSB) | 0.342 | 0.858 | 0.431 | 0.5 at tt, 1 | linearity bench, extracted |
+| Step change from 1.62 V to 1.98 V, worst of −40 C and 125 C (%) | 1.97 | 1.73 | 2.16 | 3 | supply bench, extracted |
+| Step change from 27 C to −40 C or 125 C at 1.8 V (%) | 11.4 | 15.7 | 8.7 | 20 (stretch) | temperature bench, extracted |
+| DNL, worst of 30 mismatch samples (LSB) | 0.167 | no value | 0.103 | 0.5 | dnl bench, model, in the .ci/run of commit 0f4c1b3 |
+| Codes that do not rise, 30 samples | 0 | no value | 0 | 0 | dnl bench, model, in the .ci/run of commit 0f4c1b3 |
+| Model against transistors, code 64 (LSB) | 0.18 | 1.43 | 0.49 | 0.5 | model bench, model and extracted |
+| Rail amplifier phase margin, held ring, worse of TRIM 0 and 31 (deg) | 82.4 | 89.4 | 76.6 | 55 | rail_loop deck, extracted ring |
+| VRAIL settled after a supply ramp (V) | 1.4477 | 1.4480 | 1.4463 | 1.44 to 1.46 | rail_startup deck, extracted ring |
+
+At ss, 1.62 V and −40 C the ring gives 459 ps a step at TRIM 31, so codes from about 205 up last longer than a CLKIN period. Those codes swallow the next period's pulse, the function run counts four bad periods, and the model's DNL over 256 codes has no value there. The rows that are missed are listed, with their causes and attempts, in the project's pending list.
+
+DNL and INL of mismatch sample 1 at tt, from the dnl bench in the .ci/run of commit 0f4c1b3 (model over 256 codes, 48 periods each, LFSR starts):
 
 ![DNL and INL](dnl_inl.png)
+
+The step against temperature at 1.8 V, trimmed at 27 C, from the temperature bench of the same run:
 
 ![step against temperature](step_temperature.png)
 
 ## Power
 
-POWER_TEXT
+At code 128, 10 MHz CLKIN, tt and TRIM 27 the analog supply VDDA draws 3.03 mA, 5.45 mW (power bench, extracted, same run), over the specification's 4 mW. The ring's eight tails carry about 320 uA each at that code, because the drawn ring carries 18 to 20 fF of wiring on every node. The logic's power reported by OpenSTA after the stock flow is 3.24 mW at the typical library, with the taps toggling without a break, which overstates it, because the ring runs only for the pulse of each period.
 
 ## Layout
 
@@ -81,4 +103,4 @@ ring_core, the eight stages, four converters and four dummy converters with the 
 
 ![ring_core](ring_core_layout.png)
 
-LAYOUT_TEXT
+The routed logic (flow bench, same run) has no routing violation, 0.041 ns of worst slack at the slow library and 0.130 ns at the fast one with a 5% derate, a routed spread of 21.7 ps over the eight end-mux inputs and 26.7 ps between the start and end paths at the slow corner, and a reset-removal margin of 0.84 ns at the slow corner (budget 0.3 ns).
