@@ -63,7 +63,7 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints, 
 | fine, 30 samples, in all | 139 | | |
 | flow (two threads) | 239 | | |
 
-That .ci/run took 48.5 minutes of wall time on 8 cores, over the 45-minute budget; 13 minutes of it were the rerun of the model-moving fault, which the configuration has left out since. A later .ci/run of commit 0f4c1b3 was still running when these notes were written.
+That .ci/run took 48.5 minutes of wall time on 8 cores, over the 45-minute budget; 13 minutes of it were the rerun of the model-moving fault, which the configuration has left out since. A later .ci/run of commit 0f4c1b3 on a clean clone with an empty HOME ended with exit 0 (SIGNOFF OPEN for dalpwm with its faults passing, SIGNOFF PASS for ring) in 45.0 minutes, with the same model figures and with the dnl figures given above; its whole-circuit benches took 1500 to 1650 s of CPU where the earlier run took about 950 s.
 
 ## Commands
 
