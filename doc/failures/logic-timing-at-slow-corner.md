@@ -4,4 +4,4 @@ The first routed logic missed setup by 2.34 ns at the slow library (ss, 1.60 V, 
 
 The control now has a pair of counters on every tap, clocked from a buffered copy of the tap, so no clock passes a mux. Each compares its state with the target bit by bit one edge ahead, and only the end tap's pair can match, so the match is an OR of registered bits. The counters reset to all zeros with XNOR feedback, because a set-type flop was 1.45 ns clock to Q at slow. In edge_path both pulse flops are the same cell behind identical delay buffers, PWM is a NAND of the start flop, armed and the end flop's inverted output followed by an inverter sized for equal edges, and code 0 keeps the start flop clear in place of a fourth gate input. The muxes are mux4_2 and mux2_2, whose inputs differ by 10 ps.
 
-The flow (make flow) then gave 0.041 ns of slow setup slack, 0.121 ns at the fast corner, 21.7 ps of end-mux spread and 22.5 ps between start and end path at slow, with the first-edge placeholders of 0.20 and 0.12 ns in the reset check. The eight counters raise the logic power from 1.05 mW to 3.24 mW (OpenSTA, typical library, taps toggling without a break). The slow setup slack and reset margin are thin.
+The flow bench in the .ci/run of commit 0f4c1b3 then gave 0.041 ns of slow setup slack, 0.130 ns at the fast corner, 21.7 ps of end-mux spread and 26.7 ps between start and end path, and reset-removal margins of 0.84 ns (slow, budget 0.3 ns) and 0.46 ns (fast) with the first-edge figures of flow/first_edge.tcl. The eight counters raise the logic power from 1.05 mW to 3.24 mW (OpenSTA, typical library, taps toggling without a break). The slow setup slack is thin.
