@@ -23,8 +23,9 @@ build/cosim/dalpwm_cosim.so: rtl/dalpwm_cosim.sv rtl/dalpwm_control.sv
 		|| (cat vlnggen.log; false)
 	@test -f $@ || (cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; false)
 
-build/spice/edge_path.sp: rtl/edge_path.sv tools/edge_path_spice.py
-	$(PYTHON) tools/edge_path_spice.py --source rtl/edge_path.sv --output $@
+# the transistor view carries the routed wires of the flow (make edge_wires)
+build/spice/edge_path.sp: rtl/edge_path.sv tools/edge_path_spice.py flow/edge_wires.txt
+	$(PYTHON) tools/edge_path_spice.py --source rtl/edge_path.sv --wires flow/edge_wires.txt --output $@
 
 build/smoke/cosim_smoke.sp: benches/cosim_smoke.py
 	$(PYTHON) benches/cosim_smoke.py --output $@
@@ -122,3 +123,10 @@ reset_test:
 first_edge: all
 	-signoff sim signoff/dalpwm.toml model --corner ss,ff --out build/first_edge
 	$(PYTHON) tools/first_edge.py --runs build/first_edge --output flow/first_edge.tcl
+
+# the routed wire of every edge_path net from the flow's SPEF, for the transistor view; the file is
+# committed, and the flow bench fails when its own route no longer matches it
+.PHONY: edge_wires
+edge_wires: flow
+	$(PYTHON) tools/edge_wires.py --spef build/flow/results/sky130hd/dalpwm_logic/base/6_final.spef \
+		--source rtl/edge_path.sv --output flow/edge_wires.txt

@@ -9,8 +9,12 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import edge_wires  # noqa: E402
+from edge_path_spice import NetlistError  # noqa: E402
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 EDGE_PATH = ROOT / "rtl" / "edge_path.sv"
+EDGE_WIRES = ROOT / "flow" / "edge_wires.txt"
 STAGE = Path("sky130hd") / "dalpwm_logic" / "base"
 CORNERS = ("slow", "fast")
 STARTS = (0, 1, 2)
@@ -269,6 +273,17 @@ def read(path):
     return path.read_text()
 
 
+def stale_wires(spef, source, committed):
+    """Differences between this route's edge_path wires and the committed wire file, which the
+    transistor view of edge_path (and with it the model and the whole-circuit benches) carries."""
+    try:
+        return [f"wire file is stale: {problem} (make edge_wires)"
+                for problem in edge_wires.stale_nets(edge_wires.parse_wires(committed),
+                                                     edge_wires.edge_wires(spef, source))]
+    except (edge_wires.WireError, NetlistError) as error:
+        raise FlowError(str(error)) from None
+
+
 def run_flow(folder):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
@@ -306,6 +321,7 @@ def judge(folder):
 
     problems = check_edge_path(edge_path_cells(read(EDGE_PATH)), netlist(read(results / "1_2_yosys.v")),
                                netlist(read(results / "6_final.v")))
+    problems += stale_wires(read(results / "6_final.spef"), read(EDGE_PATH), read(EDGE_WIRES))
     if end_spread > END_SPREAD_LIMIT_PS:
         problems.append(f"end mux spread {end_spread:.1f} ps is over {END_SPREAD_LIMIT_PS:g} ps")
     if start_end > START_END_LIMIT_PS:

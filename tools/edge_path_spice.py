@@ -4,6 +4,11 @@
 The subcircuit's pins are the module's ports in declaration order, each bus
 expanded from bit 0 up without brackets (TAPP[0] becomes TAPP0), followed by
 VDD and VSS. Every kit cell gets VPWR and VPB on VDD, VGND and VNB on VSS.
+
+With --wires, each net of the routed wire file (tools/edge_wires.py) is drawn as
+a pi: half its wire capacitance at its source (the input port, or the one kit
+cell output on it), half at its loads, and between them the resistance that
+gives the routed Elmore delay, 2 x delay / capacitance.
 """
 
 import argparse
@@ -14,6 +19,9 @@ from pathlib import Path
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_PREFIX = "sky130_fd_sc_hd__"
+# output pins of the kit's standard cells
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
+WIRE_SUFFIX = "_wire"
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 IDENT = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -135,7 +143,62 @@ def read_kit(path):
     return cells
 
 
-def write_spice(source, output, kit_path, module="edge_path"):
+def read_wires(path):
+    """{net: (capacitance in F, Elmore delay in s)} of a wire file written by tools/edge_wires.py."""
+    wires = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            capacitance, delay = float(fields[1]) * 1e-15, float(fields[2]) * 1e-12
+        except ValueError:
+            raise NetlistError(f"{path} line {number} is garbled: {line!r}") from None
+        if capacitance <= 0 or delay < 0 or fields[0] in wires:
+            raise NetlistError(f"{path} line {number} is not a new net with a positive capacitance")
+        wires[fields[0]] = (capacitance, delay)
+    if not wires:
+        raise NetlistError(f"{path} has no nets")
+    return wires
+
+
+def wire_lines(wires, rows, inputs, known):
+    """Rewire the rows for each wire's pi and return its elements.
+
+    rows is a list of [instance, cell, [(pin, net)]] that is changed in place; known maps each
+    net's lower-case spelling to the net."""
+    lines = []
+    for net, (capacitance, delay) in sorted(wires.items()):
+        if known.get(net.lower()) != net:
+            raise NetlistError(f"wire file net {net} is not a net of the module")
+        far = net + WIRE_SUFFIX
+        if far.lower() in known:
+            raise NetlistError(f"wire node {far} collides with a net")
+        drivers = [(row, index) for row in rows for index, (pin, each) in enumerate(row[2])
+                   if each == net and pin in OUTPUT_PINS]
+        if net in inputs:
+            if drivers:
+                raise NetlistError(f"input {net} is also driven by {drivers[0][0][0]}")
+            # the port is the source, the cell pins move to the far node
+            for row in rows:
+                row[2] = [(pin, far if each == net else each) for pin, each in row[2]]
+            source, load = net, far
+        else:
+            if len(drivers) != 1:
+                raise NetlistError(f"net {net} has {len(drivers)} cell outputs on it")
+            row, index = drivers[0]
+            row[2][index] = (row[2][index][0], far)
+            source, load = far, net
+        resistance = 2 * delay / capacitance
+        lines += [f"Cwire_{net}_source {source} VSS {capacitance / 2:.6g}",
+                  f"Rwire_{net} {source} {load} {max(resistance, 1e-3):.6g}",
+                  f"Cwire_{net}_load {load} VSS {capacitance / 2:.6g}"]
+    return lines
+
+
+def write_spice(source, output, kit_path, module="edge_path", wires_path=None):
     ports, nets, instances = parse_module(Path(source).read_text(), module)
     kit = read_kit(kit_path)
 
@@ -160,6 +223,7 @@ def write_spice(source, output, kit_path, module="edge_path"):
     ]
     used = []
     names = set()
+    rows = []
     for cell, name, pins in instances:
         if not cell.startswith(KIT_PREFIX) or cell not in kit:
             raise NetlistError(f"{name}: {cell} is not a {KIT_PREFIX} cell")
@@ -175,12 +239,23 @@ def write_spice(source, output, kit_path, module="edge_path"):
         row = []
         for pin in kit[cell]["pins"]:
             if pin in SUPPLY_PINS:
-                row.append(SUPPLY_PINS[pin])
+                row.append((pin, SUPPLY_PINS[pin]))
             else:
-                row.append(resolve_net(nets, name, *pins[pin]))
-        lines.append(f"X{name} {' '.join(row)} {cell}")
+                row.append((pin, resolve_net(nets, name, *pins[pin])))
+        rows.append([name, cell, row])
         if cell not in used:
             used.append(cell)
+
+    wiring = []
+    if wires_path is not None:
+        inputs = {bit for direction, name, bounds in ports if direction == "input" for bit in bit_names(name, bounds)}
+        wiring = wire_lines(read_wires(wires_path), rows, inputs, seen)
+        lines[0] += f" and {wires_path}"
+    for name, cell, row in rows:
+        lines.append(f"X{name} {' '.join(net for _, net in row)} {cell}")
+    if wiring:
+        lines.append("* routed wires, each as a pi")
+        lines += wiring
     lines.append(f".ends {module}")
 
     for cell in used:
@@ -197,6 +272,7 @@ def main():
     parser.add_argument("--source", default="rtl/edge_path.sv")
     parser.add_argument("--output", default="build/spice/edge_path.sp")
     parser.add_argument("--kit", help="kit cell netlist (default: from $PDK_ROOT)")
+    parser.add_argument("--wires", help="routed wire file from tools/edge_wires.py")
     args = parser.parse_args()
 
     kit_path = args.kit
@@ -207,7 +283,7 @@ def main():
         kit_path = os.path.join(pdk_root, KIT_SPICE)
 
     try:
-        pins, instances = write_spice(args.source, args.output, kit_path)
+        pins, instances = write_spice(args.source, args.output, kit_path, wires_path=args.wires)
     except (NetlistError, OSError) as error:
         sys.exit(f"edge_path_spice: {error}")
     print(f"{args.output}: {len(instances)} instances, {len(pins)} pins")
