@@ -123,7 +123,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        transistor view of edge_path, so the model's edge-path block runs and every
        whole-circuit bench carry it; the flow bench fails when its own route no longer
        matches the committed file.
-     - flow bench in the .ci/run of commit 5cd2739 (end-mux spread 21.7 ps and start against end path 26.7 ps at the slow corner); the wire file was made from the route of that run's flow bench, and the edge-path block run at tt with it gives start paths of 1052 to 1055 ps and end paths of 1043 to 1049 ps (997 to 1006 ps before)
+     - flow bench in the .ci/run of commit 5cd2739 (end-mux spread 21.7 ps and start against end path 26.7 ps at the slow corner); the wire file was made from the route of that run's flow bench; the model bench at tt through signoff sim on the commit that added the wires gave the same agreement as before (0.185 LSB against 0.183), with every width 16 ps shorter on the model and the transistors alike
    * - 14
      - The trimmed step and the supply change are set on the extracted ring, yet the models
        configuration judges them on the schematic. Folded-ring wiring 15% heavier than the

@@ -143,10 +143,10 @@ def read_kit(path):
     return cells
 
 
-def read_wires(path):
+def parse_wires(text):
     """{net: (capacitance in F, Elmore delay in s)} of a wire file written by tools/edge_wires.py."""
     wires = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
@@ -155,12 +155,12 @@ def read_wires(path):
                 raise ValueError
             capacitance, delay = float(fields[1]) * 1e-15, float(fields[2]) * 1e-12
         except ValueError:
-            raise NetlistError(f"{path} line {number} is garbled: {line!r}") from None
+            raise NetlistError(f"line {number} of the wire file is garbled: {line!r}") from None
         if capacitance <= 0 or delay < 0 or fields[0] in wires:
-            raise NetlistError(f"{path} line {number} is not a new net with a positive capacitance")
+            raise NetlistError(f"line {number} of the wire file is not a new net with a positive capacitance")
         wires[fields[0]] = (capacitance, delay)
     if not wires:
-        raise NetlistError(f"{path} has no nets")
+        raise NetlistError("the wire file has no nets")
     return wires
 
 
@@ -249,7 +249,7 @@ def write_spice(source, output, kit_path, module="edge_path", wires_path=None):
     wiring = []
     if wires_path is not None:
         inputs = {bit for direction, name, bounds in ports if direction == "input" for bit in bit_names(name, bounds)}
-        wiring = wire_lines(read_wires(wires_path), rows, inputs, seen)
+        wiring = wire_lines(parse_wires(Path(wires_path).read_text()), rows, inputs, seen)
         lines[0] += f" and {wires_path}"
     for name, cell, row in rows:
         lines.append(f"X{name} {' '.join(net for _, net in row)} {cell}")
