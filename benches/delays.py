@@ -137,7 +137,9 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
 
 # each end mux input once, with a start on another tap so that the start edge never clocks the end flop
 EDGE_CASES = [((tap + 1) % STARTS, tap, polarity) for tap in range(TAPS) for polarity in ("p", "n")]
-EDGE_PERIOD = 7e-9
+# the selects change a quarter period before CLKIN, which must come after the previous stop path
+# (2.8 ns at ss with the routed armed wire) has taken armed low
+EDGE_PERIOD = 9e-9
 EDGE_FIRST = 6e-9
 START_EDGE_AT = 1.5e-9
 END_EDGE_AT = 3e-9
