@@ -17,30 +17,30 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 5cd2739 on 2026-12-24, with an empty HOME. It ran `signoff run` on signoff/dalpwm.toml (SIGNOFF OPEN) and on signoff/ring.toml (SIGNOFF PASS). ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics, so "extracted" means the whole circuit on the extracted ring. The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). Every bench but trim takes its trim code from the model's trim task on ring_core block runs at 1.8 V and 27 C on its process corner, and the trim bench runs the tester's procedure on the whole circuit; both pick TRIM 27, 31 and 3.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a805f3b on 2026-12-24, with an empty HOME and nothing beside the clone (so signoff's lock check had no lock to compare and said N/A; `signoff lock` in the working tree passes). It ran `signoff run` on signoff/dalpwm.toml (SIGNOFF OPEN) and on signoff/ring.toml (SIGNOFF PASS). ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics, so "extracted" means the whole circuit on the extracted ring. The transistor view of edge_path carries the routed wire of every net from the flow (flow/edge_wires.txt). The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). Every bench but trim takes its trim code from the model's trim task on ring_core block runs at 1.8 V and 27 C on its process corner, and the trim bench runs the tester's procedure on the whole circuit; both pick TRIM 27, 31 and 3.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_tt, function_corners (bad periods), extracted | 0 | 0 | 4 | 0 | tt and ff met, ss missed |
-| linearity_tt, linearity_corners (LSB), extracted | 0.5 at tt, 1 at every corner | 0.342 | 0.858 | 0.431 | met |
-| step_trimmed (ps), extracted | 288 to 312 | 300.8 | 391.4 | 301.9 | tt and ff met, ss missed |
-| step_supply (%), −40 C / 125 C, extracted | 3 | 1.97 / 1.39 | 1.73 / 1.71 | 2.16 / 1.36 | met |
+| linearity_tt, linearity_corners (LSB), extracted | 0.5 at tt, 1 at every corner | 0.377 | 0.900 | 0.453 | met |
+| step_trimmed (ps), extracted | 288 to 312 | 300.2 | 391.3 | 301.1 | tt and ff met, ss missed |
+| step_supply (%), −40 C / 125 C, extracted | 3 | 1.80 / 1.14 | 1.75 / 1.39 | 1.95 / 1.22 | met |
 | ring_step_supply (%), ring_core alone, extracted | 3 | at most 2.89 | | | met |
 | rail_phase_margin (deg) | 55 | 82.4 | 89.4 | 76.6 | met |
-| analog_power (mW), extracted | 4 | 5.45 | | | missed |
-| dnl (LSB), model, 30 samples | 0.5 | 2.716 (0.167 in the run of commit 0f4c1b3, after the model fix) | no value | 0.103 | tt missed in one sample through a model fault since mended, ss has no value |
+| analog_power (mW), extracted | 4 | 5.48 | | | missed |
+| dnl (LSB), model, 30 samples | 0.5 | 0.168 | no value | 0.106 | tt and ff met, ss has no value |
 | monotonic (codes), model, 30 samples | 0 | 0 | no value | 0 | ss has no value |
-| model_agreement (LSB), model against extracted | 0.5 | 0.18 | 1.43 | 0.49 | tt and ff met, ss missed |
+| model_agreement (LSB), model against extracted | 0.5 | 0.17 | 1.43 | 0.48 | tt and ff met, ss missed |
 | logic_bench (failures), logic_reset (unknown outputs) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 | 0, 0.041 ns, 0.130 ns | | | met |
 | logic_power (mW), stretch, OpenSTA | reported | 3.24 | | | printed |
-| history_width (LSB), own row | 0.1 | 0.288 | no value | 0.006 | missed |
-| history_rail (mV), own row | 1 | 10.16 | 27.28 | 4.70 | missed |
+| history_width (LSB), own row | 0.1 | 0.259 | no value | 0.025 | missed |
+| history_rail (mV), own row | 1 | 10.32 | 27.86 | 4.35 | missed |
 | tail_headroom (mV), own row | at least 50 | 4.3 | −55.2 | 124.2 | missed at tt and ss |
 | rail_history_spread (mV), own row | 1 | 7.13 | 9.28 | 5.60 | missed |
 | rail_startup_level (V), own row | 1.44 to 1.46 | 1.4477 | 1.4480 | 1.4463 | met |
 | rail_startup_ring (edges), own row | at least 4 | 8 | 5 | 10 | met |
-| step_temperature (%), stretch, extracted | 20 | 11.4 | 15.7 | 8.7 | met |
+| step_temperature (%), stretch, extracted | 20 | 11.6 | 15.6 | 8.7 | met |
 | fine_step_error (LSB, 3 sigma of 30 samples), stretch, schematic | 0.25 | 0.603 | | | missed, gates nothing |
 | ring_core DRC, LVS, extraction | | | | | pass (ring.toml) |
 
@@ -52,18 +52,18 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints, 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| function | 983 | 942 | 955 |
-| linearity | 617 | 674 | 559 |
-| trim | 548 | 568 | 676 |
-| temperature | 453 | 480 | 482 |
-| model | 423 | 439 | 401 |
-| power | 335 | | |
-| supply, −40 C / 125 C | 335 / 291 | 380 / 331 | 357 / 340 |
-| dnl, 30 samples, in all | 1113 | 467 | 1108 |
-| fine, 30 samples, in all | 139 | | |
-| flow (two threads) | 239 | | |
+| function | 1523 | 1290 | 1322 |
+| linearity | 987 | 919 | 863 |
+| trim | 894 | 830 | 913 |
+| temperature | 644 | 599 | 642 |
+| model | 489 | 444 | 451 |
+| power | 516 | | |
+| supply, −40 C / 125 C | 456 / 418 | 466 / 377 | 508 / 409 |
+| dnl, 30 samples, in all | 1404 | 775 | 1429 |
+| fine, 30 samples, in all | 165 | | |
+| flow (two threads) | 316 | | |
 
-That .ci/run took 48.5 minutes of wall time on 8 cores, over the 45-minute budget; 13 minutes of it were the rerun of the model-moving fault, which the configuration has left out since. A later .ci/run of commit 0f4c1b3 on a clean clone with an empty HOME ended with exit 0 (SIGNOFF OPEN for dalpwm with its faults passing, SIGNOFF PASS for ring) in 45.0 minutes, with the same model figures and with the dnl figures given above; its whole-circuit benches took 1500 to 1650 s of CPU where the earlier run took about 950 s.
+That .ci/run took 48.1 minutes (2883 s) of wall time on 8 cores, over the 45-minute budget, and it is listed as ci_wall_time in signoff/pending. With every core busy, each run takes about 1.5 times the CPU time that the same bench took in a run of commit 5cd2739 (function about 950 s a corner there). The first .ci/run of this tree's edge-path wiring, on commit 5b37551, failed: at ss the edge-path block run found no HOLD rise in its window, because the routed armed wire lengthens the stop path to 2.6 ns there and the bench changed its selects before armed fell. Its period went from 7 to 9 ns in commit a805f3b.
 
 ## Commands
 
