@@ -12,7 +12,78 @@ sys.path.insert(0, str(ROOT / "tools"))
 import edge_wires  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "edge_wires"
-SPEF = (CASE / "small.spef").read_text()
+# a hand-written routed view of small.sv: a port into a buffer over two resistors, the buffer
+# into an inverter with a coupling capacitance, the inverter to an output port, and a net that
+# reaches no edge_path pin
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 TAP[1]
+*2 edges\\.middle
+*3 PWM
+*4 edges\\.first
+*5 edges\\.second
+*6 other
+*7 logic_flop
+
+*PORTS
+TAP[1] I
+PWM O
+
+*D_NET *1 0.003
+*CONN
+*P TAP[1] I
+*I *4:A I *D sky130_fd_sc_hd__buf_2
+*CAP
+1 TAP[1] 0.001
+2 *1:1 0.001
+3 *4:A 0.001
+*RES
+1 TAP[1] *1:1 100
+2 *1:1 *4:A 200
+*END
+
+*D_NET *2 0.002
+*CONN
+*I *4:X O *D sky130_fd_sc_hd__buf_2
+*I *5:A I *D sky130_fd_sc_hd__inv_2
+*CAP
+1 *4:X 0.0005
+2 *5:A 0.001
+3 *5:A *6:2 0.0005
+*RES
+1 *4:X *5:A 300
+*END
+
+*D_NET *3 0.001
+*CONN
+*I *5:Y O *D sky130_fd_sc_hd__inv_2
+*P PWM O
+*CAP
+1 *5:Y 0.0005
+2 PWM 0.0005
+*RES
+1 *5:Y PWM 50
+*END
+
+*D_NET *6 0.004
+*CONN
+*P other I
+*I *7:A I *D sky130_fd_sc_hd__buf_2
+*CAP
+1 other 0.004
+*RES
+*END
+"""
 SOURCE = (CASE / "small.sv").read_text()
 
 
