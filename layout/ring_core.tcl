@@ -611,7 +611,7 @@ for {set stage 0} {$stage < 8} {incr stage} {
     place ring_stage $x $y_stage [expr {$flip > 0 ? "" : "h"}]
 
     # the converter is turned upside down, so that its input gates face the loads
-    place tap_conv $x $y_top [expr {$flip > 0 ? "v" : "180"}]
+    if {$stage in $taps} {place tap_conv $x $y_top [expr {$flip > 0 ? "v" : "180"}]}
 
     # hold and tail bias from the channel
     set hold [expr {[dict exists $holds $stage] ? [dict get $holds $stage] : "VSS"}]
@@ -624,6 +624,7 @@ for {set stage 0} {$stage < 8} {incr stage} {
     }
 
     # converter bias above the row, and the tap outputs to the top edge
+    if {$stage ni $taps} continue
     foreach side {-1 1} {
         set xn [expr {$x + $side * [dict get $half_spines VBC]}]
         rect m3 [expr {$xn - 0.2}] $y_top [expr {$xn + 0.2}] [expr {$y_vbc + 0.2}]
@@ -638,6 +639,11 @@ for {set stage 0} {$stage < 8} {incr stage} {
             dict set ports $net [list m3 [expr {$xn - 0.2}] [expr {$height - 0.4}] [expr {$xn + 0.2}] $height]
         }
     }
+}
+
+# converter rails run on over the odd stages, which carry no converter
+foreach y [list [expr {$y_top - 0.5}] [expr {$y_top - $half_tap}] $conv_vss] {
+    rect m1 [expr {$x_first - $half_pitch}] [expr {$y - 0.3}] [expr {$row_end}] [expr {$y + 0.3}]
 }
 
 # ground strap beyond the row joins both ground rails, the tie track and the shields

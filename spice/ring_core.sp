@@ -10,16 +10,13 @@ xs5 p4 n4 p5 n5 VSS VBN VRAIL VSS ring_stage
 xs6 p5 n5 p6 n6 VSS VBN VRAIL VSS ring_stage
 xs7 p6 n6 p7 n7 VSS VBN VRAIL VSS ring_stage
 
-* tap converters
+* tap converters, even stages only
+* Every LSB interval, and every half-lap share of it, is one odd and one even stage.
+* Odd stages must match each other and even stages each other, and no width sees an
+* odd-even difference, so dummy converters on the odd stages would only add power and wire.
 xt0 p0 n0 TAPP0 TAPN0 VBC VDD VSS tap_conv
 xt1 p2 n2 TAPP1 TAPN1 VBC VDD VSS tap_conv
 xt2 p4 n4 TAPP2 TAPN2 VBC VDD VSS tap_conv
 xt3 p6 n6 TAPP3 TAPN3 VBC VDD VSS tap_conv
-
-* dummy converters
-xd1 p1 n1 dp1 dn1 VBC VDD VSS tap_conv
-xd3 p3 n3 dp3 dn3 VBC VDD VSS tap_conv
-xd5 p5 n5 dp5 dn5 VBC VDD VSS tap_conv
-xd7 p7 n7 dp7 dn7 VBC VDD VSS tap_conv
 
 .ends ring_core
