@@ -64,7 +64,7 @@ set strip_gap 0.5
 set strip_space 0.6
 set spine_pitch 0.7
 set channel_pitch 0.8
-set link_pitch 1.0
+set link_pitch 1.55
 
 proc g {v} {expr {round($v * 200.0) / 200.0}}
 
@@ -113,17 +113,6 @@ proc finger {dev} {
     return [list $wf [expr {double([dict get $s l])}] [dict get $s nf]]
 }
 
-# two devices with equal fingers, interleaved abba around a shared source
-proc interleave {a b} {
-    set nf [lindex [finger $a] 2]
-    if {[finger $a] ne [finger $b]} {error "$a and $b must have equal sizes"}
-    set fingers {}
-    if {$nf % 2} {lappend fingers $a $b; set nf [expr {$nf - 1}]; set unit [list $b $a $a $b]} \
-    else {set unit [list $a $b $b $a]}
-    for {set i 0} {$i < $nf / 2} {incr i} {set fingers [concat $fingers $unit]}
-    return $fingers
-}
-
 # two devices side by side, mirrored about the axis
 proc mirrored {a b} {
     if {[finger $a] ne [finger $b]} {error "$a and $b must have equal sizes"}
@@ -132,8 +121,8 @@ proc mirrored {a b} {
 }
 
 # diffusion nets left to right
-proc diffusion {fingers} {
-    foreach first {0 2} {
+proc diffusion {fingers {order {0 2}}} {
+    foreach first $order {
         set left [lindex [dict get $::nets [lindex $fingers 0]] $first]
         set walk [list $left]
         foreach dev $fingers {
@@ -149,7 +138,7 @@ proc diffusion {fingers} {
 # a strip is one generator call; gates go to rows on side +1 (top) or -1 (bottom),
 # sources and drains to one m2 track each on the other side. A dummy finger is
 # poly over field just off the diffusion end, so it adds no device and no load.
-proc strip {name model fingers rows side {dummy VSS}} {
+proc strip {name model fingers rows side {dummy VSS} {order {0 2}}} {
     set dev [lindex [lsearch -all -inline -not $fingers dummy] 0]
     lassign [finger $dev] w l
     foreach f $fingers {
@@ -158,7 +147,7 @@ proc strip {name model fingers rows side {dummy VSS}} {
     set real [lsearch -all -inline -not $fingers dummy]
     set nf [llength $real]
     set dx [pitch $l $nf]
-    set sd [diffusion $real]
+    set sd [diffusion $real $order]
     set sources {}
     foreach f $real {lappend sources [lindex [dict get $::nets $f] 2]}
     set drains [lsort -unique [lmap net $sd {expr {$net in $sources ? [continue] : $net}}]]
@@ -251,6 +240,190 @@ proc draw_row {strips xs edge dir gate_rows track_rows pieces} {
     return $pieces
 }
 
+# a row of the stage: drains on short m1 stubs to one m1 bar per net in the
+# band between the rows, sources on an m1 bar over their contact ends on the
+# gate side, so that no source wire runs beside an output in the band
+proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} {
+    set wide 0
+    foreach s $strips {set wide [expr {max($wide, [dict get $s w])}]}
+    set parent [cellname list self]
+    set band_end [lindex {-1 +1} [expr {$dir > 0}]]
+    set gate_end [lindex {+1 -1} [expr {$dir > 0}]]
+    set bars {}
+    foreach s $strips cx $xs {
+        dict with s {}
+        set side $dir
+        set cy [expr {$edge + $side * $w / 2.0}]
+
+        # the generator's even columns carry its drain contacts
+        load $name -silent
+        set p [sky130::sky130_fd_pr__${model}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf $nf
+        foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
+        if {[lindex $sd 0] eq $source} {
+            dict set p viadrn $gate_end
+            dict set p viasrc $band_end
+        } else {
+            dict set p viadrn $band_end
+            dict set p viasrc $gate_end
+        }
+        sky130::sky130_fd_pr__${model}_draw $p
+        select top cell
+        set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
+        set expect [expr {$nf * $dx + 0.29 + ([string match pfet* $model] ? 0.36 : 0)}]
+        if {abs($width - $expect) > 0.006} {error "$name: generator width $width, expected $expect"}
+        load $parent -silent
+        place $name $cx $cy
+
+        # finger centres; a dummy keeps 0.075 um of field to the diffusion end
+        set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
+        set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
+        set fx {}
+        set i 0
+        foreach f $fingers {
+            if {$f ne "dummy"} {lappend fx [expr {$x0 + $i * $dx}]; incr i} \
+            elseif {$i == 0} {lappend fx [expr {$x0 - $reach}]} \
+            else {lappend fx [expr {$x0 + ($nf - 1) * $dx + $reach}]}
+        }
+
+        # A diode's gates join its drains in li over a poly bar just beyond the
+        # diffusion, so that the diode carries no gate wire of its own.
+        set gate_edge [expr {$edge + $side * $w}]
+        set diode [expr {$local && [lsort -unique $gates] in $sd}]
+        if {$diode} {
+            rect poly [expr {[lindex $fx 0] - $l / 2.0}] [expr {$gate_edge + $side * 0.13}] \
+                [expr {[lindex $fx end] + $l / 2.0}] [expr {$gate_edge + $side * 0.51}]
+            set x0 [expr {$cx - $nf * $dx / 2.0}]
+            for {set j 1} {$j < $nf} {incr j} {
+                if {[lindex $sd $j] ne [lindex $gates 0]} continue
+                set x [expr {$x0 + $j * $dx}]
+                sq pc $x [expr {$gate_edge + $side * 0.34}] 0.17
+                rect li [expr {$x - 0.085}] [expr {$gate_edge - $side * 0.1}] [expr {$x + 0.085}] [expr {$gate_edge + $side * 0.51}]
+            }
+        }
+
+        # gate contacts beyond the widest strip, or beyond the strip itself in a
+        # local row; neighbouring fingers on one net share a pad
+        set base [expr {$local ? $w - 0.05 : $wide}]
+        set pitch [expr {$local ? 0.55 : $::row_pitch}]
+        set pad [expr {max($l / 2.0, 0.135)}]
+        foreach f $fingers net $gates x $fx next [lrange $gates 1 end] nx [lrange $fx 1 end] {
+            if {$diode} break
+            set y [expr {$edge + $side * ($base + $::gate_row + [dict get $gate_rows $net] * $pitch)}]
+            set stub [expr {$f eq "dummy" ? $edge - $side * 0.13 : $gate_edge}]
+            set reach [dict get $gate_rows $net]
+            set partners {INP INN INN INP OUTP OUTN OUTN OUTP}
+            if {[dict exists $partners $net] && [dict exists $gate_rows [dict get $partners $net]]} {
+                set reach [expr {max($reach, [dict get $gate_rows [dict get $partners $net]])}]
+            }
+            set far [expr {$edge + $side * ($base + $::gate_row + $reach * $pitch)}]
+            rect poly [expr {$x - $l / 2.0}] $stub [expr {$x + $l / 2.0}] $far
+            set right [expr {$next eq $net ? $nx : $x}]
+            rect poly [expr {$x - $pad}] [expr {$y - 0.165}] [expr {$right + $pad}] [expr {$y + 0.165}]
+            rect li [expr {$x - 0.095}] [expr {$y - 0.165}] [expr {$right + 0.095}] [expr {$y + 0.165}]
+            sq pc $x $y 0.17
+            sq mcon $x $y 0.17
+            dict lappend pieces [list m1 $net [y_key $y]] $x
+        }
+
+        # drains to the band, sources to their bar
+        set x0 [expr {$cx - $nf * $dx / 2.0}]
+        set sources {}
+        for {set j 0} {$j <= $nf} {incr j} {
+            set net [lindex $sd $j]
+            set x [expr {$x0 + $j * $dx}]
+            if {$net eq $source} {lappend sources $x; continue}
+            rect m1 [expr {$x - 0.115}] [expr {$edge + $side * 0.3}] [expr {$x + 0.115}] $band
+            dict lappend pieces [list band $net [y_key $band]] $x
+        }
+        set inner [expr {$gate_edge - $side * 0.375}]
+        set outer [expr {$gate_edge - $side * 0.085}]
+        set left [expr {[tcl::mathfunc::min {*}$sources] - 0.115}]
+        set right [expr {[tcl::mathfunc::max {*}$sources] + 0.115}]
+        rect m1 $left $inner $right $outer
+        lappend bars [list $left $right $inner $outer $w [lindex $sd 0] [lindex $sd end]]
+    }
+
+    # source bars of neighbouring strips joined over the outer column of the wider one
+    if {$local} {return [list $pieces $bars]}
+    foreach a [lrange $bars 0 end-1] b [lrange $bars 1 end] {
+        lassign $a a1 a2 ai ao aw al ar
+        lassign $b b1 b2 bi bo bw bl br
+        if {$aw < $bw} {
+            if {$bl ne $source} {error "no source column to join at $b1"}
+            rect m1 $a1 $ai [expr {$b1 + 0.23}] $ao
+            rect m1 $b1 $ai [expr {$b1 + 0.23}] $bo
+        } else {
+            if {$ar ne $source} {error "no source column to join at $a2"}
+            rect m1 [expr {$a2 - 0.23}] $bi $b2 $bo
+            rect m1 [expr {$a2 - 0.23}] $bi $a2 $ao
+        }
+    }
+    return [list $pieces $bars]
+}
+
+# The tail is one strip turned on its side, so that its fingers run across the
+# cell, and one m1 bar over the middle of its drain contacts is the whole tail
+# node wire of the strip. The contacts cover the middle half of each finger: a
+# current source takes the few millivolts that the uncovered diffusion drops,
+# and the shorter contact columns halve their coupling to the neighbouring
+# sources and gates.
+set tail_cover 50
+proc draw_tail {s cx cy gate_x} {
+    dict with s {}
+    set parent [cellname list self]
+    load $name -silent
+    set p [sky130::sky130_fd_pr__${model}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 0 topc 0 botc 0 min_allc 0 viagate 0 \
+        viadrn 0 viasrc 0 diffcov $::tail_cover] {dict set p $key $value}
+    if {[lindex $sd 0] ne "VSS"} {error "$name: the strip must begin with a source"}
+    sky130::sky130_fd_pr__${model}_draw $p
+    select top cell
+    set length [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
+    if {abs($length - ($nf * $dx + 0.29)) > 0.006} {error "$name: generator length $length"}
+    load $parent -silent
+
+    # turned by 90 degrees the cell's x becomes -y and its y becomes x, so the
+    # first column is on top
+    place $name $cx $cy 90
+    set left [expr {$cx - $w / 2.0}]
+    set right [expr {$cx + $w / 2.0}]
+    set ys {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        dict lappend ys [lindex $sd $j] [expr {$cy + $nf * $dx / 2.0 - $j * $dx}]
+    }
+    set fingers {}
+    for {set j 0} {$j < $nf} {incr j} {lappend fingers [expr {$cy + $nf * $dx / 2.0 - ($j + 0.5) * $dx}]}
+
+    # gates to one bar on the left
+    set top [tcl::mathfunc::max {*}$fingers]
+    set bottom [tcl::mathfunc::min {*}$fingers]
+    foreach y $fingers {
+        rect poly $gate_x [expr {$y - $l / 2.0}] $left [expr {$y + $l / 2.0}]
+        sq pc $gate_x $y 0.17
+        sq mcon $gate_x $y 0.17
+    }
+    set pad [expr {max($l / 2.0, 0.135)}]
+    rect poly [expr {$gate_x - 0.165}] [expr {$bottom - $pad}] [expr {$gate_x + 0.165}] [expr {$top + $pad}]
+    rect li [expr {$gate_x - 0.165}] [expr {$bottom - 0.095}] [expr {$gate_x + 0.165}] [expr {$top + 0.095}]
+    rect m1 [expr {$gate_x - 0.115}] [expr {$bottom - 0.145}] [expr {$gate_x + 0.115}] [expr {$top + 0.145}]
+
+    # source and drain bars across the contacted middle of the columns
+    set bars {}
+    set reach [expr {($w - 0.12) * $::tail_cover / 200.0}]
+    foreach net {VSS TAIL} x [list [expr {$cx - $reach + 0.3}] [expr {$cx + $reach - 0.3}]] {
+        set y1 [tcl::mathfunc::min {*}[dict get $ys $net]]
+        set y2 [tcl::mathfunc::max {*}[dict get $ys $net]]
+        foreach y [dict get $ys $net] {sq mcon $x $y 0.17}
+        rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.145}] [expr {$x + 0.145}] [expr {$y2 + 0.145}]
+        dict set bars $net [list $x $y1 $y2]
+    }
+    dict set bars VBN [list $gate_x $bottom $top]
+    return $bars
+}
+
 # gate bars on m1 and tracks on m2, each reaching its net's spines. A net
 # paired in mirror is drawn over the mirror image of its partner's extent too,
 # so that both carry the same wire.
@@ -272,11 +445,11 @@ proc draw_pieces {pieces spines {mirror {}}} {
     dict for {key range} $extent {
         lassign $key layer net y
         lassign $range x1 x2
-        set half [expr {$layer eq "m1" ? 0.115 : 0.16}]
-        rect $layer [expr {$x1 - 0.16}] [expr {$y - $half}] [expr {$x2 + 0.16}] [expr {$y + $half}]
+        set half [dict get {m1 0.115 band 0.16 m2 0.16} $layer]
+        rect [string map {band m1} $layer] [expr {$x1 - 0.16}] [expr {$y - $half}] [expr {$x2 + 0.16}] [expr {$y + $half}]
         if {![dict exists $spines $net]} continue
         foreach x [dict get $spines $net] {
-            if {$layer eq "m1"} {via1 $x $y}
+            if {$layer ne "m2"} {via1 $x $y}
             via2 $x $y
         }
     }
@@ -362,26 +535,36 @@ proc draw_spines {spines spans} {
     }
 }
 
-# ring_stage, bottom up: the tail in rows, the pair between
-# the hold switch and its dummy, the output tracks of each row, then the loads
-# either side of the cross-coupled pair. The rows keep their own output tracks,
-# because stubs from both rows crossing shared tracks come too close.
+# ring_stage, bottom up: the tail strip, the nfet row, the output band, the
+# pfet row. Each row is mirrored about the axis with the p output on the left
+# and the n output on the right, and every output sits on the shared drain
+# between two fingers: the hold switch and the input pair on the left, the pair's
+# other half and the hold dummy on the right, the loads either side of the
+# cross-coupled pair.
 foreach {a b} {xinp xinn xhold xholdd xloadp xloadn xcrossp xcrossn} {
     if {[dict get $size $a] ne [dict get $size $b]} {error "$b must equal $a"}
 }
+set outer_sources {2 0}
 set nfet_row [list \
-    [strip stage_hold nfet_01v8_lvt [lrepeat [lindex [finger xhold] 2] xhold] {} 1] \
-    [strip stage_pair nfet_01v8_lvt [concat dummy [interleave xinp xinn] dummy] {} 1] \
-    [strip stage_holdd nfet_01v8_lvt [lrepeat [lindex [finger xholdd] 2] xholdd] {} 1]]
+    [strip stage_hold nfet_01v8_lvt [lrepeat [lindex [finger xhold] 2] xhold] {} 1 VSS $outer_sources] \
+    [strip stage_pair nfet_01v8_lvt [concat dummy [mirrored xinn xinp] dummy] {} 1 VSS $outer_sources] \
+    [strip stage_holdd nfet_01v8_lvt [lrepeat [lindex [finger xholdd] 2] xholdd] {} 1 VSS $outer_sources]]
 set pfet_row [list \
-    [strip stage_loadp pfet_01v8_lvt [lrepeat [lindex [finger xloadp] 2] xloadp] {} 1] \
-    [strip stage_cross pfet_01v8_lvt [mirrored xcrossp xcrossn] {} 1] \
-    [strip stage_loadn pfet_01v8_lvt [lrepeat [lindex [finger xloadn] 2] xloadn] {} 1]]
+    [strip stage_loadp pfet_01v8_lvt [lrepeat [lindex [finger xloadp] 2] xloadp] {} 1 VSS $outer_sources] \
+    [strip stage_cross pfet_01v8_lvt [mirrored xcrossp xcrossn] {} 1 VSS $outer_sources] \
+    [strip stage_loadn pfet_01v8_lvt [lrepeat [lindex [finger xloadn] 2] xloadn] {} 1 VSS $outer_sources]]
+foreach s [concat $nfet_row $pfet_row] {
+    set sd [dict get $s sd]
+    if {[lindex [finger [lindex [dict get $s fingers] end-1]] 2] > 1 && [lindex $sd 0] in {OUTP OUTN}} {
+        error "[dict get $s name]: an output on the outer diffusion"
+    }
+}
 
 # centres of three strips symmetric about the axis
+set stage_space 0.4
 proc row_xs {strips} {
     lassign [lmap s $strips {dict get $s half}] left middle right
-    set x [expr {$middle + $::strip_space + $left}]
+    set x [expr {$middle + $::stage_space + $left}]
     return [list [expr {-$x}] 0 $x]
 }
 proc row_half {strips} {
@@ -393,49 +576,6 @@ lassign [finger xtail] tail_w tail_l tail_nf
 foreach {net} {nfet pfet} {
     set ${net}_w [tcl::mathfunc::max {*}[lmap s [set ${net}_row] {dict get $s w}]]
 }
-
-# output spines just outside the rows; each input spine sits one link gap to
-# the left of its output, so that the links of one track follow each other
-set out_x [g [expr {$row_reach + 0.35}]]
-set in_shift 1.0
-set stage_spines [dict create OUTP [list -$out_x] OUTN [list [expr {$out_x + $in_shift}]] \
-    INP [list [expr {-$out_x - $in_shift}]] INN [list $out_x]]
-set inner [expr {$out_x - 0.8}]
-foreach net {HOLD VSS TAIL VBN VRAIL} k {0 1 2 3 4} {
-    dict set stage_spines $net [list [g [expr {-$inner + $k * $inner / 2.0}]]]
-}
-
-# tail rows of nearly equal finger counts, the fewest that fit the cell;
-# parallel fingers merge in the device count, so rows need not divide nf
-set stage_half [expr {$out_x + $in_shift + 0.55}]
-set per_row 1
-while {$per_row < $tail_nf && [dict get [strip stage_tail0 nfet_01v8 [lrepeat [expr {$per_row + 1}] xtail] {} 1] half] + 0.3 <= $stage_half} {
-    incr per_row
-}
-set tail_rows [expr {($tail_nf + $per_row - 1) / $per_row}]
-set tail_strips {}
-set y [expr {1.3 + $tail_w + $gate_row}]
-for {set i 0} {$i < $tail_rows} {incr i} {
-    set count [expr {($tail_nf + $i) / $tail_rows}]
-    set s [strip stage_tail$i nfet_01v8 [lrepeat $count xtail] {} 1]
-    lappend tail_strips [list $s [g $y] -1 {TAIL 0 VSS 1}]
-    set y [expr {$y + $track_row + $track_pitch + $row_pitch + $tail_w + $gate_row}]
-}
-set nfet_gates {INP 0 VSS 1 INN 2 HOLD 3}
-# a substrate tap row under the pair keeps it within the latch-up distance
-set pair_tap [g [expr {[lindex $tail_strips end 1] + $track_row + $track_pitch + 0.7}]]
-set hold_y [expr {$pair_tap + 0.7}]
-set nfet_edge [g [expr {$hold_y + 3 * $row_pitch + $gate_row + $nfet_w}]]
-set pfet_edge [g [expr {$nfet_edge + 2 * $track_row + 5 * $track_pitch}]]
-set pfet_gates {OUTP 0 OUTN 1}
-set stage_tap [g [expr {$pfet_edge + $pfet_w + $gate_row + $row_pitch + 1.3}]]
-set stage_top [expr {$stage_tap - 0.2}]
-set stage_height [g [expr {$stage_tap + 0.5}]]
-set stage_well [expr {$pfet_edge - 0.35}]
-
-# link band over the input pair: a ground shield, four ring tracks and a second shield
-set band [g [expr {$nfet_edge - $nfet_w / 2.0 - 2.5 * $link_pitch}]]
-set band_ys [lmap k {1 2 3 4} {expr {$band + $k * $link_pitch}}]
 
 # tap_conv, drawn as its a half and mirrored about the axis; the input pair
 # sits at the top, so that the ring nodes reach it with short wires
@@ -454,7 +594,7 @@ foreach a {xpa1 xpa2 xma1 xma2 xta xia1 xia2 xia3 xia4} {
 lassign [stack $half_strips 1.3] half_placed half_top half_well half_tap
 set conv_rail [expr {$half_top + 0.3}]
 set conv_height [g [expr {$conv_rail + 2.5}]]
-set conv_bars [list G1 [expr {$conv_rail + 0.9}] G2 [expr {$conv_rail + 1.9}]]
+set conv_bars [list G1 [expr {$conv_rail + 0.9}] G2 [expr {$conv_rail + 2.2}]]
 
 # converter spines: g2 a slot off the axis and g1 a free slot further out, so
 # that no two inputs run side by side in one half or across the axis; the rest
@@ -474,15 +614,60 @@ foreach net [lsort -command {apply {{a b} {
     dict set half_spines $net [expr {-3.25 - $k * $spine_pitch}]
 }
 set half_width [expr {-[tcl::mathfunc::min {*}[dict values $half_spines]] + 0.6}]
-
-# one pitch for both cells, so that rails abut
-set strip_width 0
-foreach s [concat [lmap item $half_placed {lindex $item 0}] [lmap item $tail_strips {lindex $item 0}]] {
-    set strip_width [expr {max($strip_width, 2 * [dict get $s half] + 0.6)}]
+foreach item $half_placed {
+    set half_width [expr {max($half_width, [dict get [lindex $item 0] half] * 2 + 0.6)}]
 }
-set pitch [expr {ceil(2 * max($half_width, $stage_half, $strip_width / 2.0, 3.6) * 10) / 10.0}]
+
+# A converter spans two stage pitches, over its own stage and the odd stage
+# beside it, so the stage pitch is set by the stage rows and half a converter.
+set pitch [expr {ceil(max($half_width, 2 * ($row_reach + 0.2)) * 10) / 10.0}]
 set half_pitch [expr {$pitch / 2.0}]
-set half_x [expr {-$half_pitch / 2.0}]
+set half_x [expr {-$half_pitch}]
+set conv_half $pitch
+
+# output spines near the axis, so that the input bars stay short; each input
+# spine sits one link gap outside its output, so that the links of one track
+# follow each other. The n output lands midway between the converter's input
+# spines where it rises past them.
+set in_shift 1.0
+set out_x 0.85
+set stage_spines [dict create OUTP [list -$out_x] OUTN [list [expr {$out_x + $in_shift}]] \
+    INP [list [expr {-$out_x - $in_shift}]] INN [list $out_x]]
+
+# the tail strip and its gate bar stand centred in the cell, and the tail node
+# steps over to the axis below the pair, so that it rises to the pair's middle
+# source as far from one output as from the other
+set tail [strip stage_tail nfet_01v8 [lrepeat $tail_nf xtail] {} 1 VSS $outer_sources]
+set tail_cx [g [expr {($gate_row + 0.165 - 0.13) / 2.0}]]
+set tail_gate [expr {$tail_cx - $tail_w / 2.0 - $gate_row}]
+set tail_cy [expr {1.4 + ($tail_nf * [dict get $tail dx] + 0.29) / 2.0}]
+set hold_x [expr {-$half_pitch + 0.6}]
+foreach net {HOLD VSS TAIL VBN VRAIL} x [list $hold_x -1.0 0 $tail_gate 0] {
+    dict set stage_spines $net [list [g $x]]
+}
+if {$tail_gate - 0.7 < $hold_x || $tail_cx + $tail_w / 2.0 + 0.4 > $half_pitch} {error "the tail does not fit the stage pitch"}
+
+set nfet_gates {INP 0 INN 1 VSS 2 HOLD 3}
+# a substrate tap row under the pair keeps it within the latch-up distance
+set pair_tap [g [expr {$tail_cy + ($tail_nf * [dict get $tail dx] + 0.29) / 2.0 + 0.8}]]
+set hold_y [expr {$pair_tap + 0.7}]
+set nfet_edge [g [expr {$hold_y + 3 * $row_pitch + $gate_row + $nfet_w}]]
+set out_band [g [expr {$nfet_edge + 0.5}]]
+set pfet_edge [g [expr {$nfet_edge + 1.0}]]
+set pfet_gates {OUTP 0 OUTN 1}
+set pfet_top [expr {$pfet_edge + $pfet_w + 0.51}]
+set stage_tap [g [expr {$pfet_top + 0.45}]]
+set stage_top [expr {$stage_tap - 0.2}]
+set stage_height [g [expr {$stage_tap + 0.5}]]
+set stage_well [expr {$pfet_edge - 0.35}]
+
+# link band over the input pair: a ground shield, four ring tracks and a second
+# shield. The ring tracks lie between the input bars and the output band, where
+# the spines of every node add up to the same length.
+set in_low [expr {$nfet_edge - $nfet_w - $gate_row - [dict get $nfet_gates INN] * $row_pitch}]
+set band [g [expr {$in_low + 0.15 - $link_pitch}]]
+set band_ys [lmap k {1 2 3 4} {expr {$band + $k * $link_pitch}}]
+if {[lindex $band_ys 0] < $in_low || [lindex $band_ys end] > $out_band} {error "link pitch $link_pitch too wide for the band"}
 
 proc lists {d} {
     set out {}
@@ -492,30 +677,58 @@ proc lists {d} {
 
 load ring_stage -silent
 set pieces {}
-foreach item $tail_strips {
-    lassign $item s edge side tracks
-    set pieces [draw_row [list $s] {0} $edge $side {VBN 0} $tracks $pieces]
-}
-set pieces [draw_row $nfet_row [row_xs $nfet_row] $nfet_edge -1 $nfet_gates {TAIL 0 OUTP 1 OUTN 2} $pieces]
-set pieces [draw_row $pfet_row [row_xs $pfet_row] $pfet_edge 1 $pfet_gates {VRAIL 0 OUTN 1 OUTP 2} $pieces]
+set tail_bars [draw_tail $tail $tail_cx $tail_cy $tail_gate]
+lassign [draw_stage_row $nfet_row [row_xs $nfet_row] $nfet_edge -1 $nfet_gates $out_band TAIL $pieces] pieces nfet_bars
+lassign [draw_stage_row $pfet_row [row_xs $pfet_row] $pfet_edge 1 $pfet_gates $out_band VRAIL $pieces 1] pieces pfet_bars
 draw_pieces $pieces $stage_spines {OUTP OUTN INP INN}
 tap_row psd psc 0.5 -$half_pitch $half_pitch
 tap_row psd psc $pair_tap -$half_pitch $half_pitch
 rect nwell -$half_pitch $stage_well $half_pitch $stage_height
 tap_row nsd nsc $stage_tap -$half_pitch $half_pitch
-foreach {net y} [list VSS 0.5 VSS $pair_tap VRAIL $stage_tap] {
+
+# the tail node rises to the pair's source bar, the rail falls to the cross-coupled pair's
+set pair_bar [lindex $nfet_bars 1]
+set cross_bar [lindex $pfet_bars 1]
+set tail_top [expr {([lindex $pair_bar 2] + [lindex $pair_bar 3]) / 2.0}]
+set rail_low [expr {([lindex $cross_bar 2] + [lindex $cross_bar 3]) / 2.0}]
+lassign [dict get $tail_bars TAIL] tail_bar tail_low tail_high
+lassign [dict get $tail_bars VBN] - vbn_low
+lassign [dict get $tail_bars VSS] vss_bar
+foreach {net y} [list VSS $pair_tap VRAIL $stage_tap TAIL $tail_top VRAIL $rail_low VBN $vbn_low] {
     set x [lindex [dict get $stage_spines $net] 0]
     via1 $x $y
     via2 $x $y
 }
+via1 $tail_bar $tail_high
+via2 $tail_bar $tail_high
+rect m3 0 [expr {$tail_high - 0.2}] [expr {$tail_bar + 0.2}] [expr {$tail_high + 0.2}]
 
-# both input spines reach the lower of the two input bars, so that they carry equal wire
-set in_low [expr {$nfet_edge - $nfet_w - $gate_row - [dict get $nfet_gates INN] * $row_pitch}]
-draw_spines $stage_spines [piece_spans $pieces [list VSS [list 0.5 $pair_tap] VRAIL $stage_tap \
-    INP [concat $band_ys $in_low] INN [concat $band_ys $in_low] \
-    OUTP [concat [expr {$stage_height - 0.2}] $band_ys] OUTN [concat [expr {$stage_height - 0.2}] $band_ys] \
-    HOLD 0.2 VBN 0.2]]
+# the source bar runs on to both substrate tap rows
+rect m1 [expr {$vss_bar - 0.145}] 0.5 [expr {$vss_bar + 0.145}] $pair_tap
 
+# the loads' source bars run out to a rail spine at each cell edge
+set rail_x [expr {$half_pitch - 0.4}]
+foreach bar [list [lindex $pfet_bars 0] [lindex $pfet_bars end]] sign {-1 1} {
+    lassign $bar left right inner outer
+    set x [expr {$sign * $rail_x}]
+    rect m1 [expr {$sign < 0 ? $x - 0.16 : $left}] $inner [expr {$sign < 0 ? $right : $x + 0.16}] $outer
+    set y [expr {($inner + $outer) / 2.0}]
+    foreach end [list $y $stage_tap] {via1 $x $end; via2 $x $end}
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$stage_tap + 0.2}]
+}
+
+# both input spines reach the lower of the two input bars, and both output
+# spines the upper of the two cross-coupled gate bars, so that each pair carries
+# equal wire. The core runs each output spine down from the band and each input
+# spine up from the lowest link track only as far as the node's own track, so
+# every ring node carries the same spine whatever its track.
+set out_high [expr {$pfet_edge + [dict get [lindex $pfet_row 1] w] - 0.05 + $gate_row + [dict get $pfet_gates OUTN] * 0.55}]
+draw_spines $stage_spines [piece_spans $pieces [list VSS $pair_tap VRAIL [list $stage_tap $rail_low] \
+    TAIL [list $tail_top $tail_high] VBN [list 0.2 $vbn_low] INP [list [lindex $band_ys 0] $in_low] INN [list [lindex $band_ys 0] $in_low] \
+    OUTP $out_high OUTN $out_high \
+    HOLD 0.2]]
+
+# the input pair sits between its two gate spines, so that its gate bars stay short
 load conv_half -silent
 set pieces {}
 foreach item $half_placed {
@@ -525,40 +738,46 @@ foreach item $half_placed {
     foreach net [dict get $s tracks] {dict set tracks $net $k; incr k}
     set side [dict get $s side]
     set edge [expr {$cy - $side * [dict get $s w] / 2.0}]
-    set pieces [draw_row [list $s] [list $half_x] $edge $side [dict get $s rows] $tracks $pieces]
+    set x [expr {[dict get $s name] eq "conv_pair" ? ([dict get $half_spines G1] + [dict get $half_spines G2]) / 2.0 : $half_x}]
+    set pieces [draw_row [list $s] [list $x] $edge $side [dict get $s rows] $tracks $pieces]
 }
 draw_pieces $pieces [lists $half_spines]
-rect nwell -$half_pitch 0 0 $half_well
-tap_row nsd nsc 0.5 -$half_pitch 0
-tap_row psd psc $half_tap -$half_pitch 0
-tap_row psd psc $conv_rail -$half_pitch 0
+rect nwell -$conv_half 0 0 $half_well
+tap_row nsd nsc 0.5 -$conv_half 0
+tap_row psd psc $half_tap -$conv_half 0
+tap_row psd psc $conv_rail -$conv_half 0
 foreach {net y} [list VDD 0.5 VSS $half_tap VSS $conv_rail] {
     via1 [dict get $half_spines $net] $y
     via2 [dict get $half_spines $net] $y
 }
 draw_spines [lists $half_spines] $half_spans
 
-# converter inputs: each input bar joins one gate of each half, and the shorter
-# bar runs on past its pin to the length of the other
+# converter inputs: each input bar joins one gate of each half, the shorter
+# bar runs on away from the other to the length of the longer, and both pins
+# reach the lower bar. The converter's own stage sits half a stage pitch to
+# its left.
 load tap_conv -silent
 place conv_half 0 0
 place conv_half 0 0 h
-set conv_pins [list G1 [lindex [dict get $stage_spines OUTP] 0] G2 [lindex [dict get $stage_spines OUTN] 0]]
+set conv_pins [list G1 [expr {[lindex [dict get $stage_spines OUTP] 0] - $half_pitch}] \
+    G2 [expr {[lindex [dict get $stage_spines OUTN] 0] - $half_pitch}]]
 foreach bar {G1 G2} other {G2 G1} {
     set xs [list [dict get $half_spines $bar] [expr {-[dict get $half_spines $other]}] [dict get $conv_pins $bar]]
     dict set bar_ends $bar [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xs]
 }
-lassign [dict get $bar_ends G1] p1 p2
-lassign [dict get $bar_ends G2] n1 n2
-dict set bar_ends G1 [list [expr {min($p1, -$n2)}] [expr {max($p2, -$n1)}] [lindex [dict get $bar_ends G1] 2]]
-dict set bar_ends G2 [list [expr {min($n1, -$p2)}] [expr {max($n2, -$p1)}] [lindex [dict get $bar_ends G2] 2]]
+lassign [dict get $bar_ends G1] p1 p2 pxs
+lassign [dict get $bar_ends G2] n1 n2 nxs
+set run [expr {max($p2 - $p1, $n2 - $n1)}]
+dict set bar_ends G1 [list [expr {$p2 - $run}] $p2 $pxs]
+dict set bar_ends G2 [list $n1 [expr {$n1 + $run}] $nxs]
 foreach bar {G1 G2} {
     set y [dict get $conv_bars $bar]
     lassign [dict get $bar_ends $bar] x1 x2 xs
     rect m4 [expr {$x1 - 0.19}] [expr {$y - 0.2}] [expr {$x2 + 0.19}] [expr {$y + 0.2}]
     foreach x $xs {via3 $x $y}
     set x [dict get $conv_pins $bar]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $conv_height
+    set low [expr {[tcl::mathfunc::min {*}[dict values $conv_bars]] - 0.2}]
+    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $conv_height
 }
 
 # ring links: every wire is drawn as long as the longest, so a short link
@@ -610,8 +829,17 @@ for {set stage 0} {$stage < 8} {incr stage} {
     set flip [expr {$stage < 4 ? 1 : -1}]
     place ring_stage $x $y_stage [expr {$flip > 0 ? "" : "h"}]
 
-    # the converter is turned upside down, so that its input gates face the loads
-    if {$stage in $taps} {place tap_conv $x $y_top [expr {$flip > 0 ? "v" : "180"}]}
+    # the converter is turned upside down, so that its input gates face the
+    # loads, and sits over its own stage and the odd stage beside it
+    set x_conv [expr {$x + $flip * $half_pitch}]
+    if {$stage in $taps} {
+        if {([lsearch $order $stage] % 2 == 0) != ($flip > 0)} {error "stage $stage has no odd stage beside it for its converter"}
+        place tap_conv $x_conv $y_top [expr {$flip > 0 ? "v" : "180"}]
+        foreach net {OUTP OUTN} {
+            set xn [expr {$x + $flip * [lindex [dict get $stage_spines $net] 0]}]
+            rect m3 [expr {$xn - 0.2}] [expr {$y_stage + $out_high}] [expr {$xn + 0.2}] $y_conv
+        }
+    }
 
     # hold and tail bias from the channel
     set hold [expr {[dict exists $holds $stage] ? [dict get $holds $stage] : "VSS"}]
@@ -626,7 +854,7 @@ for {set stage 0} {$stage < 8} {incr stage} {
     # converter bias above the row, and the tap outputs to the top edge
     if {$stage ni $taps} continue
     foreach side {-1 1} {
-        set xn [expr {$x + $side * [dict get $half_spines VBC]}]
+        set xn [expr {$x_conv + $side * [dict get $half_spines VBC]}]
         rect m3 [expr {$xn - 0.2}] $y_top [expr {$xn + 0.2}] [expr {$y_vbc + 0.2}]
         via3 $xn $y_vbc
         dict lappend track_x VBC $xn
@@ -634,16 +862,11 @@ for {set stage 0} {$stage < 8} {incr stage} {
     set tap [lsearch $taps $stage]
     if {$tap >= 0} {
         foreach net [list TAPP$tap TAPN$tap] side [list $flip [expr {-$flip}]] {
-            set xn [expr {$x + $side * [dict get $half_spines TAP]}]
+            set xn [expr {$x_conv + $side * [dict get $half_spines TAP]}]
             rect m3 [expr {$xn - 0.2}] $y_top [expr {$xn + 0.2}] $height
             dict set ports $net [list m3 [expr {$xn - 0.2}] [expr {$height - 0.4}] [expr {$xn + 0.2}] $height]
         }
     }
-}
-
-# converter rails run on over the odd stages, which carry no converter
-foreach y [list [expr {$y_top - 0.5}] [expr {$y_top - $half_tap}] $conv_vss] {
-    rect m1 [expr {$x_first - $half_pitch}] [expr {$y - 0.3}] [expr {$row_end}] [expr {$y + 0.3}]
 }
 
 # ground strap beyond the row joins both ground rails, the tie track and the shields
@@ -677,6 +900,8 @@ for {set stage 0} {$stage < 8} {incr stage} {
         rect m4 [expr {$x1 - $direction * 0.19}] [expr {$y - 0.2}] [expr {$end + $direction * 0.19}] [expr {$y + 0.2}]
         via3 $x1 $y
         via3 $x2 $y
+        rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y_stage + $out_band}]
+        rect m3 [expr {$x2 - 0.2}] [expr {$y_stage + [lindex $band_ys 0]}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
         lappend links [format "%d.%s %.2f" $stage [string tolower $out] [expr {abs($x2 - $x1)}]]
     }
 }
@@ -698,7 +923,7 @@ select top cell
 lassign [box values] left bottom right top
 puts [format "ring_core: %.2f x %.2f um, pitch %.2f um, order %s" \
     [expr {($right - $left) * 0.005}] [expr {($top - $bottom) * 0.005}] $pitch $order]
-puts [format "cells: ring_stage %.2f x %.2f um, tap_conv %.2f x %.2f um" $pitch $stage_height $pitch $conv_height]
+puts [format "cells: ring_stage %.2f x %.2f um, tap_conv %.2f x %.2f um" $pitch $stage_height [expr {2 * $pitch}] $conv_height]
 puts [format "links: %.2f um drawn on every wire; pin to pin: %s" $span [join $links {, }]]
 file mkdir build/gds
 gds write build/gds/ring_core.gds

@@ -36,3 +36,27 @@ The stage is now three bands. The tail sits at the bottom in rows of nearly equa
 The "before" column is the second drawing with the netlist's current tail (100/0.5, 25 fingers). This still misses 10 fF, so the failure stays open. Extractions of the cells alone put 7.5 fF (OUTP) and 8.4 fF (OUTN) inside the stage. Most of it is in the devices' own contact columns: 3.0 to 3.7 fF to VRAIL in the load and cross-coupled fingers, and 1.4 to 1.7 fF to the tail node in the pair and hold fingers. The next stage's input adds 1.9 to 2.2 fF, and the converter adds 3.0 fF, of which 1.2 fF lies between its two inputs. The 14.7 um pitch gives links 25.6 um long, which with their coupling to the stages they pass over carry about 6 fF. The next steps are a narrower cell, so the links get shorter, and fewer, wider source and drain columns in the loads.
 
 Found in the C-only extraction of ring_core (`signoff extract signoff/ring.toml ring_core`) and in extractions of ring_stage and tap_conv alone.
+
+## Fourth drawing: 8 to 11.6 fF a node
+
+With the converters of the odd stages removed, the third drawing still needed 291 uA in the tail-current search at tt, more than the schematic needs with 20 fF on every ring node. Its ring nodes carried 15 to 20 fF of extracted wiring, and every output sat on the outer diffusions of its two-finger devices, 5.69 um² of drain on a p node and 6.67 um² on an n node against the 3.57 um² of the schematic. The tail node carried 20 fF of wiring of its own, and that is not harmless: on the first cut of this drawing the search needed 188 uA with only the tail nodes' extracted capacitors kept, against 172 uA with none.
+
+The stage is now 7.4 um wide and drawn as two mirrored halves, the p output on the left and the n output on the right. Every output sits on the shared drain of its two-finger devices. The nfet row holds the hold switch and xinn on the left and xinp and the hold dummy on the right, so the input pair is two mirrored devices side by side with dummies at both ends rather than interdigitated. The pfet row holds the loads either side of the cross-coupled pair. Sources meet an m1 bar over their contact ends on the gate side of each row, and the drains reach one m1 bar for each output in a 1 um band between the rows, so no source wire runs beside an output. The diode loads join gate and drain in li over a short poly bar beyond the diffusion. Only the cross-coupled gates take m1 rows, just above the shorter cross-coupled devices, and the rail reaches the loads through spines at the cell edges.
+
+The tail is one 25-finger strip turned on its side below the pair, with one m1 bar over its drain contacts as the whole tail wire. Its contacts cover the middle half of each finger, which costs a current source a few millivolts and halves the coupling of its contact columns to the sources and gates beside them. The tail node steps over to the axis and rises to the middle source of the input pair.
+
+A converter is two stage pitches wide and sits over its own stage and the odd stage beside it, because every pair of positions in the folded order holds one even stage. The links are therefore 13.8 um long. The converter's input pair sits between its two input spines, and its two input bars are 1.3 um apart and of equal length. The output spines lie 0.85 um left and 1.85 um right of the axis, each input spine 1 um outside the output of the same letter, which keeps the input bars 2.4 um long. Each output spine runs down from the output band, and each input spine up from the lowest link track, only as far as the node's own track, so every ring node carries the same spine whatever its track. The four link tracks are 1.55 um apart between the input bars and the output band. The schematic's ad, as, pd and ps of the input pair, the hold switch, its dummy and the sources of the cross-coupled pair now carry the drawn areas, 3.80 um² of drain on every ring node.
+
+| Extracted ring_core, and the tail-current search at tt | Before | After |
+|---|---|---|
+| p and n of the even stages | 18.6 to 19.8 fF | 11.1 to 11.6 fF |
+| p and n of the odd stages | 15.1 to 16.9 fF | 7.8 to 8.5 fF |
+| OUTP to OUTN of one stage | 1.2 to 2.4 fF | 0.8 to 2.0 fF |
+| Drain area on a ring node | 5.69 um² (p), 6.67 um² (n) | 3.80 um² |
+| Wiring on the tail node of a stage | 19.9 fF | 11.0 fF |
+| Tail current for a 150 ps stage | 291 uA | 225 uA |
+| Equivalent wiring a node | more than 20 fF | 14 fF |
+
+The "before" column is the third drawing without the converters of the odd stages. This still misses the 10 fF that the budget allows, so the failure stays open. Extractions of the cells alone put 3.9 fF of every output inside the stage, 1.9 fF of it to the rail in the pfet row and 0.9 fF to the tail node in the contact columns of the pair and the hold switch. The next stage's input adds 1.3 fF, and the link with its spines about 3 fF. On the even stages the converter adds 3 fF, 1.1 fF of it between its two inputs, which the differential swing counts twice. The next steps are a converter whose two input devices of each input sit together near its stage, and a shorter pfet row.
+
+The extracted capacitors come from `make layout` and `signoff extract signoff/ring.toml ring_core`, and the currents from `signoff sim signoff/dalpwm.toml ring_itail --corner tt --out build/layout/itail_N` on the extraction. The two runs on the tail nodes are the same search run by ngspice in a copy of its run folder, with capacitors removed from the extracted netlist. The equivalent wiring is read against the schematic with a grounded capacitor on every ring node, which needs 207 uA at 10 fF and 230 uA at 15 fF.
