@@ -4,9 +4,9 @@ export PDK_ROOT
 PYTHON ?= python3
 NGSPICE ?= ngspice
 
-.PHONY: all cosim edge_path smoke
+.PHONY: all cosim edge_path smoke hold_driver
 
-all: cosim edge_path layout model
+all: cosim edge_path layout model hold_driver
 
 cosim: build/cosim/dalpwm_cosim.so
 
@@ -26,6 +26,17 @@ build/cosim/dalpwm_cosim.so: rtl/dalpwm_cosim.sv rtl/dalpwm_control.sv
 # the transistor view carries the routed wires of the flow (make edge_wires)
 build/spice/edge_path.sp: rtl/edge_path.sv tools/edge_path_spice.py flow/edge_wires.txt
 	$(PYTHON) tools/edge_path_spice.py --source rtl/edge_path.sv --wires flow/edge_wires.txt --output $@
+
+# the release benches' HOLD0 driver, bench code only
+hold_driver: build/hold_driver/hold_driver.so
+
+build/hold_driver/hold_driver.so: benches/hold_driver.sv
+	rm -rf build/hold_driver
+	mkdir -p build/hold_driver
+	ln -s ../../benches/hold_driver.sv build/hold_driver/hold_driver.v
+	cd build/hold_driver && $(NGSPICE) vlnggen -- -sv -Wall --top-module hold_driver \
+		hold_driver.v > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	@test -f $@ || (cat build/hold_driver/vlnggen.log; echo "vlnggen made no $@"; false)
 
 build/smoke/cosim_smoke.sp: benches/cosim_smoke.py
 	$(PYTHON) benches/cosim_smoke.py --output $@
@@ -79,6 +90,15 @@ crossings: all layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
 	-signoff sim benches/crossings.toml ring --corner $(CROSSINGS) --at dac=1 --at trim=0,31 --at start=0,2 --out build/crossings/ring
 	-signoff sim benches/crossings.toml trim_here --corner ss,ff_low_supply --out build/crossings/trim
+
+# the ring stage's tail current, headroom and rail load against node wiring and sizes, and the
+# same search on the drawn ring, by hand; doc/ring_map.md keeps the figures
+.PHONY: ring_map
+ring_map: layout
+	-signoff sim benches/ring_map.toml ring_map --corner tt,ss_trim,ss,ff,ff_trim --out build/ring_map/present
+	-signoff sim benches/ring_map.toml ring_map_sizes --corner tt,ss_trim,ff_trim --out build/ring_map/sizes
+	-signoff sim benches/ring_map.toml ring_map_chosen --corner ss,ff --out build/ring_map/chosen
+	-signoff sim benches/ring_map.toml ring_itail --corner tt --out build/ring_map/extracted
 
 test: pytest signoff
 

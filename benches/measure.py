@@ -251,3 +251,73 @@ def dnl(widths, first=1, last=255):
     steps = {code: (widths[code] - widths[code - 1]) / lsb - 1 for code in codes[1:]}
     falling = [code for code in codes[1:] if widths[code] <= widths[code - 1]]
     return steps, falling, lsb
+
+
+def end_edge(code):
+    """Edge of the start tap that ends a code from that start, for a code that ends on the start tap's TAPP rise.
+
+    Such a code has r = 0 and an even c, and ends on edge c.
+    """
+    if not (isinstance(code, int) and 0 < code < 256 and code % 8 == 0):
+        raise MeasureError(f"code {code} does not end on a TAPP rise of the start tap")
+    return code >> 2
+
+
+def release_widths(rises, releases, stops, codes):
+    """Edge 0 to the end edge of the start tap in each release of the ring, one code a release.
+
+    rises are the start tap's TAPP rises, releases and stops the falls and rises of its HOLD line. Edges
+    alternate between TAPP and TAPN rises from the first TAPP rise after a release, so edge 2m is the
+    release's TAPP rise m, counted from 0. HOLD must rise after the end edge and before the next TAPP rise.
+    """
+    rises, releases, stops = (np.asarray(values, dtype=float) for values in (rises, releases, stops))
+    for name, values in (("TAPP rise", rises), ("release", releases), ("stop", stops)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} times must be a list of numbers")
+        if np.any(np.diff(values) <= 0):
+            raise MeasureError(f"{name} times are not in time order")
+    if not (len(releases) == len(stops) == len(codes)) or not codes:
+        raise MeasureError(f"{len(releases)} releases and {len(stops)} stops for {len(codes)} codes")
+    widths = []
+    for index, code in enumerate(codes):
+        release, stop = releases[index], stops[index]
+        following = releases[index + 1] if index + 1 < len(releases) else math.inf
+        if not release < stop < following:
+            raise MeasureError(f"release {index}: HOLD does not rise between its fall and the next release")
+        inside = rises[(rises > release) & (rises < following)]
+        last = end_edge(code) // 2
+        if inside.size <= last:
+            raise MeasureError(f"release {index}: {inside.size} TAPP rises, code {code} ends on rise {last}")
+        end = inside[last]
+        if not (end < stop and (inside.size == last + 1 or stop < inside[last + 1])):
+            raise MeasureError(f"release {index}: HOLD rose at {stop:g} s, not just after the end edge at {end:g} s")
+        widths.append(float(end - inside[0]))
+    return widths
+
+
+def release_step(rises, releases, stops, codes):
+    """The tester's step from releases of the two trim codes, each taken from a release after one of its own code.
+
+    Returns the step and the two widths, low code first.
+    """
+    widths = release_widths(rises, releases, stops, codes)
+    taken = {}
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1]:
+            taken[codes[index]] = widths[index]
+    missing = [code for code in TRIM_CODES if code not in taken]
+    if missing:
+        raise MeasureError(f"no release of code {missing[0]} after one of its own code")
+    low, high = (taken[code] for code in TRIM_CODES)
+    return tester_step(low, high), low, high
+
+
+def mean_over(time, value, begin, end):
+    """Time average of a waveform over exactly [begin, end], its ends interpolated."""
+    time, value = check_waveform(time, value)
+    if not (math.isfinite(begin) and math.isfinite(end) and time[0] <= begin < end <= time[-1]):
+        raise MeasureError(f"{begin:g} s to {end:g} s does not lie inside the waveform")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate((np.interp([begin], time, value), value[inside], np.interp([end], time, value)))
+    return float(np.trapezoid(values, points) / (end - begin))

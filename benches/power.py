@@ -1,24 +1,25 @@
 import sys
 
-import numpy as np
-
+import core_release
+import delays
 import harness
-from harness import Period
+import measure
 
 CODE = 128
 
 
 def power(corner):
-    code, step, _ = harness.production_trim(corner)
-    periods = [Period(CODE), Period(CODE), Period(CODE)]
-    run = harness.simulate(corner, "power", periods, code, saved=harness.SAVED + ["i(vdda)"])
-    widths = run.widths()
-    if widths[2] is None or abs(widths[2] - CODE * step) > 4 * step:
-        raise harness.BenchError(f"code {CODE} gave no proper pulse in the measured period")
-    start, stop = run.clock_rises[2], run.clock_rises[2] + harness.PERIOD
-    inside = (run.time >= start) & (run.time <= stop)
-    current = -np.trapezoid(run.columns["i(vdda)"][inside], run.time[inside]) / (run.time[inside][-1] - run.time[inside][0])
-    print(f"average analog supply current {current * 1e3:.4f} mA over {start * 1e9:.1f} to {stop * 1e9:.1f} ns", file=sys.stderr)
+    code = delays.model_trim(corner, sys.stderr)
+
+    # the second period is measured, so that the rail has seen a code-128 period before it
+    codes = (CODE, CODE)
+    begin = harness.FIRST_CLOCK + harness.PERIOD
+    end = begin + harness.PERIOD
+    run = core_release.release(corner, code, codes, "power", saved=core_release.SAVED + ["i(vdd)"], through=end)
+    widths = measure.release_widths(run.rises, run.releases, run.stops, codes)
+    current = -measure.mean_over(run.time, run.columns["i(vdd)"], begin, end)
+    print(f"trim {code}: code {CODE} ran {widths[1] * 1e9:.3f} ns from edge 0 to its end edge; average VDD current "
+          f"{current * 1e3:.4f} mA from {begin * 1e9:.1f} to {end * 1e9:.1f} ns", file=sys.stderr)
     return {"analog_mw": current * corner.vdd * 1e3, "analog_ma": current * 1e3, "trim_code": code}
 
 

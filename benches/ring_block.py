@@ -76,17 +76,19 @@ def production_code(corner, log=sys.stderr):
     return code, steps[code]
 
 
-def supply_change(corner, step_at, code, trimmed):
+def supply_change(corner, step_at, code, trimmed=None):
     """The step that step_at measures at both ends of the supply range, one code, and its change."""
     steps = {}
     for vdd in SUPPLIES:
         steps[vdd] = step_at(corner.at(vdd=vdd))
         print(f"{vdd:.2f} V, {corner.temp} C: step {steps[vdd] * 1e12:.3f} ps", file=sys.stderr)
     low, high = (steps[vdd] for vdd in SUPPLIES)
-    return {
+    figures = {
         "step_change_pct": measure.step_change_pct(low, high),
         "step_low_ps": low * 1e12,
         "step_high_ps": high * 1e12,
         "trim_code": code,
-        "ring_step_ps": trimmed * 1e12,
     }
+    if trimmed is not None:
+        figures["ring_step_ps"] = trimmed * 1e12
+    return figures

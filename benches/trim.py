@@ -3,15 +3,23 @@ import sys
 import harness
 
 
+def figures(code, step, offset, release):
+    return {
+        "step_ps": step * 1e12,
+        "trim_code": code,
+        "offset_ps": offset * 1e12,
+        "release_step_ps": release * 1e12,
+        "release_difference_pct": (release - step) / step * 100,
+    }
+
+
 def trim(corner):
-    code, step, offset = harness.production_trim(corner, tester=True)
-    return {"step_ps": step * 1e12, "trim_code": code, "offset_ps": offset * 1e12}
+    return figures(*harness.tested_trim(corner))
 
 
 def trim_here(corner):
     """The tester's procedure run at the corner's own supply and temperature, for the crossings."""
-    code, step, offset = harness.tester_trim(corner)
-    return {"step_ps": step * 1e12, "trim_code": code, "offset_ps": offset * 1e12}
+    return figures(*harness.tester_trim(corner))
 
 
 if __name__ == "__main__":

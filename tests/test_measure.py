@@ -273,3 +273,109 @@ def test_first_after_in_window_only():
     assert measure.first_after(events, 1.5, 4.0) == 2.0
     with pytest.raises(measure.MeasureError):
         measure.first_after(events, 3.5, 4.0)
+
+
+def ring_releases(codes, periods, delays, stop_after=1.5e-9, start=10e-9):
+    """TAPP rises of the start tap, HOLD falls and HOLD rises for one release a period, each with its own ring
+    period and release-to-edge-0 delay; the ring stops on each code's end edge."""
+    rises, releases, stops = [], [], []
+    for index, (code, period, delay) in enumerate(zip(codes, periods, delays)):
+        release = start + index * 100e-9
+        edges = release + delay + period * np.arange(code // 8 + 1)
+        rises.extend(edges)
+        releases.append(release)
+        stops.append(edges[-1] + stop_after)
+    return np.array(rises), np.array(releases), np.array(stops)
+
+
+# every release runs at its own speed and delay, so that an edge taken from the wrong one shows
+PERIODS = (2.52e-9, 2.40e-9, 2.46e-9, 2.34e-9)
+DELAYS = (0.9e-9, 0.4e-9, 1.3e-9, 0.7e-9)
+
+
+def test_release_step_known():
+    rises, releases, stops = ring_releases((200, 200, 8, 8), PERIODS, DELAYS)
+    step, low, high = measure.release_step(rises, releases, stops, (200, 200, 8, 8))
+    # edge 50 is the 26th TAPP rise, 25 ring periods after edge 0; edge 2 is one period after it
+    assert high == pytest.approx(25 * PERIODS[1], rel=1e-9)
+    assert low == pytest.approx(PERIODS[3], rel=1e-9)
+    assert step == pytest.approx((25 * PERIODS[1] - PERIODS[3]) / 192, rel=1e-9)
+    assert step == pytest.approx(300.0 * PS, rel=0.01)
+
+
+def test_release_step_either_order():
+    codes = (8, 8, 200, 200)
+    rises, releases, stops = ring_releases(codes, PERIODS, DELAYS)
+    step, low, high = measure.release_step(rises, releases, stops, codes)
+    assert low == pytest.approx(PERIODS[1], rel=1e-9)
+    assert high == pytest.approx(25 * PERIODS[3], rel=1e-9)
+    assert step == pytest.approx((25 * PERIODS[3] - PERIODS[1]) / 192, rel=1e-9)
+
+
+def test_release_widths_start_from_their_own_release():
+    codes = (200, 200, 8, 8)
+    rises, releases, stops = ring_releases(codes, PERIODS, DELAYS)
+    widths = measure.release_widths(rises, releases, stops, codes)
+    assert widths == pytest.approx([25 * PERIODS[0], 25 * PERIODS[1], PERIODS[2], PERIODS[3]], rel=1e-9)
+
+
+def test_release_step_fails_on_a_ring_that_ran_on():
+    codes = (200, 200, 8, 8)
+    rises, releases, stops = ring_releases(codes, PERIODS, DELAYS)
+    # HOLD rises one ring period late, after a further TAPP rise
+    stops[1] += PERIODS[1]
+    rises = np.sort(np.append(rises, rises[51] + PERIODS[1]))
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises, releases, stops, codes)
+
+
+def test_release_step_fails_on_an_early_stop():
+    codes = (200, 200, 8, 8)
+    rises, releases, stops = ring_releases(codes, PERIODS, DELAYS)
+    stops[3] -= PERIODS[3]
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises, releases, stops, codes)
+
+
+def test_release_step_fails_on_missing_or_garbled_input():
+    codes = (200, 200, 8, 8)
+    rises, releases, stops = ring_releases(codes, PERIODS, DELAYS)
+    too_few = np.delete(rises, 51)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(too_few, releases, stops, codes)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises, releases, stops[:-1], codes)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises[::-1], releases, stops, codes)
+    garbled = rises.copy()
+    garbled[10] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(garbled, releases, stops, codes)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step([], releases, stops, codes)
+    # no release of either code after one of its own
+    alternating = (200, 8, 200, 8)
+    rises, releases, stops = ring_releases(alternating, PERIODS, DELAYS)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises, releases, stops, alternating)
+
+
+def test_end_edge_only_on_tapp_of_the_start_tap():
+    assert measure.end_edge(8) == 2
+    assert measure.end_edge(128) == 32
+    assert measure.end_edge(200) == 50
+    for code in (0, 4, 100, 201, 256):
+        with pytest.raises(measure.MeasureError):
+            measure.end_edge(code)
+
+
+def test_mean_over_exact_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert measure.mean_over(time, value, 1.0, 2.0) == pytest.approx(2.0)
+    assert measure.mean_over(time, value, 0.5, 2.5) == pytest.approx((0.75 + 2.0 + 0.75) / 2.0)
+    assert measure.mean_over(time, value, 0.0, 4.0) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, value, 3.0, 5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, value, 2.0, 1.0)

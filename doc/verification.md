@@ -65,6 +65,47 @@ Each start is released in a run of its own from a held operating point, because 
 
 Every command bench also prints cpu_s, the CPU time of its ngspice runs.
 
+## Release benches
+
+The trim search, the supply and temperature steps and the analog power do not depend on the logic or the edge path, so they run on dalpwm_core alone (ring_core as extracted, trim_dac and rail_reg from their schematics), released at start 0 (benches/core_release.py). Codes 8 and 200 both end on TAPP of the start tap through the same mux input and flop, so in the whole circuit W200 − W8 is the time from edge 2 to edge 50 of that tap, and the start edge and the edge path cancel. Edges at tap 0 alternate between TAPP0 and TAPN0 rises, and edge 0 is the first TAPP0 rise after the release, so edge 2m is TAPP0 rise m of the release, counted from 0.
+
+The rail remembers the hold before each release, and the tester averages many periods of each code, so HOLD0 is driven as the code's own periods drive it. A hold driver of the testbench (benches/hold_driver.sv, built into d_cosim by Verilator with `make hold_driver`) releases the ring at each 100 ns period start and asserts HOLD0 again after the code's end edge, which it counts in TAPP0 rises: the 26th for code 200, the 2nd for code 8 and the 17th for code 128. Its output stands for armed and drives the edge path's own HOLD0 gate and buffer with their routed wires.
+
+| Item | Release testbench |
+|---|---|
+| Release delay | the driver's output rises 0.51 ns after each period start (CLKIN to armed in the whole circuit at tt) |
+| Stop delay | d_cosim delay of 1.26 ns (end edge at TAPP0 to armed falling in the whole circuit at tt) |
+| HOLD0 at the pin | falls 0.76 ns after the period start and rises 1.52 ns after the end edge at tt (0.79 ns and 1.58 ns in the whole circuit) |
+| HOLD1, HOLD2 | 200 Ohm to ground |
+| Tap loads | the edge path's input cells (a clkbuf_4 and two mux4_2 data inputs on every tap, selects on tap 0) with their routed wires, on a supply of their own |
+| VDD | dalpwm_core alone, so its current is the analog power |
+| IREF | 10 uA from a supply of its own |
+| VREF, TRIM | as in the whole-circuit testbench |
+
+The release step runs codes 200, 200, 8 and 8 in four periods, takes W200 from the second release and W8 from the fourth, and gives step = (W200 − W8)/192. The run ends once HOLD0 asserts after the last end edge. In every release HOLD0 must rise after the end edge and before the next TAPP0 rise, so a driver that stopped on another edge fails the run. The hold driver ignores a period start while the ring still runs.
+
+The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4. With the default reltol the running ring's time steps make the release step 0.7% long at tt against a 20 ps bound (302.5 ps against 300.3 ps at TRIM 7 on one extraction), while the whole circuit, whose logic events shorten its steps, gave 300.4 ps. A reltol of 3e-4 gives 300.5 ps at about 1.4 times the CPU time of the default.
+
+| Bench | Runs a corner |
+|---|---|
+| trim | the tester's five search steps on releases at 1.8 V and 27 C; then codes 8, 8, 200 and 200 on the whole circuit from forced start 0 at the picked code, each taken from its second period, with the run ending as the last pulse falls. The figure is that whole-circuit step, and release_step_ps prints the release step of the picked code beside it. `trim.py --here` runs the same at the corner's own supply and temperature |
+| supply | the same search, then the release step at 1.62 V and 1.98 V at the corner's temperature |
+| temperature | the same search, then the release step at −40 C and 125 C at 1.8 V; the search's own run gives the step at 27 C |
+| power | the model's trim code, then codes 128 and 128; VDD current of dalpwm_core averaged over exactly the second period, from its start for 100 ns, times VDD |
+
+### Release step against the whole circuit
+
+The trim bench prints both steps at the same code, from one run and one extraction. It was run once with `signoff sim signoff/dalpwm.toml trim --corner tt` and `signoff sim benches/crossings.toml trim_here --corner ss` (and ff, ff_low_supply), on the working tree during the fourth drawing of ring_core (around commit 731c70f), extracted. tt and ff share one extraction, and ss and ff_low_supply a later one.
+
+| Corner | Supply, temperature | Code | Whole circuit | Release | Difference |
+|---|---|---|---|---|---|
+| tt | 1.8 V, 27 C | 3 | 302.463 ps | 302.570 ps | +0.107 ps, +0.035% |
+| ss | 1.62 V, −40 C | 31 | 351.871 ps | 351.224 ps | −0.647 ps, −0.18% |
+| ff | 1.98 V, 125 C | 0 | 232.319 ps | 232.391 ps | +0.072 ps, +0.031% |
+| ff_low_supply | 1.62 V, 125 C | 0 | 234.516 ps | 234.594 ps | +0.078 ps, +0.033% |
+
+At ss the rail's memory is large. The whole circuit's code-200 pulse is 70.83 ns after a code-8 period and 70.17 ns after a code-200 period, so it ends about 72 ns after CLKIN and leaves a hold of about 28 ns before the next release. No pulse runs into the next period. The release testbench differs from the whole circuit there in two ways that the rail can remember: it uses the delays of tt (0.51 ns from the period start to armed and 1.26 ns from the end edge, against 0.84 ns and 2.07 ns in the whole circuit at ss), and its first release comes from an operating point with the ring held, where the whole circuit's comes after two code-8 periods. Which of the two gives the 0.65 ps was not separated. At tt, ff and ff_low_supply the two steps agree within 0.11 ps.
+
 ## Definitions
 
 Converter duty-cycle distortion is taken between the two rising edges that a tap converter delivers: the interval from TAPP rising to TAPN rising, against half a ring period. The logic uses no other edge of the converter.
