@@ -36,8 +36,10 @@ set nets {
     xhold   {OUTP HOLD TAIL}
     xholdd  {OUTN VSS  TAIL}
 
-    xpa1    {MIR  G1   TAIL}
-    xpa2    {OUT  G2   TAIL}
+    xpa1    {MIR  INP  TAIL}
+    xpa2    {OUT  INN  TAIL}
+    xpb1    {MIRB INN  TAILB}
+    xpb2    {OUTB INP  TAILB}
     xma1    {MIR  MIR  VDD}
     xma2    {OUT  MIR  VDD}
     xta     {TAIL VBC  VSS}
@@ -274,6 +276,30 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
         set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
         set expect [expr {$nf * $dx + 0.29 + ([string match pfet* $model] ? 0.36 : 0)}]
         if {abs($width - $expect) > 0.006} {error "$name: generator width $width, expected $expect"}
+
+        # Drain contacts stop at the middle of the finger, on the band side.
+        # The drain current runs the rest of the column in diffusion, a drop that
+        # a device in saturation does not notice, and the shorter li column
+        # couples less to the source diffusion across the gate. A diode keeps
+        # its full column, which joins its gate on the far side.
+        set diode [expr {$local && [lsort -unique $gates] in $sd}]
+        set cut [expr {!$diode}]
+        foreach f [lsearch -all -inline -not $fingers dummy] {
+            if {$f ni $::drain_cut} {set cut 0}
+        }
+        if {$cut} {
+            set type [string index $model 0]
+            set end [expr {$side * $w / 2.0}]
+            for {set j 0} {$j <= $nf} {incr j} {
+                if {[lindex $sd $j] eq $source} continue
+                set x [expr {($j - $nf / 2.0) * $dx}]
+                foreach {layer width far action} [list ${type}diffc 0.1 [expr {$end + $side * 0.1}] erase \
+                    li 0.1 [expr {$end + $side * 0.1}] erase ${type}diff 0.085 $end paint li 0.085 [expr {$side * 0.08}] paint] {
+                    box values [g [expr {$x - $width}]]um [g [expr {min(0, $far)}]]um [g [expr {$x + $width}]]um [g [expr {max(0, $far)}]]um
+                    $action $layer
+                }
+            }
+        }
         load $parent -silent
         place $name $cx $cy
 
@@ -291,7 +317,6 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
         # A diode's gates join its drains in li over a poly bar just beyond the
         # diffusion, so that the diode carries no gate wire of its own.
         set gate_edge [expr {$edge + $side * $w}]
-        set diode [expr {$local && [lsort -unique $gates] in $sd}]
         if {$diode} {
             rect poly [expr {[lindex $fx 0] - $l / 2.0}] [expr {$gate_edge + $side * 0.13}] \
                 [expr {[lindex $fx end] + $l / 2.0}] [expr {$gate_edge + $side * 0.51}]
@@ -365,24 +390,55 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
 }
 
 # The tail is one strip turned on its side, so that its fingers run across the
-# cell, and one m1 bar over the middle of its drain contacts is the whole tail
-# node wire of the strip. The contacts cover the middle half of each finger: a
-# current source takes the few millivolts that the uncovered diffusion drops,
-# and the shorter contact columns halve their coupling to the neighbouring
-# sources and gates.
-set tail_cover 50
+# cell, and one m1 bar over the far ends of its drain columns is the whole tail
+# node wire of the strip. The source contacts cover the middle 30 percent of
+# each finger, which degenerates the source by under a millivolt, and the
+# drain contacts only the last 1.2 um, a drop of a few millivolts that a
+# current source in saturation does not notice. The short contact columns
+# couple little to each other and to the gates, and the drain bar lies 3.8 um
+# from the gate bar.
+set tail_cover 30
+set tail_drain 1.2
+set drain_cut {xinp xinn xcrossp xcrossn}
 proc draw_tail {s cx cy gate_x} {
     dict with s {}
     set parent [cellname list self]
     load $name -silent
     set p [sky130::sky130_fd_pr__${model}_defaults]
     foreach {key value} [list w $w l $l nf $nf guard 0 topc 0 botc 0 min_allc 0 viagate 0 \
-        viadrn 0 viasrc 0 diffcov $::tail_cover] {dict set p $key $value}
+        viadrn 0 viasrc 0] {dict set p $key $value}
     if {[lindex $sd 0] ne "VSS"} {error "$name: the strip must begin with a source"}
     sky130::sky130_fd_pr__${model}_draw $p
     select top cell
     set length [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
     if {abs($length - ($nf * $dx + 0.29)) > 0.006} {error "$name: generator length $length"}
+
+    # source contacts kept over the middle of each column, drain contacts over
+    # its far end only; each li end reaches 0.08 um past its contacts
+    set source [expr {($w - 0.12) * $::tail_cover / 200.0}]
+    set far [expr {$w / 2.0 + 0.1}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {($j - $nf / 2.0) * $dx}]
+        if {[lindex $sd $j] eq "VSS"} {
+            set cuts [list $source $far [expr {-$far}] [expr {-$source}]]
+            set ends [list $source [expr {$source + 0.08}] [expr {-$source - 0.08}] [expr {-$source}]]
+        } else {
+            set cut [expr {$w / 2.0 - $::tail_drain}]
+            set cuts [list [expr {-$far}] $cut]
+            set ends [list [expr {$cut - 0.08}] $cut]
+        }
+        foreach {y1 y2} $cuts {
+            box values [g [expr {$x - 0.1}]]um [g $y1]um [g [expr {$x + 0.1}]]um [g $y2]um
+            erase ndiffc
+            erase li
+            box values [g [expr {$x - 0.085}]]um [g [expr {max($y1, -$w / 2.0)}]]um [g [expr {$x + 0.085}]]um [g [expr {min($y2, $w / 2.0)}]]um
+            paint ndiff
+        }
+        foreach {y1 y2} $ends {
+            box values [g [expr {$x - 0.085}]]um [g $y1]um [g [expr {$x + 0.085}]]um [g $y2]um
+            paint li
+        }
+    }
     load $parent -silent
 
     # turned by 90 degrees the cell's x becomes -y and its y becomes x, so the
@@ -410,10 +466,9 @@ proc draw_tail {s cx cy gate_x} {
     rect li [expr {$gate_x - 0.165}] [expr {$bottom - 0.095}] [expr {$gate_x + 0.165}] [expr {$top + 0.095}]
     rect m1 [expr {$gate_x - 0.115}] [expr {$bottom - 0.145}] [expr {$gate_x + 0.115}] [expr {$top + 0.145}]
 
-    # source and drain bars across the contacted middle of the columns
+    # source bar over the middle of the columns, drain bar over their far ends
     set bars {}
-    set reach [expr {($w - 0.12) * $::tail_cover / 200.0}]
-    foreach net {VSS TAIL} x [list [expr {$cx - $reach + 0.3}] [expr {$cx + $reach - 0.3}]] {
+    foreach net {VSS TAIL} x [list $cx [expr {$cx + $w / 2.0 - $::tail_drain / 2.0 - 0.03}]] {
         set y1 [tcl::mathfunc::min {*}[dict get $ys $net]]
         set y2 [tcl::mathfunc::max {*}[dict get $ys $net]]
         foreach y [dict get $ys $net] {sq mcon $x $y 0.17}
@@ -577,41 +632,59 @@ foreach {net} {nfet pfet} {
     set ${net}_w [tcl::mathfunc::max {*}[lmap s [set ${net}_row] {dict get $s w}]]
 }
 
-# tap_conv, drawn as its a half and mirrored about the axis; the input pair
-# sits at the top, so that the ring nodes reach it with short wires
+# tap_conv, drawn as its a half and mirrored about the axis, apart from the
+# input pair at the top. The two devices on one ring node sit side by side
+# under that node's pin, xpa1 and xpb2 on INP and xpa2 and xpb1 on INN, so
+# that each ring node meets two neighbouring gates and the two inputs stay
+# apart. Their drains and sources run on m2 tracks below them to the spines of
+# the two halves.
 set half_strips [list \
     [strip conv_inv2p pfet_01v8 {xia4} {MID 0} 1] \
     [strip conv_inv1p pfet_01v8 {xia2} {OUT 0} 1] \
     [strip conv_mirror pfet_01v8 {xma1 xma2} {MIR 0} 1] \
     [strip conv_inv2n nfet_01v8 {xia3} {MID 0} -1] \
     [strip conv_inv1n nfet_01v8 {xia1} {OUT 0} -1] \
-    [strip conv_tail nfet_01v8 {xta} {VBC 0} -1] \
-    [strip conv_pair nfet_01v8_lvt {xpa1 xpa2} {G1 0 G2 1} 1]]
+    [strip conv_tail nfet_01v8 {xta} {VBC 0} -1]]
+set input_tracks {MIR MIRB TAIL TAILB OUT OUTB}
+set input_strips {}
+foreach dev {xpa1 xpb2 xpa2 xpb1} {
+    lappend input_strips [strip conv_[string range $dev 1 end] nfet_01v8_lvt [list $dev] {INP 0 INN 0} 1]
+}
+# the input row stands in the stack as one strip with room for six tracks
+set input_row [lindex $input_strips 0]
+dict set input_row low [expr {[dict get $input_row w] / 2.0 + $track_row + ([llength $input_tracks] - 1) * $track_pitch + 0.2}]
 foreach a {xpa1 xpa2 xma1 xma2 xta xia1 xia2 xia3 xia4} {
     set b [string map {xpa xpb xma xmb xta xtb xia xib} $a]
     if {[dict get $size $a] ne [dict get $size $b]} {error "$b must equal $a"}
 }
-lassign [stack $half_strips 1.3] half_placed half_top half_well half_tap
+lassign [stack [concat $half_strips [list $input_row]] 1.3] half_placed half_top half_well half_tap
+set input_cy [lindex $half_placed end 1]
+set half_placed [lrange $half_placed 0 end-1]
+set input_edge [expr {$input_cy - [dict get $input_row w] / 2.0}]
 set conv_rail [expr {$half_top + 0.3}]
-set conv_height [g [expr {$conv_rail + 2.5}]]
-set conv_bars [list G1 [expr {$conv_rail + 0.9}] G2 [expr {$conv_rail + 2.2}]]
+set conv_height [g [expr {$conv_rail + 1.0}]]
+set k 0
+foreach net $input_tracks {
+    dict set input_track $net $k
+    dict set input_y $net [expr {$input_edge - $track_row - $k * $track_pitch}]
+    incr k
+}
 
-# converter spines: g2 a slot off the axis and g1 a free slot further out, so
-# that no two inputs run side by side in one half or across the axis; the rest
-# packed by height
-set half_spans [spans $half_placed [list VDD 0.5 VSS [list $half_tap $conv_rail] TAP 0.2 VBC 0.2 \
-    G1 [dict values $conv_bars] G2 [dict values $conv_bars]]]
-set half_spines [dict create G2 -1.15 G1 -2.55]
+# converter spines packed by height, outwards from the axis
+set half_spans [spans $half_placed [list VDD 0.5 VSS $half_tap TAP 0.2 VBC 0.2 \
+    MIR [dict values [dict filter $input_y key MIR*]] OUT [dict values [dict filter $input_y key OUT*]] \
+    TAIL [dict values [dict filter $input_y key TAIL*]]]]
+set half_spines {}
 set slots {}
 foreach net [lsort -command {apply {{a b} {
     expr {[tcl::mathfunc::min {*}[dict get $::half_spans $a]] < [tcl::mathfunc::min {*}[dict get $::half_spans $b]] ? -1 : 1}
-}}} [lsearch -all -inline -not -regexp [dict keys $half_spans] {^G[12]$}]] {
+}}} [dict keys $half_spans]] {
     set ys [dict get $half_spans $net]
     set low [tcl::mathfunc::min {*}$ys]
     set k 0
     while {[dict exists $slots $k] && [dict get $slots $k] + 1.0 > $low} {incr k}
     dict set slots $k [tcl::mathfunc::max {*}$ys]
-    dict set half_spines $net [expr {-3.25 - $k * $spine_pitch}]
+    dict set half_spines $net [expr {-1.15 - $k * $spine_pitch}]
 }
 set half_width [expr {-[tcl::mathfunc::min {*}[dict values $half_spines]] + 0.6}]
 foreach item $half_placed {
@@ -661,9 +734,10 @@ set stage_top [expr {$stage_tap - 0.2}]
 set stage_height [g [expr {$stage_tap + 0.5}]]
 set stage_well [expr {$pfet_edge - 0.35}]
 
-# link band over the input pair: a ground shield, four ring tracks and a second
-# shield. The ring tracks lie between the input bars and the output band, where
-# the spines of every node add up to the same length.
+# link band over the input pair: four ring tracks between the input bars and
+# the output band, where the spines of every node add up to the same length.
+# No ground shield runs beside them, because a shield would load only the outer
+# tracks and so only one output of each stage.
 set in_low [expr {$nfet_edge - $nfet_w - $gate_row - [dict get $nfet_gates INN] * $row_pitch}]
 set band [g [expr {$in_low + 0.15 - $link_pitch}]]
 set band_ys [lmap k {1 2 3 4} {expr {$band + $k * $link_pitch}}]
@@ -738,46 +812,54 @@ foreach item $half_placed {
     foreach net [dict get $s tracks] {dict set tracks $net $k; incr k}
     set side [dict get $s side]
     set edge [expr {$cy - $side * [dict get $s w] / 2.0}]
-    set x [expr {[dict get $s name] eq "conv_pair" ? ([dict get $half_spines G1] + [dict get $half_spines G2]) / 2.0 : $half_x}]
-    set pieces [draw_row [list $s] [list $x] $edge $side [dict get $s rows] $tracks $pieces]
+    set pieces [draw_row [list $s] [list $half_x] $edge $side [dict get $s rows] $tracks $pieces]
 }
 draw_pieces $pieces [lists $half_spines]
 rect nwell -$conv_half 0 0 $half_well
 tap_row nsd nsc 0.5 -$conv_half 0
 tap_row psd psc $half_tap -$conv_half 0
 tap_row psd psc $conv_rail -$conv_half 0
-foreach {net y} [list VDD 0.5 VSS $half_tap VSS $conv_rail] {
+# The tap row at the input end reaches ground through the core's strap only:
+# a ground spine up to it would cross the input pins.
+foreach {net y} [list VDD 0.5 VSS $half_tap] {
     via1 [dict get $half_spines $net] $y
     via2 [dict get $half_spines $net] $y
 }
 draw_spines [lists $half_spines] $half_spans
 
-# converter inputs: each input bar joins one gate of each half, the shorter
-# bar runs on away from the other to the length of the longer, and both pins
-# reach the lower bar. The converter's own stage sits half a stage pitch to
-# its left.
+# converter inputs under the stage's output spines, which sit half a stage
+# pitch to the right of the converter's left edge. The tracks of each
+# amplifier are drawn as long as those of the other, so that both carry the
+# same wire.
 load tap_conv -silent
+set conv_pins [list INP [expr {[lindex [dict get $stage_spines OUTP] 0] - $half_pitch}] \
+    INN [expr {[lindex [dict get $stage_spines OUTN] 0] - $half_pitch}]]
+set input_gap [expr {[dict get $input_row half] + 0.25}]
+set xs {}
+foreach net {INP INN} {
+    set x [dict get $conv_pins $net]
+    lappend xs [expr {$x - $input_gap}] [expr {$x + $input_gap}]
+}
+set pieces [draw_row $input_strips $xs $input_edge 1 {INP 0 INN 0} $input_track {}]
+set input_spines [dict create INP [list [dict get $conv_pins INP]] INN [list [dict get $conv_pins INN]]]
+foreach net {MIR TAIL OUT} {
+    set x [dict get $half_spines $net]
+    dict set input_spines $net [list $x]
+    dict set input_spines ${net}B [list [expr {-$x}]]
+    set a [dict get $pieces [list m2 $net [y_key [dict get $input_y $net]]]]
+    set b [dict get $pieces [list m2 ${net}B [y_key [dict get $input_y ${net}B]]]]
+    set run [expr {max(max($x, [tcl::mathfunc::max {*}$a]) - min($x, [tcl::mathfunc::min {*}$a]), \
+        max(-$x, [tcl::mathfunc::max {*}$b]) - min(-$x, [tcl::mathfunc::min {*}$b]))}]
+    dict lappend pieces [list m2 $net [y_key [dict get $input_y $net]]] [expr {min($x, [tcl::mathfunc::min {*}$a]) + $run}]
+    dict lappend pieces [list m2 ${net}B [y_key [dict get $input_y ${net}B]]] [expr {max(-$x, [tcl::mathfunc::max {*}$b]) - $run}]
+}
+draw_pieces $pieces $input_spines
 place conv_half 0 0
 place conv_half 0 0 h
-set conv_pins [list G1 [expr {[lindex [dict get $stage_spines OUTP] 0] - $half_pitch}] \
-    G2 [expr {[lindex [dict get $stage_spines OUTN] 0] - $half_pitch}]]
-foreach bar {G1 G2} other {G2 G1} {
-    set xs [list [dict get $half_spines $bar] [expr {-[dict get $half_spines $other]}] [dict get $conv_pins $bar]]
-    dict set bar_ends $bar [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xs]
-}
-lassign [dict get $bar_ends G1] p1 p2 pxs
-lassign [dict get $bar_ends G2] n1 n2 nxs
-set run [expr {max($p2 - $p1, $n2 - $n1)}]
-dict set bar_ends G1 [list [expr {$p2 - $run}] $p2 $pxs]
-dict set bar_ends G2 [list $n1 [expr {$n1 + $run}] $nxs]
-foreach bar {G1 G2} {
-    set y [dict get $conv_bars $bar]
-    lassign [dict get $bar_ends $bar] x1 x2 xs
-    rect m4 [expr {$x1 - 0.19}] [expr {$y - 0.2}] [expr {$x2 + 0.19}] [expr {$y + 0.2}]
-    foreach x $xs {via3 $x $y}
-    set x [dict get $conv_pins $bar]
-    set low [expr {[tcl::mathfunc::min {*}[dict values $conv_bars]] - 0.2}]
-    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $conv_height
+set gate_y [expr {$input_edge + [dict get $input_row w] + $gate_row}]
+foreach net {INP INN} {
+    set x [dict get $conv_pins $net]
+    rect m3 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] $conv_height
 }
 
 # ring links: every wire is drawn as long as the longest, so a short link
@@ -869,14 +951,15 @@ for {set stage 0} {$stage < 8} {incr stage} {
     }
 }
 
-# ground strap beyond the row joins both ground rails, the tie track and the shields
+# ground strap beyond the row joins the ground rails and the tie track
 dict lappend track_x VSS $x_strap
-foreach y [list [expr {$y_stage + 0.5}] $conv_vss] {
+set conv_tap [expr {$y_top - $half_tap}]
+foreach y [list [expr {$y_stage + 0.5}] $conv_vss $conv_tap] {
     rect m1 [expr {$row_end - 0.5}] [expr {$y - 0.3}] [expr {$x_strap + 0.3}] [expr {$y + 0.3}]
     via1 $x_strap $y
     via2 $x_strap $y
 }
-rect m3 [expr {$x_strap - 0.2}] [expr {[dict get $channel VSS] - 0.2}] [expr {$x_strap + 0.2}] [expr {$conv_vss + 0.2}]
+rect m3 [expr {$x_strap - 0.2}] [expr {[dict get $channel VSS] - 0.2}] [expr {$x_strap + 0.2}] [expr {$conv_tap + 0.2}]
 via3 $x_strap [dict get $channel VSS]
 
 # bias and hold tracks start at the left edge, where the ports are
@@ -904,11 +987,6 @@ for {set stage 0} {$stage < 8} {incr stage} {
         rect m3 [expr {$x2 - 0.2}] [expr {$y_stage + [lindex $band_ys 0]}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
         lappend links [format "%d.%s %.2f" $stage [string tolower $out] [expr {abs($x2 - $x1)}]]
     }
-}
-foreach k {0 5} {
-    set y [expr {$y_stage + $band + $k * $link_pitch}]
-    rect m4 [expr {$x_first + [tcl::mathfunc::min {*}$reach] - 0.4}] [expr {$y - 0.2}] [expr {$x_strap + 0.19}] [expr {$y + 0.2}]
-    via3 $x_strap $y
 }
 
 # supplies labelled on their rails at the left end

@@ -60,3 +60,36 @@ A converter is two stage pitches wide and sits over its own stage and the odd st
 The "before" column is the third drawing without the converters of the odd stages. This still misses the 10 fF that the budget allows, so the failure stays open. Extractions of the cells alone put 3.9 fF of every output inside the stage, 1.9 fF of it to the rail in the pfet row and 0.9 fF to the tail node in the contact columns of the pair and the hold switch. The next stage's input adds 1.3 fF, and the link with its spines about 3 fF. On the even stages the converter adds 3 fF, 1.1 fF of it between its two inputs, which the differential swing counts twice. The next steps are a converter whose two input devices of each input sit together near its stage, and a shorter pfet row.
 
 The extracted capacitors come from `make layout` and `signoff extract signoff/ring.toml ring_core`, and the currents from `signoff sim signoff/dalpwm.toml ring_itail --corner tt --out build/layout/itail_N` on the extraction. The two runs on the tail nodes are the same search run by ngspice in a copy of its run folder, with capacitors removed from the extracted netlist. The equivalent wiring is read against the schematic with a grounded capacitor on every ring node, which needs 207 uA at 10 fF and 230 uA at 15 fF.
+
+## Fifth drawing: 7.0 to 8.8 fF a node
+
+The fourth drawing needed 225 uA in the tail-current search at tt, with the converter tails then at 35 uA a side. Its converter joined each ring node to one gate in each half through an m4 bar, and because the b half is the a half mirrored, the gates on INP and INN alternate across the converter (INP, INN, INP, INN). The two input wires therefore crossed and ran beside each other, and the converter alone put 2.7 fF on each input, 1.13 fF of it between the two. On the even stages the complement coupling was 1.9 to 2.0 fF against 0.8 to 1.1 fF on the odd ones. Removing the complement coupling from the extracted netlist lowered the search by 16.5 uA, about 11 uA a femtofarad, more than twice what a grounded capacitor costs (removing the rail capacitors saved 9.3 uA, 4.4 uA a femtofarad). Removing the tail nodes' capacitors to ground and bias saved 9.5 uA.
+
+The converter's input pair now stands apart from the mirrored halves. Its four devices are single fingers at the converter's stage end, and the two that take one ring node sit side by side under that node's pin, xpa1 and xpb2 under the p output of the stage and xpa2 and xpb1 under the n output. The pin is the stage's output spine continued into the converter, and it lands on a 1.5 um m1 bar that joins the two gates. The drains and sources run on six m2 tracks below the devices to the spines of the two halves, and each amplifier's tracks are drawn as long as the other's. With the input spines gone, the converter's spines pack from the axis, and the stage rows set the pitch at 7.0 um, which shortens every link from 13.8 to 13.0 um. The tap row at the input end of the converter reaches ground through the core's strap, together with the converter's inner tap row, because a ground spine up to it would cross the input pins.
+
+The ground shields beside the outer link tracks are gone. They loaded only the p wires of stages 0 to 3 and the n wires of stages 4 to 7, with up to 0.9 fF more to ground than the other output of the same stage, and without them the search needs 1.2 uA less.
+
+The drain contacts of the input pair and the cross-coupled pair stop at the middle of the finger, on the side of the output band. Their li columns had coupled across the short gates to the source diffusion, which put 0.9 to 1.2 fF of every output on its tail node, now 0.7 to 1.0 fF. The hold switch and its dummy keep full columns, because the hold switch carries the whole tail current in triode while the ring is held. The tail strip's source contacts cover the middle 30 percent of each finger and its drain contacts only the 1.2 um at the end away from the gate bar, in place of the middle half of both, so the drain bar now lies 3.8 um from the gate bar.
+
+Every diffusion is drawn as before, and the input devices of the converter, each now on a diffusion of its own, carry exactly the netlist's 0.29 um² and 2.58 um. No netlist field changed.
+
+| Extracted ring_core, and the tail-current search at tt | Before | After |
+|---|---|---|
+| p and n of the even stages | 11.1 to 11.6 fF | 8.5 to 8.8 fF |
+| p and n of the odd stages | 7.8 to 8.5 fF | 7.0 to 7.7 fF |
+| OUTP to OUTN of one stage | 0.8 to 2.0 fF | 0.75 to 1.0 fF |
+| Converter input wiring, cell alone | 2.7 fF, 1.13 fF between the inputs | 0.9 fF, 0.11 fF between the inputs |
+| Wiring on the tail node of a stage | 11.0 fF | 8.3 fF |
+| Stage pitch, link length | 7.4 um, 13.8 um | 7.0 um, 13.0 um |
+| Tail current for a 150 ps stage | 227.5 uA | 213.6 uA |
+| Equivalent wiring a node | 13.8 fF | 11.0 fF |
+
+Both columns are extractions with the converter tails at 25 uA a side. The equivalent wiring before is the fourth drawing's current read against the same schematic searches that the row made for the fifth (208.4 uA at 10 fF and 258.8 uA at 20 fF).
+
+The shortened contacts add diffusion resistance that a C-only extraction does not show. With resistors for it put by hand in series with the drains of the extracted netlist (379 ohm a tail finger, 117 ohm a pair finger and 68 ohm a cross-coupled device, each giving the power that the uncontacted column dissipates), the search needed 0.2 uA less than without them, so the resistance costs nothing at tt.
+
+This still misses the 10 fF that the budget allows, so the failure stays open. Of the 7.6 fF on an odd p node, 1.85 fF goes to the rail, most of it from the contact columns of the diode loads and their stubs to the output band, whose fringe the extraction puts on the n-well, and about 0.4 fF from the cross-coupled gate bars above the pfet row. The stage's own tail takes 0.7 to 1.0 fF, the complement 0.75 to 1.0 fF (0.5 fF inside the stage and 0.24 fF between the next stage's input gate bars), and the other ring nodes about 2 fF in the links and their spines. The tail node keeps 8.3 fF a stage, 3.2 fF of it to ground in the m1 bars and li columns over the 25 tail fingers and the sources of the pair and the hold switch, and 1.9 fF to its own gate.
+
+These remainders are hard to move by drawing alone. A diode load needs its full contact column, which joins its gate at the far side, and the sources of the loads and the pair need theirs. Every cross-coupled and input device joins the two halves of the stage, so each stage has one crossing in its gate bars or in its drains whichever way it is drawn, and the gate bars are already the shortest that reach both spines. In the folded order every link spans two stage positions, so a narrower converter shortens the links only through the pitch. Three other changes were extracted and dropped: a ground bar between the input gate bars cut the coupling between the inputs from 0.24 to 0.13 fF but added 0.3 to 0.4 fF to ground on each input, moving the converter's second input bar 1 um further away raised the coupling between its inputs from 1.13 to 1.25 fF, and drain contacts cut on the hold switch and its dummy too saved only 0.7 uA more, too little for a weaker hold.
+
+The extracted capacitors come from `make layout` and `signoff extract signoff/ring.toml ring_core`, the currents from `signoff sim signoff/dalpwm.toml ring_itail --corner tt --out build/layout5/itail_N` on the extraction, and the equivalent wiring from the equivalent_wiring row of `signoff run signoff/ring.toml`. The cell figures come from Magic's extraction of ring_stage and tap_conv flattened out of build/gds/ring_core.gds. The runs without the complement coupling, without the rail or tail capacitors and with the drain resistors are the same search run by ngspice in a copy of its run folder, with the extracted netlist edited.
