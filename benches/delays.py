@@ -247,9 +247,9 @@ def edge_delays(corner, name):
     }
 
 
-DAC_OFFSET = 52
+DAC_OFFSET = 26
 # trim codes that bracket each process's production code at 1.8 V and 27 C, from the trim bench
-BRACKETS = {"tt": (23, 31), "ss": (23, 31), "ff": (0, 8)}
+BRACKETS = {"tt": (8, 16), "ss": (24, 31), "ff": (0, 8)}
 
 
 def write_file(path, ring_sets, edge):

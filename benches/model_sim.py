@@ -32,7 +32,7 @@ class DelaySet:
     end_path: dict
     arm_path: list
     stop_path: float
-    dac_offset: float = 52
+    dac_offset: float = 26
 
     def check(self):
         if not 1 <= len(self.rings) <= 2:
