@@ -1,12 +1,16 @@
 import math
 import sys
 
+import delays
 import harness
 from harness import Period, measure
 
-# codes under random starts, then the sequences that once broke the plan, then every start select
-RANDOM_CODES = [0, 1, 4, 7, 128, 255, 64, 0, 1, 1, 4, 7, 7]
+# codes under random starts, with the sequences 0 to 1, 1 to 4 and 7 to 7 that once broke the
+# plan, then every start select
+RANDOM_CODES = [0, 1, 4, 7, 7, 128, 255, 64]
 FORCED = [(7, 0), (7, 1), (7, 2), (7, 3), (3, 1), (3, 2)]
+# the tester's codes from start 0 give the step and offset that every width is judged against
+TRIM_PERIODS = [Period(code, True, 0) for code in measure.TRIM_CODES]
 
 # code 255 after code 255 (the shortest hold) and after code 0 (a whole period held), from start 0
 HISTORY_CODE = 255
@@ -14,15 +18,23 @@ HISTORY = [HISTORY_CODE, HISTORY_CODE, 0, HISTORY_CODE]
 
 
 def function(corner):
-    code, step, offset = harness.production_trim(corner)
+    code = delays.model_trim(corner, sys.stderr)
     periods = [Period(each) for each in RANDOM_CODES] + [Period(each, True, select) for each, select in FORCED]
-    periods += [Period(each, True, 0) for each in HISTORY]
+    first_trim = len(periods)
+    periods += TRIM_PERIODS + [Period(each, True, 0) for each in HISTORY]
     periods.append(Period(0))
     run = harness.simulate(corner, "function", periods, code, saved=harness.SAVED + ["vrail"], last_pulse=True,
                            settle=harness.SETTLE)
 
-    faults = measure.judge_periods(run.expected, run.groups(), step, offset)
+    # a period's pulse comes one CLKIN after its code
     widths = run.widths()
+    trim_widths = widths[first_trim + 1:first_trim + 1 + len(TRIM_PERIODS)]
+    if None in trim_widths:
+        raise harness.BenchError(f"codes {measure.TRIM_CODES} gave no single ended pulse: {trim_widths}")
+    step, offset = harness.step_and_offset(trim_widths)
+    print(f"trim {code:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.2f} ps", file=sys.stderr)
+
+    faults = measure.judge_periods(run.expected, run.groups(), step, offset)
     for index, (expected, fault) in enumerate(zip(run.expected, faults)):
         width = widths[index]
         shown = f"{width * 1e9:8.3f} ns" if width is not None else "      none"

@@ -9,8 +9,11 @@ ring tail headroom and rail load, held and running
 
 * tail copies for vdsat
 * Device parameters can't be probed in an extracted ring, so each stage's vdsat is read from a
-* copy of its tail here, with the gate on VBN and the drain following that stage's tail node.
+* copy of its tail here, with the drain following that stage's tail node. The gates follow VBN
+* through a source of their own, because on VBN itself their gate capacitance and drain swing
+* moved the real tails' bias by 3% of a stage delay at ss, 1.62 V and -40 C.
 * Each copy must keep the size of xtail in ring_stage.
+bgate copygate 0 v = v(vbn)
 bd0 rd0 0 v = v(xdut.xs0.tail)
 bd1 rd1 0 v = v(xdut.xs1.tail)
 bd2 rd2 0 v = v(xdut.xs2.tail)
@@ -19,14 +22,14 @@ bd4 rd4 0 v = v(xdut.xs4.tail)
 bd5 rd5 0 v = v(xdut.xs5.tail)
 bd6 rd6 0 v = v(xdut.xs6.tail)
 bd7 rd7 0 v = v(xdut.xs7.tail)
-xr0 rd0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr1 rd1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr2 rd2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr3 rd3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr4 rd4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr5 rd5 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr6 rd6 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-xr7 rd7 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr0 rd0 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr1 rd1 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr2 rd2 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr3 rd3 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr4 rd4 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr5 rd5 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr6 rd6 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+xr7 rd7 copygate 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
 
 .save i(vrail) v(vdd) v(tapp0)
 .save v(xdut.xs0.tail) v(xdut.xs1.tail) v(xdut.xs2.tail) v(xdut.xs3.tail)

@@ -5,8 +5,9 @@ The plan of dalpwm was reviewed before any circuit was drawn, by working concret
 headroom, range, stability and start-up at the worst corner, the sequences of the logic, and the CPU
 time of the longest run. Each finding below gives the failing case, its severity, the fix that the
 design now carries (or the reason for none), and the bench or run in this tree that covers it.
-Findings 12 to 14 came from a second reading of the plan and the specification, and findings 15
-to 19 from a reading of the first landed circuit and of the plan's changes.
+Findings 12 to 14 came from a second reading of the plan and the specification, findings 15
+to 19 from a reading of the first landed circuit and of the plan's changes, and findings 20 to
+29 from a reading of the drawn core and of the plan's changes that followed.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +191,71 @@ to 19 from a reading of the first landed circuit and of the plan's changes.
        runs end once their last pulse has fallen, and the README keeps each bench's CPU time and
        the CI wall time.
      - README CPU table and CI wall time of commit 57a25b9 (35.2 minutes on 8 cores)
+   * - 20
+     - The drawn ring carried 18 to 20 fF of extracted wiring a ring node against 3 fF estimated,
+       and behaved as 25 fF in the tail-current search. It trimmed at about 320 uA a tail at tt
+       (5.48 mW against 4), stopped at 391 ps at TRIM 31 at ss, and at ss, 1.62 V and -40 C code
+       255 ran past the next CLKIN, so function_corners failed and dnl had no value there.
+     - high
+     - A budget of 10 fF of equivalent wiring a node (aim 6), the capacitance map as the sizing
+       of the stage, the cross-coupled pair at 0.4 of the loads so that the stage trims at ss at
+       the wiring a drawing reaches, the trim DAC re-centred on the drawn ring, and two further
+       drawings of the core.
+     - the ring stage map (make ring_map); row equivalent_wiring in signoff/ring.toml; rows
+       step_trimmed, function_corners, dnl, monotonic and analog_power on the extraction, in the
+       .ci/run of commit CIRUN
+   * - 21
+     - Four dummy converters on the odd stages cost about 0.4 mW and a converter wire on every
+       odd node, to equalise odd and even stage delays that no width sees, because every LSB
+       interval is one odd and one even stage.
+     - medium
+     - Converters on the even stages only.
+     - LVS of the drawn core; fine, linearity and dnl at every corner, in the .ci/run of commit
+       CIRUN
+   * - 22
+     - The rule that every tail stays saturated at every corner can't hold at ss and -40 C for the
+       specified stage, so the running ring draws a different current from the held one and its
+       delay follows VRAIL there.
+     - high
+     - The row stays at every corner with its analysis, and the held against running current is
+       printed at every corner. The means that take the rail's memory out are the subject of the
+       work that follows this finding.
+     - tail_headroom bench (margin and held against running current at TRIM 0 and 31) at every
+       corner, in the .ci/run of commit CIRUN; listed on the pending list
+   * - 24
+     - CI took 38.8 minutes and 289 CPU minutes on 8 cores, about 145 minutes on 2 cores, while
+       the supply and temperature steps and the trim search spent whole-circuit periods on
+       W200 - W8, which is the time from edge 2 to edge 50 of the start tap within one release.
+     - high
+     - Supply, temperature and the trim search run on dalpwm_core releases without the logic,
+       and the trim row's figure still comes from codes 8 and 200 on the whole circuit at the
+       picked code. Power runs on dalpwm_core over a code-128 period.
+     - README CPU table and CI wall time of the .ci/run of commit CIRUN; the comparison of
+       release and whole-circuit steps in the verification document ("Release benches")
+   * - 27
+     - The capacitance map read low against the drawing: the first drawing needed 318 uA at tt,
+       as much as the schematic with 25 fF on every node, while its extracted capacitors summed
+       to 18 to 20 fF.
+     - high
+     - The budget bounds equivalent wiring, the grounded capacitance at which the schematic
+       ring needs the drawn ring's current for a 150 ps stage, taken from that search on both.
+     - row equivalent_wiring (ring_wiring bench) in signoff/ring.toml, in the .ci/run of commit
+       CIRUN
+   * - 28
+     - The CI budget was not reached by the economies named. Function, linearity and model at
+       three corners, the trim confirmation and power on the whole circuit, and dnl came to about
+       180 to 330 CPU minutes.
+     - high
+     - Power on dalpwm_core with the edge path's input cells as tap loads and a code-128 HOLD
+       waveform; the README keeps each bench's CPU time beside the plan's table.
+     - README CPU table of the .ci/run of commit CIRUN
+   * - 29
+     - One release from a settled rail leaves out the rail's memory that the tester's W200 - W8
+       carries, because a code-200 period follows a code-200 period in the tester, about 1 to 2%
+       of the step at ss against the 3% of step_supply.
+     - medium
+     - The release benches drive HOLD0 as the code's own periods do, through a hold driver on
+       TAPP0: W200 from the second of two code-200 releases, W8 from a release after a code-8
+       period. The trim confirmation repeats each code and takes its second period.
+     - step_supply and step_temperature, and the recorded comparison at tt, ss, ff and ff at
+       1.62 V and 125 C in the verification document ("Release benches")

@@ -6,7 +6,7 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
             VREF ──► rail_reg ──► VRAIL (1.45 V)
                                     │
  IREF ──► trim_dac ── VBN ──► ring_core: 8 x ring_stage ──► 4 x tap_conv ──► TAPP[3:0], TAPN[3:0]
- TRIM[4:0]    └────── VBC ──►           (+ 4 dummy converters)                      │
+ TRIM[4:0]    └────── VBC ──►           (on the even stages)                        │
                                   ▲ HOLD[2:0]                                       ▼
                                   │                          edge_path (kit cells): start and end
  CLKIN, RESETB ──────────────────►├──────────────────────────  edge muxes, start, end and armed
@@ -72,7 +72,7 @@ That .ci/run took 48.1 minutes (2883 s) of wall time on 8 cores, over the 45-min
 | Main job: the function bench at tt (whole circuit, tester trim, random and forced starts) | `make function` |
 | Tests: measurement tests and `signoff run` on every configuration in signoff/ | `make test` |
 
-Both build what they need from source (the Verilator model of the control logic, the SPICE view of the edge path, the Icarus images of the real-number model and the GDS of ring_core from its Magic script) into build/. By hand, outside CI: `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, `make flow` runs the OpenROAD flow of the logic alone, `make first_edge` renews flow/first_edge.tcl from the model bench at ss and ff, `make edge_wires` renews flow/edge_wires.txt, the routed wire of every edge_path net that the transistor view of edge_path carries, from the flow's SPEF (the flow bench fails when its route no longer matches that file), and `signoff sim signoff/dalpwm.toml trim_sweep --corner tt,ss,ff` gives the step at every trim code for the datasheet, whose plots tools/datasheet_plots.py draws from such runs.
+Both build what they need from source (the Verilator models of the control logic and of the release benches' hold driver, the SPICE view of the edge path, the Icarus images of the real-number model and the GDS of ring_core from its Magic script) into build/. By hand, outside CI: `make ring_map` runs the capacitance map of the ring stage and its calibration on the drawn core (doc/ring_map.md), `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, `make flow` runs the OpenROAD flow of the logic alone, `make first_edge` renews flow/first_edge.tcl from the model bench at ss and ff, `make edge_wires` renews flow/edge_wires.txt, the routed wire of every edge_path net that the transistor view of edge_path carries, from the flow's SPEF (the flow bench fails when its route no longer matches that file), and `signoff sim signoff/dalpwm.toml trim_sweep --corner tt,ss,ff` gives the step at every trim code for the datasheet, whose plots tools/datasheet_plots.py draws from such runs.
 
 The datasheet is doc/datasheet.md.
 

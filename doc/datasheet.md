@@ -8,7 +8,7 @@ dalpwm is an 8-bit digital pulse-width modulator for the digital loop of a buck 
             VREF ──► rail_reg ──► VRAIL (1.45 V)
                                     │
  IREF ──► trim_dac ── VBN ──► ring_core: 8 x ring_stage ──► 4 x tap_conv ──► TAPP[3:0], TAPN[3:0]
- TRIM[4:0]    └────── VBC ──►           (+ 4 dummy converters)                      │
+ TRIM[4:0]    └────── VBC ──►           (on the even stages)                        │
                                   ▲ HOLD[2:0]                                       ▼
                                   │                          edge_path (kit cells): start and end
  CLKIN, RESETB ──────────────────►├──────────────────────────  edge muxes, start, end and armed
@@ -99,7 +99,7 @@ At code 128, 10 MHz CLKIN, tt and TRIM 27 the analog supply VDDA draws 3.03 mA, 
 
 ## Layout
 
-ring_core, the eight stages, four converters and four dummy converters with the hold lines, is drawn in Magic from the PDK's device generators (layout/ring_core.tcl) and simulated from its C-only extraction. The eight stages are one cell placed in the folded order 0 7 1 6 2 5 3 4, so every stage-to-stage link spans the same distance, and each converter sits above its stage. The logic goes through the stock OpenROAD flow on sky130hd. trim_dac and rail_reg are not drawn yet.
+ring_core, the eight stages and the four converters of the even stages with the hold lines, is drawn in Magic from the PDK's device generators (layout/ring_core.tcl) and simulated from its C-only extraction. The eight stages are one cell placed in the folded order 0 7 1 6 2 5 3 4, so every stage-to-stage link spans the same distance, and each converter sits above its stage. The logic goes through the stock OpenROAD flow on sky130hd. trim_dac and rail_reg are not drawn yet.
 
 ![ring_core](ring_core_layout.png)
 

@@ -2,7 +2,7 @@
 
 Every row of the specification is judged by `signoff run signoff/dalpwm.toml` against the locked limits, at the three corners of the configuration (tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 125 C with both low). ring_core is a drawn cell of that configuration, so every bench simulates its C-only extraction, while trim_dac and rail_reg are simulated from their schematics. The whole-circuit benches are Python commands that write their own ngspice decks around the cells that signoff hands them. The block benches are plain decks.
 
-A second configuration, signoff/ring.toml of kind analog, judges ring_core alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS against spice/ring_core.sp, C-only extraction, and the row ring_step_supply from the ring_supply bench.
+A second configuration, signoff/ring.toml of kind analog, judges ring_core alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS against spice/ring_core.sp, C-only extraction, the row ring_step_supply from the ring_supply bench, and the project's row equivalent_wiring from the ring_wiring bench.
 
 ## Whole-circuit testbench
 
@@ -25,7 +25,7 @@ CODE registered at one CLKIN rise is applied in the next period, and the first p
 
 The production procedure applies codes 8 and 200, computes step = (W200 − W8)/192 and sets the five TRIM bits by successive approximation from the top. A higher code gives more tail current and a shorter step, so a bit is kept while the step it gives is still at or above 300 ps.
 
-A part is trimmed once, at test, at 1.8 V and 27 C. The trim bench runs the procedure on the whole circuit there, from one forced start (start 0), with each trim run ending as PWM falls in its last period, and step_trimmed is judged on that code. Every other bench that needs a trimmed part takes its code from the model's trim task. It runs ring_core with trim_dac and rail_reg at 1.8 V and 27 C on its process corner at two codes that bracket the process's production code (23 and 31 on tt and ss, 0 and 8 on ff), released from start 0, and runs the edge path at the bench's own corner. The model interpolates every ring delay between the two codes as a + b/(52 + TRIM), because the tail current is 52 + TRIM units, and the trim task averages 48 periods of each code with LFSR starts, as the tester averages duty. The bench then runs the whole circuit at the corner's own supply and temperature with that code, and judges widths against the step and offset that codes 8 and 200 give there.
+A part is trimmed once, at test, at 1.8 V and 27 C. The trim bench runs the procedure's five search steps there on dalpwm_core releases (Release benches), then codes 8 and 200 on the whole circuit at the picked code, each twice and taken from its second period, from one forced start (start 0), and step_trimmed is judged on that whole-circuit step. Every other bench that needs a trimmed part takes its code from the model's trim task. It runs ring_core with trim_dac and rail_reg at 1.8 V and 27 C on its process corner at two codes that bracket the process's production code (8 and 16 on tt, 24 and 31 on ss, 0 and 8 on ff), released from start 0, and runs the edge path at the bench's own corner. The model interpolates every ring delay between the two codes as a + b/(26 + TRIM), because the tail current is 26 + TRIM units, and the trim task averages 48 periods of each code with LFSR starts, as the tester averages duty. The bench then runs the whole circuit at the corner's own supply and temperature with that code, and judges widths against the step and offset that codes 8 and 200 give there.
 
 ## Model
 
@@ -48,11 +48,13 @@ Each start is released in a run of its own from a held operating point, because 
 |---|---|---|
 | function | bad_periods, history_lsb, vrail_spread_mv | the model's trim code, then LFSR starts over codes 0, 1, 4, 7, 128, 255, 64 and the sequences 0 to 1, 1 to 4 and 7 to 7, then START_SEL 0, 1, 2, 3 under START_FORCE, then the history case from forced start 0 (code 255 after code 255, then code 255 after code 0); a period is bad with no pulse, an extra pulse, a code-0 pulse or a width more than 1 LSB from CODE × step + offset. history_lsb is the difference of the two code-255 widths of the history case, and vrail_spread_mv the spread of VRAIL at every release of the run (each HOLD line's falling edge) |
 | linearity | error_lsb | the model's trim code, then codes 4, 5, 6, 7, 64 and 200 from each forced start; worst distance of any width from the line through the start-averaged widths of codes 4 and 200, in units of that line's slope |
-| trim | step_ps | the step at the code that the tester's procedure picks on the whole circuit, at 1.8 V and 27 C |
-| supply | step_change_pct | the code whose ring step (period / 8) is nearest 300 ps at 1.8 V and 27 C, by a block search of ring_core with trim_dac and rail_reg in the tester's bit order; then the whole circuit's step from codes 8 and 200 at 1.62 V and at 1.98 V, change relative to the 1.62 V step |
-| ring_supply | step_change_pct | ring.toml: the same block search, then the ring step of ring_core alone (extracted, with trim_dac and rail_reg from their schematics) at 1.62 V and 1.98 V |
-| power | analog_mw | the model's trim code, then the average VDDA current over a whole CLKIN period at code 128, times VDD (IREF included) |
-| temperature | step_deviation_pct | the model's trim code, then the step at −40 C and 125 C with that code, at 1.8 V |
+| trim | step_ps | the tester's search on dalpwm_core releases at 1.8 V and 27 C, then the whole circuit's step from codes 8 and 200 at the picked code, each from the second of two periods |
+| supply | step_change_pct | the model's trim code, then the release step of dalpwm_core at 1.62 V and at 1.98 V, change relative to the 1.62 V step |
+| ring_supply | step_change_pct | ring.toml: the code whose ring step (period / 8) is nearest 300 ps at 1.8 V and 27 C, by a block search of ring_core with trim_dac and rail_reg in the tester's bit order, then the ring step of ring_core alone (extracted, with trim_dac and rail_reg from their schematics) at 1.62 V and 1.98 V |
+| ring_wiring | equivalent_ff | ring.toml, tt: the tail current for a 150 ps stage on the extracted ring, and on the schematic ring with 10 fF and 20 fF grounded on every ring node, interpolated to the wiring at which the schematic needs the extraction's current |
+| power | analog_mw | the model's trim code, then dalpwm_core's VDD current averaged over one code-128 period after another, released and held by the hold driver, times VDD |
+| temperature | step_deviation_pct | the model's trim code, then the release step at 27 C, −40 C and 125 C with that code, at 1.8 V |
+| stage_hysteresis | hysteresis_mv | three ring stages in cascade from an ideal 1.45 V rail, the first driven by a differential sweep about 0.9 V up and then down; shift of the middle stage's output crossing between the two, at tails of 100, 200 and 350 uA |
 | model | code64_error_lsb | the model's trim code; block runs at the corner with that code (each start released for nine laps at 500 ps a step, which code 64 spans at ss); the model's width of code 64 from each forced start against the whole circuit at a 20 ps step, in LSB of the model's own step from codes 8 and 200 |
 | dnl | dnl_abs_max_lsb, nonmonotonic_codes | one mismatch sample a run: the model's trim code on that sample, block runs at the corner with that code (start 0 alone, because a start's release and launch delays move every code from it alike and the average over starts turns that into an offset), then the model over codes 0 to 255, 48 periods each with LFSR starts. DNL is taken over codes 1 to 255 against the end-point line, because code 0 is gated to no pulse rather than to the offset. A code with a period that has no single finished pulse leaves the row without a value, and the DNL below it is printed for the record |
 | logic | failures, unknown_outputs | the self-checking bench around the model on a delay set of equal stages (every code from every forced start, a new code every period, START_FORCE with START_SEL 0 to 3, LFSR starts, code 0, RESETB in the middle of a pulse and the first period after reset), and the reset test in Icarus on the RTL with the kit's cell models, counting X or Z on PWM, HOLD and the control's outputs after reset |
@@ -89,8 +91,8 @@ The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4
 | Bench | Runs a corner |
 |---|---|
 | trim | the tester's five search steps on releases at 1.8 V and 27 C; then codes 8, 8, 200 and 200 on the whole circuit from forced start 0 at the picked code, each taken from its second period, with the run ending as the last pulse falls. The figure is that whole-circuit step, and release_step_ps prints the release step of the picked code beside it. `trim.py --here` runs the same at the corner's own supply and temperature |
-| supply | the same search, then the release step at 1.62 V and 1.98 V at the corner's temperature |
-| temperature | the same search, then the release step at −40 C and 125 C at 1.8 V; the search's own run gives the step at 27 C |
+| supply | the model's trim code, then the release step at 1.62 V and 1.98 V at the corner's temperature |
+| temperature | the model's trim code, then the release step at 27 C, −40 C and 125 C at 1.8 V |
 | power | the model's trim code, then codes 128 and 128; VDD current of dalpwm_core averaged over exactly the second period, from its start for 100 ns, times VDD |
 
 ### Release step against the whole circuit
@@ -133,6 +135,8 @@ The configuration holds these rows of its own beside the specification's.
 | rail_history_spread | rail_history.vrail_spread_mv | 1 mV |
 | rail_startup_level | rail_startup.vrail_settled_v | 1.44 to 1.46 V |
 | rail_startup_ring | rail_startup.ring_edges | at least 4 |
+| stage_hysteresis | stage_hysteresis.hysteresis_mv | 1 mV |
+| equivalent_wiring (ring.toml) | ring_wiring.equivalent_ff | 10 fF |
 
 ## Crossings
 
