@@ -66,7 +66,7 @@ set strip_gap 0.5
 set strip_space 0.6
 set spine_pitch 0.7
 set channel_pitch 0.8
-set link_pitch 1.55
+set link_pitch 1.75
 
 proc g {v} {expr {round($v * 200.0) / 200.0}}
 
@@ -329,21 +329,20 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
             }
         }
 
-        # gate contacts beyond the widest strip, or beyond the strip itself in a
-        # local row; neighbouring fingers on one net share a pad
-        set base [expr {$local ? $w - 0.05 : $wide}]
-        set pitch [expr {$local ? 0.55 : $::row_pitch}]
+        # gate contacts beyond the widest strip, neighbouring fingers on one net
+        # sharing a pad; a gate with no row is joined by the caller
         set pad [expr {max($l / 2.0, 0.135)}]
         foreach f $fingers net $gates x $fx next [lrange $gates 1 end] nx [lrange $fx 1 end] {
             if {$diode} break
-            set y [expr {$edge + $side * ($base + $::gate_row + [dict get $gate_rows $net] * $pitch)}]
+            if {![dict exists $gate_rows $net]} continue
+            set y [expr {$edge + $side * ($wide + $::gate_row + [dict get $gate_rows $net] * $::row_pitch)}]
             set stub [expr {$f eq "dummy" ? $edge - $side * 0.13 : $gate_edge}]
             set reach [dict get $gate_rows $net]
-            set partners {INP INN INN INP OUTP OUTN OUTN OUTP}
+            set partners {INP INN INN INP}
             if {[dict exists $partners $net] && [dict exists $gate_rows [dict get $partners $net]]} {
                 set reach [expr {max($reach, [dict get $gate_rows [dict get $partners $net]])}]
             }
-            set far [expr {$edge + $side * ($base + $::gate_row + $reach * $pitch)}]
+            set far [expr {$edge + $side * ($wide + $::gate_row + $reach * $::row_pitch)}]
             rect poly [expr {$x - $l / 2.0}] $stub [expr {$x + $l / 2.0}] $far
             set right [expr {$next eq $net ? $nx : $x}]
             rect poly [expr {$x - $pad}] [expr {$y - 0.165}] [expr {$right + $pad}] [expr {$y + 0.165}]
@@ -393,12 +392,12 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
 # cell, and one m1 bar over the far ends of its drain columns is the whole tail
 # node wire of the strip. The source contacts cover the middle 30 percent of
 # each finger, which degenerates the source by under a millivolt, and the
-# drain contacts only the last 1.2 um, a drop of a few millivolts that a
+# drain contacts only the last 0.6 um, a drop of a few millivolts that a
 # current source in saturation does not notice. The short contact columns
-# couple little to each other and to the gates, and the drain bar lies 3.8 um
+# couple little to each other and to the gates, and the drain bar lies 4.1 um
 # from the gate bar.
 set tail_cover 30
-set tail_drain 1.2
+set tail_drain 0.6
 set drain_cut {xinp xinn xcrossp xcrossn}
 proc draw_tail {s cx cy gate_x} {
     dict with s {}
@@ -615,11 +614,13 @@ foreach s [concat $nfet_row $pfet_row] {
     }
 }
 
-# centres of three strips symmetric about the axis
-set stage_space 0.4
+# centres of three strips symmetric about the axis; the pfet strips stand at
+# the diffusion spacing, the nfet strips as far as the pair's dummy poly allows
+set stage_space {nfet 0.1 pfet 0.0}
 proc row_xs {strips} {
     lassign [lmap s $strips {dict get $s half}] left middle right
-    set x [expr {$middle + $::stage_space + $left}]
+    set space [dict get $::stage_space [string range [dict get [lindex $strips 1] model] 0 3]]
+    set x [expr {$middle + $space + $left}]
     return [list [expr {-$x}] 0 $x]
 }
 proc row_half {strips} {
@@ -707,27 +708,29 @@ set out_x 0.85
 set stage_spines [dict create OUTP [list -$out_x] OUTN [list [expr {$out_x + $in_shift}]] \
     INP [list [expr {-$out_x - $in_shift}]] INN [list $out_x]]
 
-# the tail strip and its gate bar stand centred in the cell, and the tail node
-# steps over to the axis below the pair, so that it rises to the pair's middle
-# source as far from one output as from the other
+# the tail strip and its gate bar stand centred in the cell where the hold
+# spine leaves room, and the tail node steps over to the axis below the pair,
+# so that it rises to the pair's middle source as far from one output as from
+# the other
 set tail [strip stage_tail nfet_01v8 [lrepeat $tail_nf xtail] {} 1 VSS $outer_sources]
-set tail_cx [g [expr {($gate_row + 0.165 - 0.13) / 2.0}]]
+set hold_x [expr {-$half_pitch + 0.6}]
+set tail_cx [g [expr {max(($gate_row + 0.165 - 0.13) / 2.0, $hold_x + 0.7 + $gate_row + $tail_w / 2.0)}]]
 set tail_gate [expr {$tail_cx - $tail_w / 2.0 - $gate_row}]
 set tail_cy [expr {1.4 + ($tail_nf * [dict get $tail dx] + 0.29) / 2.0}]
-set hold_x [expr {-$half_pitch + 0.6}]
-foreach net {HOLD VSS TAIL VBN VRAIL} x [list $hold_x -1.0 0 $tail_gate 0] {
+foreach net {HOLD VSS TAIL VBN VRAIL} x [list $hold_x 2.6 0 $tail_gate 0] {
     dict set stage_spines $net [list [g $x]]
 }
 if {$tail_gate - 0.7 < $hold_x || $tail_cx + $tail_w / 2.0 + 0.4 > $half_pitch} {error "the tail does not fit the stage pitch"}
 
-set nfet_gates {INP 0 INN 1 VSS 2 HOLD 3}
+# the dummies' ground row runs between the two input bars, and the ground
+# spine stands clear of the output spines, which reach down to the lowest link
+set nfet_gates {INP 0 VSS 1 INN 2 HOLD 3}
 # a substrate tap row under the pair keeps it within the latch-up distance
 set pair_tap [g [expr {$tail_cy + ($tail_nf * [dict get $tail dx] + 0.29) / 2.0 + 0.8}]]
 set hold_y [expr {$pair_tap + 0.7}]
 set nfet_edge [g [expr {$hold_y + 3 * $row_pitch + $gate_row + $nfet_w}]]
 set out_band [g [expr {$nfet_edge + 0.5}]]
 set pfet_edge [g [expr {$nfet_edge + 1.0}]]
-set pfet_gates {OUTP 0 OUTN 1}
 set pfet_top [expr {$pfet_edge + $pfet_w + 0.51}]
 set stage_tap [g [expr {$pfet_top + 0.45}]]
 set stage_top [expr {$stage_tap - 0.2}]
@@ -753,7 +756,29 @@ load ring_stage -silent
 set pieces {}
 set tail_bars [draw_tail $tail $tail_cx $tail_cy $tail_gate]
 lassign [draw_stage_row $nfet_row [row_xs $nfet_row] $nfet_edge -1 $nfet_gates $out_band TAIL $pieces] pieces nfet_bars
-lassign [draw_stage_row $pfet_row [row_xs $pfet_row] $pfet_edge 1 $pfet_gates $out_band VRAIL $pieces 1] pieces pfet_bars
+lassign [draw_stage_row $pfet_row [row_xs $pfet_row] $pfet_edge 1 {} $out_band VRAIL $pieces 1] pieces pfet_bars
+
+# The cross-coupled gates join the loads' diode bars and take no metal. The
+# right finger's gate runs in poly along the bar of the load on the left, and
+# the left finger's gate climbs in li over that poly to the drain column of the
+# load on the right.
+set cross [lindex $pfet_row 1]
+if {[dict get $cross fingers] ne {xcrossp xcrossn}} {error "the cross-coupled devices must be single fingers"}
+lassign [row_xs $pfet_row] load_left - load_right
+set cross_l [dict get $cross l]
+set cross_x [expr {[dict get $cross dx] / 2.0}]
+set cross_top [expr {$pfet_edge + [dict get $cross w]}]
+set diode_bar [expr {$pfet_edge + $pfet_w + 0.13}]
+set cross_pad [expr {$cross_top + 0.35}]
+if {$cross_pad + 0.375 > $diode_bar} {error "no room for the cross-coupled gate contact below the diode bars"}
+rect poly [expr {$cross_x - $cross_l / 2.0}] [expr {$cross_top + 0.1}] [expr {$cross_x + $cross_l / 2.0}] [expr {$diode_bar + 0.38}]
+rect poly $load_left $diode_bar [expr {$cross_x + $cross_l / 2.0}] [expr {$diode_bar + 0.38}]
+rect poly [expr {-$cross_x - $cross_l / 2.0}] [expr {$cross_top + 0.1}] [expr {-$cross_x + $cross_l / 2.0}] [expr {$cross_pad + 0.165}]
+rect poly [expr {-$cross_x - max($cross_l / 2.0, 0.135)}] [expr {$cross_pad - 0.165}] [expr {-$cross_x + max($cross_l / 2.0, 0.135)}] [expr {$cross_pad + 0.165}]
+sq pc -$cross_x $cross_pad 0.17
+rect li [expr {-$cross_x - 0.095}] [expr {$cross_pad - 0.165}] [expr {-$cross_x + 0.095}] [expr {$cross_pad + 0.165}]
+rect li [expr {-$cross_x - 0.085}] $cross_pad [expr {-$cross_x + 0.085}] [expr {$diode_bar + 0.275}]
+rect li [expr {-$cross_x - 0.085}] [expr {$diode_bar + 0.105}] [expr {$load_right + 0.085}] [expr {$diode_bar + 0.275}]
 draw_pieces $pieces $stage_spines {OUTP OUTN INP INN}
 tap_row psd psc 0.5 -$half_pitch $half_pitch
 tap_row psd psc $pair_tap -$half_pitch $half_pitch
@@ -791,15 +816,14 @@ foreach bar [list [lindex $pfet_bars 0] [lindex $pfet_bars end]] sign {-1 1} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$stage_tap + 0.2}]
 }
 
-# both input spines reach the lower of the two input bars, and both output
-# spines the upper of the two cross-coupled gate bars, so that each pair carries
-# equal wire. The core runs each output spine down from the band and each input
-# spine up from the lowest link track only as far as the node's own track, so
-# every ring node carries the same spine whatever its track.
-set out_high [expr {$pfet_edge + [dict get [lindex $pfet_row 1] w] - 0.05 + $gate_row + [dict get $pfet_gates OUTN] * 0.55}]
+# both input spines reach the lower of the two input bars, and the output
+# spines end at the band, so that each pair carries equal wire. The core runs
+# each output spine down from the band and each input spine up from the lowest
+# link track only as far as the node's own track, so every ring node carries the
+# same spine whatever its track.
 draw_spines $stage_spines [piece_spans $pieces [list VSS $pair_tap VRAIL [list $stage_tap $rail_low] \
     TAIL [list $tail_top $tail_high] VBN [list 0.2 $vbn_low] INP [list [lindex $band_ys 0] $in_low] INN [list [lindex $band_ys 0] $in_low] \
-    OUTP $out_high OUTN $out_high \
+    OUTP [list [expr {$out_band - 0.2}] [expr {$out_band + 0.2}]] OUTN [list [expr {$out_band - 0.2}] [expr {$out_band + 0.2}]] \
     HOLD 0.2]]
 
 # the input pair sits between its two gate spines, so that its gate bars stay short
@@ -919,7 +943,7 @@ for {set stage 0} {$stage < 8} {incr stage} {
         place tap_conv $x_conv $y_top [expr {$flip > 0 ? "v" : "180"}]
         foreach net {OUTP OUTN} {
             set xn [expr {$x + $flip * [lindex [dict get $stage_spines $net] 0]}]
-            rect m3 [expr {$xn - 0.2}] [expr {$y_stage + $out_high}] [expr {$xn + 0.2}] $y_conv
+            rect m3 [expr {$xn - 0.2}] [expr {$y_stage + $out_band}] [expr {$xn + 0.2}] $y_conv
         }
     }
 

@@ -9,8 +9,8 @@ xloadp OUTP OUTP VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16
 xloadn OUTN OUTN VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ swing about 0.75 v at tt, narrower loads swing further and hold worse
 
 * cross-coupled pair
-xcrossp OUTP OUTN VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 0.4 of the loads: the least current for 150 ps at 10 fF of wiring at ss, still no hysteresis
-xcrossn OUTN OUTP VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 0.4 of the loads: the least current for 150 ps at 10 fF of wiring at ss, still no hysteresis
+xcrossp OUTP OUTN VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.464 pd=6.98 ps=3.49 $ 0.4 of the loads: the least current for 150 ps at 10 fF of wiring at ss, still no hysteresis
+xcrossn OUTN OUTP VRAIL VRAIL sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.464 pd=6.98 ps=3.49 $ 0.4 of the loads: the least current for 150 ps at 10 fF of wiring at ss, still no hysteresis
 
 * tail
 xtail TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 $ w/l 200 for a low vdsat, and its drain capacitance keeps the tail node from dipping as far at the crossings

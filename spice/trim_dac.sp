@@ -8,10 +8,10 @@ xrefd PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8.17 l=4 ad=2.37 as=2.37 pd=16
 * ten pmos units, so one unit carries 1.03 uA
 xpref PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 
-* The tail current is 100/17.9 x (26 + TRIM) units, 150 to 328 uA. K is the finger count of
+* The tail current is 100/18.9 x (26 + TRIM) units, 142 to 311 uA. K is the finger count of
 * xfix and xfixs, and every branch is built from fingers of the w=1.5 l=2 unit.
-* The range follows the drawn ring at 1.8 V and 27 C. ff needs about 168 uA for 150 ps, at
-* code 3, and ss about 309 uA, at code 28. K = 26 keeps one code within 2.5% of step at ff.
+* The range follows the drawn ring at 1.8 V and 27 C. ff needs about 161 uA for 150 ps, at
+* code 3, and ss about 289 uA, at code 27. K = 26 keeps one code within 2.5% of step at ff.
 
 * fixed branch, 26 units
 xfix FIX PREF VDD VDD sky130_fd_pr__pfet_01v8 w=39 l=2 nf=26 ad=11.31 as=11.31 pd=93.08 ps=93.08
@@ -47,9 +47,9 @@ xi4n TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xi4p TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail bias
-* each tail carries 100/17.9 of the diode current, which sets the step a code without
+* each tail carries 100/18.9 of the diode current, which sets the step a code without
 * moving the 1.03 uA unit that the converter and amplifier bias share
-xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=17.9 l=0.5 nf=5 ad=3.115 as=3.115 pd=23.22 ps=23.22
+xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.9 l=0.5 nf=5 ad=3.289 as=3.289 pd=24.42 ps=24.42
 
 * converter and amplifier bias, 10 units each, 10.3 uA
 xpbc VBC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8

@@ -23,9 +23,9 @@ dalpwm holds its ring still between pulses and releases it on every CLKIN rise a
 
 | Block | File | Contents |
 |---|---|---|
-| ring_stage | spice/ring_stage.sp | lvt input pair 6.8/0.15 (1.02 um² each), lvt diode loads 8/0.35 with cross-coupled 3.2/0.35 in two fingers (0.4 of the loads, from the capacitance map), tail 100/0.5 (W/L 200 for a low Vdsat), lvt hold switch 5/0.15 on OUTP with an identical off dummy on OUTN |
+| ring_stage | spice/ring_stage.sp | lvt input pair 6.8/0.15 (1.02 um² each), lvt diode loads 8/0.35 with cross-coupled 3.2/0.35 (0.4 of the loads, from the capacitance map), tail 100/0.5 (W/L 200 for a low Vdsat), lvt hold switch 5/0.15 on OUTP with an identical off dummy on OUTN |
 | tap_conv | spice/tap_conv.sp | two mirrored five-transistor amplifiers of 25 uA each, one per output, each followed by two inverters; TAPP rises on the stage's rising edge, TAPN on its falling edge |
-| trim_dac | spice/trim_dac.sp | IREF copied into PMOS units of 1.03 uA; 26 fixed units plus binary branches of 1 to 16 units into a 17.9/0.5 diode on VBN, so each tail carries 100/17.9 × (26 + TRIM) units (150 to 328 uA); 10.3 uA bias lines VBC and VBA |
+| trim_dac | spice/trim_dac.sp | IREF copied into PMOS units of 1.03 uA; 26 fixed units plus binary branches of 1 to 16 units into an 18.9/0.5 diode on VBN, so each tail carries 100/18.9 × (26 + TRIM) units (142 to 311 uA); 10.3 uA bias lines VBC and VBA |
 | rail_reg | spice/rail_reg.sp | NMOS pair 16/1 at 40 uA with a 24/1 lvt mirror, lvt pass device 400/0.5, res_high_po divider of 11 over 18 units, 3.5 pF Miller capacitor with a 4 kOhm nulling resistor, 80 pF of rail decoupling (two MIM layers stacked on two 100 x 100 um footprints) |
 | ring_core | spice/ring_core.sp, layout/ring_core.tcl | eight ring_stage and converters on stages 0, 2, 4 and 6 only, because every LSB interval is one odd and one even stage; drawn in Magic from the PDK's device generators, and simulated from its C-only extraction |
 | dalpwm_core | spice/dalpwm_core.sp | ring_core, trim_dac and rail_reg with the bias and rail wire loads |
@@ -39,11 +39,11 @@ The cells of the sign-off configuration are ring_core (drawn, so every bench run
 
 ## Layout
 
-layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and writes build/gds/ring_core.gds (`make layout`). It reads every device size from spice/ring_stage.sp and spice/tap_conv.sp when it runs, so the drawing follows the netlists. The eight stages are one cell placed in the folded order 0 7 1 6 2 5 3 4, with stages 4 to 7 mirrored, so every stage-to-stage link spans two cell pitches. The two short links carry dead-end stubs that make their metal equal to the others. Each stage has the input pair (interdigitated, a dummy finger at each end) and the hold switch with its dummy in one nfet row, the loads on either side of the cross-coupled pair in one pfet row, and the tail under the pair. The links run on metal4 between grounded shield tracks. One converter cell sits upside down above every stage, with its input gates facing the stage outputs, so the four converters and four dummies load every stage alike.
+layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and writes build/gds/ring_core.gds (`make layout`). It reads every device size from spice/ring_stage.sp and spice/tap_conv.sp when it runs, so the drawing follows the netlists. The eight stages are one cell, 6.2 um wide, placed in the folded order 0 7 1 6 2 5 3 4 with stages 4 to 7 mirrored, so every stage-to-stage link spans two cell pitches (11.4 um), and the two short links carry dead-end stubs that make their metal equal to the others. Each stage is drawn as two mirrored halves with the p output on the left and the n output on the right, and every output sits on the shared drain of its two-finger devices. The nfet row holds the hold switch and one input device on each side (the pair as two mirrored devices with dummies at both ends), the pfet row the loads either side of the cross-coupled pair, and the tail is one 25-finger strip turned on its side below the pair. The links run on metal4 in a band between the rows. A converter sits upside down above each even stage and the odd stage beside it, with the two input devices that take one ring node side by side under that node's pin.
 
 ![ring_core](ring_core_layout.png)
 
-The C-only extraction puts about 18 to 20 fF of wiring on every ring node (signoff extract, at the sizes in this tree), where the first schematic assumed 3 fF. The stage's own device capacitance is about 25 fF a node, so the drawn ring needs close to twice the tail current of the schematic for the same step, and the trim range is set for the extracted ring (see the design failure notes on the wiring load and on the drawn ring).
+The drawn ring behaves as 10.5 fF of grounded wiring on every ring node (equivalent_wiring row, signoff/ring.toml), against a budget of 10 fF. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
 
 ## Operating figures
 

@@ -136,7 +136,7 @@ The ss_trim code is the one that reaches 300 ps when the DAC's unit puts ff_trim
 
 ## Choice
 
-The stage recommended is the present one with the cross-coupled pair widened to 3.2/0.35, a ratio of 0.4 to the 8/0.35 loads. It is the only stage of the map that trims at 10 fF, the budget of equivalent wiring, with 4.3 codes to spare at the ss end. At ss, 1.62 V, −40 C it needs 382 uA at 10 fF and is not flat (slope −0.25), where the present stage needs 542 uA and is flat. The ratio of 0.4 is above the architecture's ratio near 0.3. The stage_hysteresis bench (`signoff sim signoff/dalpwm.toml stage_hysteresis --corner tt,ss,ff`) finds no shift of a stage's output crossing between an up and a down sweep at 100, 200 and 350 uA at any of the three corners, where a pair at twice the loads shows 20.5 mV, so the stage was changed to it. The pair is drawn as two 1.6 um fingers a device.
+The stage recommended is the present one with the cross-coupled pair widened to 3.2/0.35, a ratio of 0.4 to the 8/0.35 loads. It is the only stage of the map that trims at 10 fF, the budget of equivalent wiring, with 4.3 codes to spare at the ss end. At ss, 1.62 V, −40 C it needs 382 uA at 10 fF and is not flat (slope −0.25), where the present stage needs 542 uA and is flat. The ratio of 0.4 is above the architecture's ratio near 0.3. The stage_hysteresis bench (`signoff sim signoff/dalpwm.toml stage_hysteresis --corner tt,ss,ff`) finds no shift of a stage's output crossing between an up and a down sweep at 100, 200 and 350 uA at any of the three corners, where a pair at twice the loads shows 20.5 mV, so the stage was changed to it. The pair is drawn as one 3.2 um finger a device.
 
 Tail current that trim_dac must reach for a 300 ps step with this stage (uA):
 
@@ -145,7 +145,7 @@ Tail current that trim_dac must reach for a 300 ps step with this stage (uA):
 | 10 fF | 211 | 291 | 163 | 27 | 5.42 uA | 146 to 314 uA | 11.9 |
 | 6 fF | 193 | 249 | 149 | 28 | 4.80 uA | 134 to 283 uA | 12.1 |
 
-One DAC does not serve both wirings: the unit for 10 fF puts ff_trim at 6 fF below TRIM 1. The DAC is therefore re-centred on the drawn ring. With this stage the fifth drawing of ring_core (stage pitch 8.3 um) behaves as 12.1 fF and needs 221.5 uA at tt, 309 uA at ss_trim (slope −0.40) and 168 uA at ff_trim (ring_wiring and ring_itail on the extraction, commit 32f658d). trim_dac gives 100/17.9 × (26 + TRIM) units of 1.03 uA, 150 to 328 uA a tail, so ff_trim sits at TRIM 3, ss_trim near TRIM 28 and tt near TRIM 12.
+One DAC does not serve both wirings: the unit for 10 fF puts ff_trim at 6 fF below TRIM 1. The DAC is therefore re-centred on the drawn ring. With this stage the sixth drawing of ring_core (stage pitch 6.2 um) behaves as 10.5 fF and needs 214 uA at tt, 289 uA at ss_trim (slope −0.46) and 161 uA at ff_trim (ring_wiring and ring_itail on the extraction). trim_dac gives 100/18.9 × (26 + TRIM) units of 1.03 uA, 142 to 311 uA a tail, so ff_trim sits near TRIM 3.5, ss_trim near TRIM 27 and tt near TRIM 13.
 
 Power at tt with the ring tails of this table, the converter front ends at 25 uA a side (223.7 uA on VDD for the four converters with their switching and tap loads, schematic), and the budgeted 0.23 mW for trim_dac, its bias branches and rail_reg:
 

@@ -93,3 +93,43 @@ This still misses the 10 fF that the budget allows, so the failure stays open. O
 These remainders are hard to move by drawing alone. A diode load needs its full contact column, which joins its gate at the far side, and the sources of the loads and the pair need theirs. Every cross-coupled and input device joins the two halves of the stage, so each stage has one crossing in its gate bars or in its drains whichever way it is drawn, and the gate bars are already the shortest that reach both spines. In the folded order every link spans two stage positions, so a narrower converter shortens the links only through the pitch. Three other changes were extracted and dropped: a ground bar between the input gate bars cut the coupling between the inputs from 0.24 to 0.13 fF but added 0.3 to 0.4 fF to ground on each input, moving the converter's second input bar 1 um further away raised the coupling between its inputs from 1.13 to 1.25 fF, and drain contacts cut on the hold switch and its dummy too saved only 0.7 uA more, too little for a weaker hold.
 
 The extracted capacitors come from `make layout` and `signoff extract signoff/ring.toml ring_core`, the currents from `signoff sim signoff/dalpwm.toml ring_itail --corner tt --out build/layout5/itail_N` on the extraction, and the equivalent wiring from the equivalent_wiring row of `signoff run signoff/ring.toml`. The cell figures come from Magic's extraction of ring_stage and tap_conv flattened out of build/gds/ring_core.gds. The runs without the complement coupling, without the rail or tail capacitors and with the drain resistors are the same search run by ngspice in a copy of its run folder, with the extracted netlist edited.
+
+## Sixth drawing: 6.7 to 9.1 fF a node
+
+The cross-coupled pair was widened to 3.2/0.35 after the fifth drawing. A single 3.2 um finger put its two gate rows, which sat just above the shorter cross-coupled device, across the loads' source bars, so the pair was drawn as two fingers a device. That widened the stage pitch from 7.0 to 8.3 um and the links from 13.0 to 15.6 um, and the core needed 219.9 uA in the tail-current search at tt, 12.1 fF of equivalent wiring.
+
+Each cross-coupled device is now one 3.2 um finger, and its gate takes no metal. The two fingers share the rail in the middle, with OUTP on the left and OUTN on the right. The right finger's gate (OUTP) continues in poly into the diode bar of the load on the left. The left finger's gate (OUTN) has its contact between the diffusion and that bar and climbs in li over the bar to the drain column of the load on the right, which is the one crossing of the stage. With no gate row above the pfet row, the output spines end at the band, and only the converter pins of the even stages cross the pfet row. The strips of the pfet row stand at the diffusion spacing and those of the nfet row 0.1 um apart, which sets the pitch at 6.2 um and the links at 11.4 um. The tail strip moves right by up to 0.4 um where the hold spine needs the room.
+
+The dummies' ground row now runs between the two input bars, and the four link tracks are spread over the taller band at 1.75 um. The ground spine moves to the right of the n output, clear of the p output spines that now reach further down. The tail strip's drain contacts cover the last 0.6 um of each finger instead of 1.2 um, which takes 0.5 fF of the tail node's coupling to its own gate.
+
+| Extracted ring_core, and the tail-current search at tt | Before | After |
+|---|---|---|
+| p and n of the even stages | 9.3 to 9.8 fF | 8.4 to 9.1 fF |
+| p and n of the odd stages | 7.7 to 8.5 fF | 6.7 to 7.6 fF |
+| OUTP to OUTN of one stage | 0.95 to 1.25 fF | 0.51 to 0.83 fF |
+| Rail on an odd p node | 2.2 fF | 1.8 fF |
+| Wiring on the tail node of a stage | 8.3 fF | 7.8 fF |
+| Stage pitch, link length | 8.3 um, 15.6 um | 6.2 um, 11.4 um |
+| Tail current for a 150 ps stage | 219.9 uA | 213.4 uA |
+| Equivalent wiring a node | 12.1 fF | 10.5 fF |
+
+Every drawing tried with the 3.2/0.35 pair, each read by the equivalent_wiring row:
+
+| Drawing | Pitch | Extracted ring | Equivalent wiring |
+|---|---|---|---|
+| Fifth drawing with two fingers a cross-coupled device | 8.3 um | 219.9 uA | 12.07 fF |
+| One finger, gate rows moved above the loads' source bars | 7.0 um | 219.0 uA | 11.56 fF |
+| Gates joined to the diode bars, output spines ending at the band | 7.0 um | 215.5 uA | 10.92 fF |
+| The same with the rail reaching the pair in m1 in place of its m3 spine | 7.0 um | 215.8 uA | 10.96 fF |
+| Tail drain contacts over 0.6 um | 7.0 um | 215.0 uA | 10.82 fF |
+| Ground row between the input bars, link tracks at 1.75 um | 7.0 um | 213.3 uA | 10.52 fF |
+| The same with the link tracks ordered p, n, n, p | 7.0 um | 213.6 uA | 10.57 fF |
+| The same with the link tracks at 1.55 um above the ground row | 7.0 um | 213.6 uA | 10.56 fF |
+| Strips 0.1 um apart in both rows | 6.4 um | 213.4 uA | 10.53 fF |
+| pfet strips at the diffusion spacing | 6.2 um | 213.4 uA | 10.53 fF |
+
+The schematic with one finger a cross-coupled device needs 210.5 uA at 10 fF and 265.0 uA at 20 fF, against 208.8 and 262.6 uA with two. A single finger puts all of its drain on the outer diffusion, 0.93 um² on each output in place of 0.46 um², and the schematic carries those areas, so this costs current without counting as wiring. Three changes were extracted and dropped without a search: the even stages' converter pins on m4 across the pfet row took 0.25 fF off the rail but added 0.1 fF each to ground and between the outputs, the tail's drain bar on m2 left the tail node unchanged, and the input rows 0.2 um further from the pair added capacitance on every node. The shortened tail contacts add diffusion resistance that a C-only extraction does not show, and it was not simulated.
+
+This still misses the 10 fF that the budget allows, so the failure stays open. The pitch made no difference in the search below 7.0 um, so the links are no longer the lever they were. Of the 7.6 fF on an odd p node, 1.8 fF goes to the rail in the loads' contact columns, 1.7 fF to ground, 1.05 fF to the stage's own tail and 0.56 fF to the complement. The tail node keeps 7.8 fF a stage. The even stages carry 1.5 fF more than the odd ones, in the converter and in the pins that cross the pfet row.
+
+The extracted capacitors come from `make layout` and `signoff extract signoff/ring.toml ring_core`, and the currents and the equivalent wiring from `signoff sim signoff/ring.toml ring_wiring --corner tt`, each on the extraction of the drawing in its row.
