@@ -168,6 +168,20 @@ proc strip {name model fingers rows side {dummy VSS} {order {0 2}}} {
         low [expr {$side > 0 ? $below : $above}] high [expr {$side > 0 ? $above : $below}]]
 }
 
+# finger centres of a strip; a dummy keeps 0.075 um of field to the diffusion end
+proc finger_centres {fingers cx nf dx l} {
+    set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
+    set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
+    set fx {}
+    set i 0
+    foreach f $fingers {
+        if {$f ne "dummy"} {lappend fx [expr {$x0 + $i * $dx}]; incr i} \
+        elseif {$i == 0} {lappend fx [expr {$x0 - $reach}]} \
+        else {lappend fx [expr {$x0 + ($nf - 1) * $dx + $reach}]}
+    }
+    return $fx
+}
+
 proc y_key {y} {format %.3f [g $y]}
 
 # strips side by side, their diffusion edges on the track side lined up at edge;
@@ -202,16 +216,7 @@ proc draw_row {strips xs edge dir gate_rows track_rows pieces} {
         load $parent -silent
         place $name $cx $cy
 
-        # finger centres; a dummy keeps 0.075 um of field to the diffusion end
-        set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
-        set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
-        set fx {}
-        set i 0
-        foreach f $fingers {
-            if {$f ne "dummy"} {lappend fx [expr {$x0 + $i * $dx}]; incr i} \
-            elseif {$i == 0} {lappend fx [expr {$x0 - $reach}]} \
-            else {lappend fx [expr {$x0 + ($nf - 1) * $dx + $reach}]}
-        }
+        set fx [finger_centres $fingers $cx $nf $dx $l]
 
         # gate contacts: neighbouring fingers on one net share a pad
         set gate_edge [expr {$edge + $side * $w}]
@@ -303,16 +308,7 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
         load $parent -silent
         place $name $cx $cy
 
-        # finger centres; a dummy keeps 0.075 um of field to the diffusion end
-        set x0 [expr {$cx - ($nf - 1) * $dx / 2.0}]
-        set reach [expr {($dx - 0.29) / 2.0 + 0.29 + 0.075 + $l / 2.0}]
-        set fx {}
-        set i 0
-        foreach f $fingers {
-            if {$f ne "dummy"} {lappend fx [expr {$x0 + $i * $dx}]; incr i} \
-            elseif {$i == 0} {lappend fx [expr {$x0 - $reach}]} \
-            else {lappend fx [expr {$x0 + ($nf - 1) * $dx + $reach}]}
-        }
+        set fx [finger_centres $fingers $cx $nf $dx $l]
 
         # A diode's gates join its drains in li over a poly bar just beyond the
         # diffusion, so that the diode carries no gate wire of its own.
