@@ -22,20 +22,23 @@ def dnl(corner):
         for each, width in sorted(averaged.items()):
             table.write(f"{each} {'none' if width is None else f'{width * 1e12:.4f}'}\n")
 
-    # a code that outlasts CLKIN has no averaged width, so the row gets no value and the codes
-    # below the first such code are judged for the record
-    overrun = [each for each, width in averaged.items() if width is None]
-    last = min(overrun) - 1 if overrun else 255
-    steps, falling, lsb = measure.dnl(averaged, last=last)
-    worst = max(steps, key=lambda each: abs(steps[each]))
-    print(f"trim {code}: lsb {lsb * 1e12:.2f} ps, worst dnl {steps[worst]:+.3f} LSB at code {worst} of 1 to {last}, "
-          f"codes not rising: {falling or 'none'}, codes without one pulse a period: {overrun or 'none'}",
-          file=sys.stderr)
-    figures = {"dnl_abs_max_lsb": abs(steps[worst]), "nonmonotonic_codes": len(falling), "trim_code": code,
-               "lsb_ps": lsb * 1e12, "overrun_codes": len(overrun)}
-    if overrun:
-        figures["dnl_below_overrun_lsb"] = figures["dnl_abs_max_lsb"]
-        figures["nonmonotonic_below_overrun"] = figures["nonmonotonic_codes"]
+    # A code without one finished pulse a period (one that outlasts CLKIN, or whose end edge the
+    # logic misses) has no averaged width, so the row gets no value. The codes below the first such
+    # code are judged for the record where there are at least two of them.
+    missing = sorted(each for each, width in averaged.items() if width is None)
+    last = min(missing) - 1 if missing else 255
+    figures = {"trim_code": code, "missing_codes": len(missing)}
+    if last >= 2:
+        steps, falling, lsb = measure.dnl(averaged, last=last)
+        worst = max(steps, key=lambda each: abs(steps[each]))
+        print(f"trim {code}: lsb {lsb * 1e12:.2f} ps, worst dnl {steps[worst]:+.3f} LSB at code {worst} of 1 to {last}, "
+              f"codes not rising: {falling or 'none'}", file=sys.stderr)
+        figures.update({"dnl_abs_max_lsb": abs(steps[worst]), "nonmonotonic_codes": len(falling), "lsb_ps": lsb * 1e12})
+    if missing:
+        print(f"trim {code}: codes without one pulse a period: {missing}", file=sys.stderr)
+        if "dnl_abs_max_lsb" in figures:
+            figures["dnl_below_missing_lsb"] = figures["dnl_abs_max_lsb"]
+            figures["nonmonotonic_below_missing"] = figures["nonmonotonic_codes"]
         figures["dnl_abs_max_lsb"] = math.nan
         figures["nonmonotonic_codes"] = math.nan
     return figures

@@ -17,7 +17,7 @@ vt2 t2 0 {dac == 1 ? vdd*(floor(trim/4) - 2*floor(trim/8)) : 0}
 vt3 t3 0 {dac == 1 ? vdd*(floor(trim/8) - 2*floor(trim/16)) : 0}
 vt4 t4 0 {dac == 1 ? vdd*floor(trim/16) : 0}
 xdac iref t0 t1 t2 t3 t4 vbn vbc vba vdd 0 trim_dac
-ibn vdd vbn {dac == 1 ? 0 : itail*18.9/100}
+ibn vdd vbn {dac == 1 ? 0 : itail*37.8/100}
 ibc vdd vbc {dac == 1 ? 0 : 10u}
 
 * hold lines

@@ -73,11 +73,11 @@ def fixture(vdd, cwire, converter_supply="vdd"):
         "vrail railsrc 0 1.45",
         "rrail railsrc vrail 2",
         # trim_dac with its reference off, so that its own diode takes the tail bias; the
-        # ring tails are 100/18.9 of that diode
+        # ring tails are 100/37.8 of that diode
         "iref vdd iref 0",
         *[f"vt{bit} t{bit} 0 0" for bit in range(5)],
         "xdac iref t0 t1 t2 t3 t4 vbn vbc vba vdd 0 trim_dac",
-        "ibn vdd vbn {itail*18.9/100}",
+        "ibn vdd vbn {itail*37.8/100}",
         "ibc vdd vbc 10u",
         f"vh0 hsrc0 0 {hold}",
         "rh0 hsrc0 hold0 200",

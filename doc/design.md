@@ -25,7 +25,7 @@ dalpwm holds its ring still between pulses and releases it on every CLKIN rise a
 |---|---|---|
 | ring_stage | spice/ring_stage.sp | lvt input pair 6.8/0.15 (1.02 um² each), lvt diode loads 8/0.35 with cross-coupled 3.2/0.35 (0.4 of the loads, from the capacitance map), tail 100/0.5 (W/L 200 for a low Vdsat), lvt hold switch 5/0.15 on OUTP with an identical off dummy on OUTN |
 | tap_conv | spice/tap_conv.sp | two mirrored five-transistor amplifiers of 25 uA each, one per output, each followed by two inverters; TAPP rises on the stage's rising edge, TAPN on its falling edge |
-| trim_dac | spice/trim_dac.sp | IREF copied into PMOS units of 1.03 uA; 26 fixed units plus binary branches of 1 to 16 units into an 18.9/0.5 diode on VBN, so each tail carries 100/18.9 × (26 + TRIM) units (142 to 311 uA); 10.3 uA bias lines VBC and VBA |
+| trim_dac | spice/trim_dac.sp | IREF copied into PMOS units of 1.03 uA; 26 fixed units plus binary branches of 1 to 16 units, each unit two 1.03 uA fingers, into a 37.8/0.5 diode on VBN, so each tail carries 100/37.8 × (26 + TRIM) units (142 to 311 uA); 10.3 uA bias lines VBC and VBA |
 | rail_reg | spice/rail_reg.sp | NMOS pair 16/1 at 40 uA with a 24/1 lvt mirror, lvt pass device 400/0.5, res_high_po divider of 11 over 18 units, 3.5 pF Miller capacitor with a 4 kOhm nulling resistor, 80 pF of rail decoupling (two MIM layers stacked on two 100 x 100 um footprints) |
 | ring_core | spice/ring_core.sp, layout/ring_core.tcl | eight ring_stage and converters on stages 0, 2, 4 and 6 only, because every LSB interval is one odd and one even stage; drawn in Magic from the PDK's device generators, and simulated from its C-only extraction |
 | dalpwm_core | spice/dalpwm_core.sp | ring_core, trim_dac and rail_reg with the bias and rail wire loads |

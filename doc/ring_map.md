@@ -145,7 +145,7 @@ Tail current that trim_dac must reach for a 300 ps step with this stage (uA):
 | 10 fF | 211 | 291 | 163 | 27 | 5.42 uA | 146 to 314 uA | 11.9 |
 | 6 fF | 193 | 249 | 149 | 28 | 4.80 uA | 134 to 283 uA | 12.1 |
 
-One DAC does not serve both wirings: the unit for 10 fF puts ff_trim at 6 fF below TRIM 1. The DAC is therefore re-centred on the drawn ring. With this stage the sixth drawing of ring_core (stage pitch 6.2 um) behaves as 10.5 fF and needs 214 uA at tt, 289 uA at ss_trim (slope −0.46) and 161 uA at ff_trim (ring_wiring and ring_itail on the extraction). trim_dac gives 100/18.9 × (26 + TRIM) units of 1.03 uA, 142 to 311 uA a tail, so ff_trim sits near TRIM 3.5, ss_trim near TRIM 27 and tt near TRIM 13.
+One DAC does not serve both wirings: the unit for 10 fF puts ff_trim at 6 fF below TRIM 1. The DAC is therefore re-centred on the drawn ring. With this stage the sixth drawing of ring_core (stage pitch 6.2 um) behaves as 10.5 fF and needs 214 uA at tt, 289 uA at ss_trim (slope −0.46) and 161 uA at ff_trim (ring_wiring and ring_itail on the extraction). trim_dac gives 100/37.8 × (26 + TRIM) units of 2.06 uA, 142 to 311 uA a tail, so ff_trim sits near TRIM 3.5, ss_trim near TRIM 27 and tt near TRIM 13.
 
 Power at tt with the ring tails of this table, the converter front ends at 25 uA a side (223.7 uA on VDD for the four converters with their switching and tap loads, schematic), and the budgeted 0.23 mW for trim_dac, its bias branches and rail_reg:
 

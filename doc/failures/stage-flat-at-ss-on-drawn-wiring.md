@@ -4,6 +4,6 @@ With the cross-coupled pair at 2.4/0.35 (0.3 of the 8/0.35 loads), the schematic
 
 A stronger cross-coupled pair sharpens each crossing, so the stage reaches 150 ps at a lower tail current, and it widens the tail headroom at ss because the outputs swing less far below the crossing. With the pair at 3.2/0.35 (0.4 of the loads) the map gives 291 uA at ss_trim and 382 uA (slope −0.25, not flat) at ss with 10 fF, at almost the same current at tt (211 against 207 uA). The stage_hysteresis bench sweeps a stage's input up and down at 100, 200 and 350 uA and finds no shift of the output crossing at tt, ss and ff, while the same bench with the pair at twice the loads shows 20.5 mV.
 
-On the sixth drawing of ring_core (10.5 fF of equivalent wiring) the tail-current search needs 214 uA at tt, 289 uA at ss_trim (slope −0.46) and 161 uA at ff_trim. trim_dac became 100/18.9 × (26 + TRIM) units of 1.03 uA, 142 to 311 uA a tail, which puts ff_trim near TRIM 3.5 and ss_trim near TRIM 27.
+On the sixth drawing of ring_core (10.5 fF of equivalent wiring) the tail-current search needs 214 uA at tt, 289 uA at ss_trim (slope −0.46) and 161 uA at ff_trim. trim_dac became 100/37.8 × (26 + TRIM) units of 2.06 uA (design failure note "Tail bias bowed the widths" for why the diode carries twice the first figure), 142 to 311 uA a tail, which puts ff_trim near TRIM 3.5 and ss_trim near TRIM 27.
 
 Found with `make ring_map` (schematic), `signoff sim signoff/ring.toml ring_wiring --corner tt` and the ring_itail search at ss and ff, 1.8 V, 27 C on the extraction (a configuration of two extra corners kept outside the tree), and `signoff sim signoff/dalpwm.toml stage_hysteresis --corner tt,ss,ff`.
