@@ -203,7 +203,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
        drawings of the core.
      - the ring stage map (make ring_map); row equivalent_wiring in signoff/ring.toml; rows
        step_trimmed, function_corners, dnl, monotonic and analog_power on the extraction, in the
-       .ci/run of commit CIRUN
+       .ci/run of commit 4511c47
    * - 21
      - Four dummy converters on the odd stages cost about 0.4 mW and a converter wire on every
        odd node, to equalise odd and even stage delays that no width sees, because every LSB
@@ -211,7 +211,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - medium
      - Converters on the even stages only.
      - LVS of the drawn core; fine, linearity and dnl at every corner, in the .ci/run of commit
-       CIRUN
+       4511c47
    * - 22
      - The rule that every tail stays saturated at every corner can't hold at ss and -40 C for the
        specified stage, so the running ring draws a different current from the held one and its
@@ -221,7 +221,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
        printed at every corner. The means that take the rail's memory out are the subject of the
        work that follows this finding.
      - tail_headroom bench (margin and held against running current at TRIM 0 and 31) at every
-       corner, in the .ci/run of commit CIRUN; listed on the pending list
+       corner, in the .ci/run of commit 4511c47; listed on the pending list
    * - 24
      - CI took 38.8 minutes and 289 CPU minutes on 8 cores, about 145 minutes on 2 cores, while
        the supply and temperature steps and the trim search spent whole-circuit periods on
@@ -230,7 +230,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - Supply, temperature and the trim search run on dalpwm_core releases without the logic,
        and the trim row's figure still comes from codes 8 and 200 on the whole circuit at the
        picked code. Power runs on dalpwm_core over a code-128 period.
-     - README CPU table and CI wall time of the .ci/run of commit CIRUN; the comparison of
+     - README CPU table and CI wall time of the .ci/run of commit 4511c47; the comparison of
        release and whole-circuit steps in the verification document ("Release benches")
    * - 27
      - The capacitance map read low against the drawing: the first drawing needed 318 uA at tt,
@@ -240,7 +240,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - The budget bounds equivalent wiring, the grounded capacitance at which the schematic
        ring needs the drawn ring's current for a 150 ps stage, taken from that search on both.
      - row equivalent_wiring (ring_wiring bench) in signoff/ring.toml, in the .ci/run of commit
-       CIRUN
+       4511c47
    * - 28
      - The CI budget was not reached by the economies named. Function, linearity and model at
        three corners, the trim confirmation and power on the whole circuit, and dnl came to about
@@ -248,7 +248,7 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - high
      - Power on dalpwm_core with the edge path's input cells as tap loads and a code-128 HOLD
        waveform; the README keeps each bench's CPU time beside the plan's table.
-     - README CPU table of the .ci/run of commit CIRUN
+     - README CPU table of the .ci/run of commit 4511c47
    * - 29
      - One release from a settled rail leaves out the rail's memory that the tester's W200 - W8
        carries, because a code-200 period follows a code-200 period in the tester, about 1 to 2%

@@ -17,53 +17,57 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a805f3b on 2026-12-24, with an empty HOME and nothing beside the clone (so signoff's lock check had no lock to compare and said N/A; `signoff lock` in the working tree passes). It ran `signoff run` on signoff/dalpwm.toml (SIGNOFF OPEN) and on signoff/ring.toml (SIGNOFF PASS). ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics, so "extracted" means the whole circuit on the extracted ring. The transistor view of edge_path carries the routed wire of every net from the flow (flow/edge_wires.txt). The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). Every bench but trim takes its trim code from the model's trim task on ring_core block runs at 1.8 V and 27 C on its process corner, and the trim bench runs the tester's procedure on the whole circuit; both pick TRIM 27, 31 and 3.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4511c47 on 2026-12-25, with an empty HOME and nothing beside the clone (so signoff's lock check had no lock to compare and said N/A; `signoff lock` in the working tree passes). It ran `signoff run` on signoff/dalpwm.toml (SIGNOFF OPEN) and on signoff/ring.toml (SIGNOFF OPEN, only equivalent_wiring open). ring_core is simulated from its C-only extraction in every bench, and trim_dac and rail_reg from their schematics, so "extracted" means the whole circuit, or dalpwm_core for the release benches, on the extracted ring. The transistor view of edge_path carries the routed wire of every net from the flow (flow/edge_wires.txt). The fine bench alone runs the ring's schematic, as its row asks. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C). The trim bench runs the tester's procedure (its search on dalpwm_core releases, its figure from codes 8 and 200 on the whole circuit) and picks TRIM 13, 28 and 3. Every other bench takes its code from the model's trim task and gets 13, 29 and 3.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| function_tt, function_corners (bad periods), extracted | 0 | 0 | 4 | 0 | tt and ff met, ss missed |
-| linearity_tt, linearity_corners (LSB), extracted | 0.5 at tt, 1 at every corner | 0.377 | 0.900 | 0.453 | met |
-| step_trimmed (ps), extracted | 288 to 312 | 300.2 | 391.3 | 301.1 | tt and ff met, ss missed |
-| step_supply (%), −40 C / 125 C, extracted | 3 | 1.80 / 1.14 | 1.75 / 1.39 | 1.95 / 1.22 | met |
-| ring_step_supply (%), ring_core alone, extracted | 3 | at most 2.89 | | | met |
-| rail_phase_margin (deg) | 55 | 82.4 | 89.4 | 76.6 | met |
-| analog_power (mW), extracted | 4 | 5.48 | | | missed |
-| dnl (LSB), model, 30 samples | 0.5 | 0.168 | no value | 0.106 | tt and ff met, ss has no value |
-| monotonic (codes), model, 30 samples | 0 | 0 | no value | 0 | ss has no value |
-| model_agreement (LSB), model against extracted | 0.5 | 0.17 | 1.43 | 0.48 | tt and ff met, ss missed |
+| function_tt, function_corners (bad periods), extracted | 0 | 0 | 2 | 0 | tt and ff met, ss missed |
+| linearity_tt, linearity_corners (LSB), extracted | 0.5 at tt, 1 at every corner | 0.337 | 0.617 | 0.319 | met |
+| step_trimmed (ps), extracted | 288 to 312 | 302.1 | 301.4 | 303.5 | met |
+| step_supply (%), −40 C / 125 C, extracted, release bench | 3 | 1.94 / 1.10 | 1.60 / 1.13 | 1.78 / 1.18 | met |
+| ring_step_supply (%), ring_core alone, extracted | 3 | at most 1.96 | | | met |
+| rail_phase_margin (deg) | 55 | 76.4 | 82.2 | 72.2 | met |
+| analog_power (mW), extracted, dalpwm_core | 4 | 3.62 | | | met |
+| dnl (LSB), model, 30 samples | 0.5 | 0.207 | no value in 6 samples (0.401 in the other 24) | 0.173 | tt and ff met, ss missed |
+| monotonic (codes), model, 30 samples | 0 | 0 | no value in 6 samples (0 in the other 24) | 0 | tt and ff met, ss missed |
+| model_agreement (LSB), model against extracted | 0.5 | 0.20 | 0.21 | 0.35 | met |
 | logic_bench (failures), logic_reset (unknown outputs) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 | 0, 0.041 ns, 0.130 ns | | | met |
 | logic_power (mW), stretch, OpenSTA | reported | 3.24 | | | printed |
-| history_width (LSB), own row | 0.1 | 0.259 | no value | 0.025 | missed |
-| history_rail (mV), own row | 1 | 10.32 | 27.86 | 4.35 | missed |
-| tail_headroom (mV), own row | at least 50 | 4.3 | −55.2 | 124.2 | missed at tt and ss |
-| rail_history_spread (mV), own row | 1 | 7.13 | 9.28 | 5.60 | missed |
-| rail_startup_level (V), own row | 1.44 to 1.46 | 1.4477 | 1.4480 | 1.4463 | met |
-| rail_startup_ring (edges), own row | at least 4 | 8 | 5 | 10 | met |
-| step_temperature (%), stretch, extracted | 20 | 11.6 | 15.6 | 8.7 | met |
-| fine_step_error (LSB, 3 sigma of 30 samples), stretch, schematic | 0.25 | 0.603 | | | missed, gates nothing |
+| equivalent_wiring (fF), own row, extracted | 10 | 10.25 | | | missed |
+| stage_hysteresis (mV), own row, schematic stage | 1 | 0 | 0 | 0 | met |
+| history_width (LSB), own row | 0.1 | 0.012 | 0.987 | 0.008 | ss missed |
+| history_rail (mV), own row | 1 | 2.44 | 21.45 | 4.11 | missed |
+| tail_headroom (mV), own row | at least 50 | 37.8 | −25.7 | 160.5 | missed at tt and ss |
+| rail_history_spread (mV), own row | 1 | 3.88 | 7.28 | 4.13 | missed |
+| rail_startup_level (V), own row | 1.44 to 1.46 | 1.4482 | 1.4482 | 1.4473 | met |
+| rail_startup_ring (edges), own row | at least 4 | 8 | 7 | 11 | met |
+| step_temperature (%), stretch, extracted, release bench | 20 | 9.2 | 10.3 | 9.7 | met |
+| fine_step_error (LSB, 3 sigma of 30 samples), stretch, schematic | 0.25 | 0.492 | | | missed, gates nothing |
 | ring_core DRC, LVS, extraction | | | | | pass (ring.toml) |
 
-The drawn ring carries 18 to 20 fF of wiring on every ring node where the first schematic assumed 3 fF, so it needs close to twice the tail current for a 300 ps step. That sets the power over its limit at tt, and at ss the stage runs out of headroom before it reaches 300 ps. At ss and −40 C codes from about 205 up then last longer than a CLKIN period, which is why function_corners, the history case and the model's DNL fail there, and the rail's memory of the previous period spreads the transistors' widths beyond what a model of fixed delays can follow. The planted faults miller_cap_width, target_rounded_down and tap_on_wrong_stage are caught; the model-moving fault is written but waits until model_agreement is met at every corner. Every open item is listed with its reason, best figure and attempts in signoff/pending, which CI prints, and doc/crossings.md holds the runs at the crossings of the ranges. The sign-off verdict of this tree is SIGNOFF OPEN, not SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the figures by parameter.
+The ring is sized for its drawing. The stage's cross-coupled pair is 0.4 of the loads, which the capacitance map (doc/ring_map.md) showed to be the stage that still trims the slow corner at the wiring a drawing reaches, and the sixth drawing of ring_core behaves as 10.3 fF of grounded wiring on every ring node, against a budget of 10 fF and 25 fF for the first drawing. With it the trim range, the power and the slow corner's step are met. At ss two things remain. Code 255 comes 1.1 to 1.5 LSB short of the line through codes 8 and 200, because the running ring draws about 16% more than the held one there, so VRAIL dips at each release and the ring speeds up over a long pulse as the rail recovers, and the history rows follow from the same rail step. In 6 of the 30 mismatch samples at ss the model loses the codes that end on another tap's edge in the first ring period, because that sample's first converter edge after a release comes about 3.4 ns late. Every open item is listed with its reason, best figure and attempts in signoff/pending, which CI prints. The sign-off verdict of this tree is SIGNOFF OPEN, not SIGNOFF PASS. The datasheet (doc/datasheet.md) still gives the figures of an earlier ring and is renewed with the work on the rail that follows.
 
 ### CPU time
 
-One ngspice thread a run, from the cpu_s figure that each command bench prints, in the same run (seconds):
+One ngspice thread a run, from the cpu_s figure that each command bench prints, in the same run (seconds), beside the plan's budget a corner:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| function | 1523 | 1290 | 1322 |
-| linearity | 987 | 919 | 863 |
-| trim | 894 | 830 | 913 |
-| temperature | 644 | 599 | 642 |
-| model | 489 | 444 | 451 |
-| power | 516 | | |
-| supply, −40 C / 125 C | 456 / 418 | 466 / 377 | 508 / 409 |
-| dnl, 30 samples, in all | 1404 | 775 | 1429 |
-| fine, 30 samples, in all | 165 | | |
-| flow (two threads) | 316 | | |
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| function | 1042 | 923 | 997 | 900 |
+| linearity | 810 | 725 | 787 | 700 |
+| trim (release search and whole-circuit confirmation) | 748 | 757 | 646 | 300 |
+| model | 266 | 237 | 248 | 350 |
+| supply, −40 C / 125 C | 225 / 176 | 230 / 164 | 247 / 188 | 150 |
+| temperature | 278 | 287 | 265 | 100 |
+| power | 77 | | | 60 |
+| dnl, 30 samples, in all (a sample that stops prints none) | 1109 | 1158 | 990 | 600 |
+| fine, 30 samples, in all | 81 | | | |
+| flow (two threads) | 244 | | | |
+| ring_supply, −40 C / 125 C (ring.toml) | 73 / 71 | 86 / 86 | 75 / 75 | |
+| ring_wiring (ring.toml) | 110 | | | |
 
-That .ci/run took 48.1 minutes (2883 s) of wall time on 8 cores, over the 45-minute budget, and it is listed as ci_wall_time in signoff/pending. With every core busy, each run takes about 1.5 times the CPU time that the same bench took in a run of commit 5cd2739 (function about 950 s a corner there). The first .ci/run of this tree's edge-path wiring, on commit 5b37551, failed: at ss the edge-path block run found no HOLD rise in its window, because the routed armed wire lengthens the stop path to 2.6 ns there and the bench changed its selects before armed fell. Its period went from 7 to 9 ns in commit a805f3b.
+The benches' cpu_s add up to 241 CPU minutes, against 200 (aim 150), and the run took 33.3 minutes (2000 s) of wall time on 8 cores, within 45. The CPU sum is on the pending list (ci_budget). The release benches cost 45 to 80 s a release, because the running ring without logic events needs a reltol of 3e-4 to read its step within 0.1% of the whole circuit.
 
 ## Commands
 

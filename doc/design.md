@@ -43,7 +43,7 @@ layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and 
 
 ![ring_core](ring_core_layout.png)
 
-The drawn ring behaves as 10.5 fF of grounded wiring on every ring node (equivalent_wiring row, signoff/ring.toml), against a budget of 10 fF. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
+The drawn ring behaves as 10.3 fF of grounded wiring on every ring node (equivalent_wiring row, signoff/ring.toml, in the .ci/run of commit 4511c47), against a budget of 10 fF. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
 
 ## Operating figures
 
