@@ -182,6 +182,16 @@ proc finger_centres {fingers cx nf dx l} {
     return $fx
 }
 
+# the kit generator's parameters for a bare strip: no guard ring, no gate contacts
+proc generator_params {model w l nf} {
+    set p [sky130::sky130_fd_pr__${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
+    return $p
+}
+
 proc y_key {y} {format %.3f [g $y]}
 
 # strips side by side, their diffusion edges on the track side lined up at edge;
@@ -198,11 +208,7 @@ proc draw_row {strips xs edge dir gate_rows track_rows pieces} {
 
         # devices from the kit's generator, in a cell of their own
         load $name -silent
-        set p [sky130::sky130_fd_pr__${model}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf $nf
-        foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
+        set p [generator_params $model $w $l $nf]
 
         # metal1 only over the contact ends on the track side: full columns of
         # drain and source metal beside each other load the outputs
@@ -264,11 +270,7 @@ proc draw_stage_row {strips xs edge dir gate_rows band source pieces {local 0}} 
 
         # the generator's even columns carry its drain contacts
         load $name -silent
-        set p [sky130::sky130_fd_pr__${model}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf $nf
-        foreach {key value} {guard 0 topc 0 botc 0 min_allc 0 viagate 0} {dict set p $key $value}
+        set p [generator_params $model $w $l $nf]
         if {[lindex $sd 0] eq $source} {
             dict set p viadrn $gate_end
             dict set p viasrc $band_end
