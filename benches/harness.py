@@ -354,6 +354,11 @@ def main(bench):
     except (BenchError, measure.MeasureError) as failure:
         print(f"bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """Prints a bench's figures for signoff, with the CPU time of its simulations."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 
 import harness
@@ -451,10 +450,7 @@ def main():
         sys.exit(1)
 
     # every point found is printed, and a point without a result still fails the run
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    harness.print_figures(figures)
     if failed:
         print(f"no result for {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)
