@@ -168,6 +168,17 @@ def logic_power_mw(report):
     raise FlowError("the power report has no total")
 
 
+def running_fraction(report):
+    """Share of a code-128 period at which flow/power.tcl set the tap activity."""
+    found = re.findall(r"^running fraction (\S+)$", report, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("the power report does not give the running fraction once")
+    fraction = number(found[0], "running fraction")
+    if not 0 < fraction <= 1:
+        raise FlowError(f"running fraction {fraction} is not a share of a period")
+    return fraction
+
+
 # edge_path in the netlists
 
 def strip_comments(text):
@@ -313,6 +324,7 @@ def judge(folder):
         "slow_slack_ns": slack(figures, "slow"),
         "fast_slack_ns": slack(figures, "fast"),
         "logic_power_mw": logic_power_mw(read(folder / "power.rpt")),
+        "logic_running_fraction": running_fraction(read(folder / "power.rpt")),
         "end_mux_spread_ps": end_spread,
         "start_end_ps": start_end,
         "reset_margin_slow_ns": reset_margin(figures, "slow"),

@@ -156,6 +156,7 @@ Clock                4.529095e-04 1.753883e-04 1.546369e-10 6.282980e-04  60.0%
 ------------------------------------------------------------------------
 Total                8.145720e-04 2.332884e-04 1.736378e-09 1.047862e-03 100.0%
                             77.7%        22.3%         0.0%
+running fraction 0.3940
 """
 
 
@@ -168,6 +169,16 @@ def test_power_report_without_total_fails():
         flow.logic_power_mw(POWER_REPORT.replace("Total       ", "Summed      "))
     with pytest.raises(flow.FlowError):
         flow.logic_power_mw("Total 8.1e-04 2.3e-04\n")
+
+
+def test_running_fraction_read_once():
+    assert flow.running_fraction(POWER_REPORT) == pytest.approx(0.394)
+    for garbled in (POWER_REPORT.replace("running fraction 0.3940\n", ""),
+                    POWER_REPORT + "running fraction 0.5\n",
+                    POWER_REPORT.replace("0.3940", "1.394"),
+                    POWER_REPORT.replace("0.3940", "O.394")):
+        with pytest.raises(flow.FlowError):
+            flow.running_fraction(garbled)
 
 
 EDGE_RTL = """module edge_path (input wire A, output wire Y);
