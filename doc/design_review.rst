@@ -179,10 +179,10 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - The model-moving circuit fault is to land in what the benches simulate: a block that is
        still a schematic, or the drawn core in its script and netlist alike.
      - the layout fault tap_on_wrong_stage is planted in the script and caught by LVS in
-       signoff/ring.toml; the model-moving circuit fault trim_bits_swapped lands in the macro
+       signoff/ring.toml; the model-moving circuit fault start_selects_crossed lands in the macro
        netlist, which the whole circuit simulates and the model's block runs do not, and moves
-       model.code64_error_lsb; it waits on the pending list (fault_model_circuit) because
-       model_agreement, which catches it, is still missed at ss
+       model.code64_error_lsb at every corner, so model_agreement catches it (faults check of
+       signoff/dalpwm.toml)
    * - 19
      - CI time was not shown, and the supply bench brought back a transistor trim search per
        temperature.

@@ -117,11 +117,11 @@ Converter duty-cycle distortion is taken between the two rising edges that a tap
 | Fault | Patch | Must fail |
 |---|---|---|
 | miller_cap_width | the regulator's Miller capacitor drawn 4 um wide in place of 42 um | rail_phase_margin |
-| trim_bits_swapped | the macro netlist swaps TRIM2 and TRIM3 where it connects dalpwm_core; the model's block runs drive dalpwm_core directly, so model.code64_error_lsb moves at every trim code whose bits 2 and 3 differ (tt, TRIM 27 runs as 23) | model_agreement, once that row is met at every corner; until then the entry is kept out of the configuration and listed as pending |
+| start_selects_crossed | the macro netlist crosses the two low start select bits where it connects edge_path, so start 1 opens on tap 2 and start 2 on tap 1; the model's block runs never pass through the macro netlist, so model.code64_error_lsb moves at every corner (6.64 LSB at tt, `signoff sim` of the model bench on the patched copy of commit 0453cf2) | model_agreement |
 | target_rounded_down | the control rounds the count of other-polarity edges down, so every code whose half-lap count is odd and at least 3 ends a ring period early | logic_bench |
 | tap_on_wrong_stage | the drawing script lands the tap 3 converter on stage 7 in place of stage 6 (ring.toml) | lvs |
 
-A patch is applied to a copy of the project by signoff, never to the product. Because signoff can judge a fault only on a row that passes without it, trim_bits_swapped waits on the pending list.
+A patch is applied to a copy of the project by signoff, never to the product. An earlier model-moving slip, TRIM2 and TRIM3 swapped in the macro netlist, was dropped before it entered the configuration, because at the production trim codes (13, 29 and 3) bits 2 and 3 differ only at ff, so it moved the model figure at one corner alone.
 
 ## Project rows
 
