@@ -41,17 +41,19 @@ class Release:
     stops: np.ndarray
 
 
-def edge_side():
+def edge_side(hold=True):
     """The edge path's input cells and routed wires on the tap nets, and its HOLD0 gate and buffer with their wires.
 
-    RUN stands for armed, and the hold select of stage 0 is tied high.
+    RUN stands for armed, and the hold select of stage 0 is tied high. Without hold, the subcircuit
+    is the tap nets' load alone, with ports for the taps and the supplies.
     """
     try:
         text = EDGE_PATH.read_text()
     except OSError as error:
         raise BenchError(f"{EDGE_PATH} is missing: run make first ({error})") from None
     wires = {f"{tap}_wire" for tap in TAPS}
-    nets = set(TAPS) | wires | {"HOLD0", "HOLD0_wire", "hold_gate0", "hold_gate0_wire"}
+    hold_cells = ("Xhold_and_0", "Xhold_buffer_0") if hold else ()
+    nets = set(TAPS) | wires | ({"HOLD0", "HOLD0_wire", "hold_gate0", "hold_gate0_wire"} if hold else set())
     renamed = {name: "VSS" for name in SELECTS} | {"armed": "RUN", "hsel0_wire": "VDD"}
     body, pins = [], {wire: 0 for wire in wires}
     for line in text.splitlines():
@@ -65,14 +67,16 @@ def edge_side():
             connected = [pin for pin in tokens[1:-1] if pin in wires]
             for pin in connected:
                 pins[pin] += 1
-            if connected or tokens[0] in ("Xhold_and_0", "Xhold_buffer_0"):
+            if connected or tokens[0] in hold_cells:
                 body.append(" ".join(renamed.get(token, token) for token in tokens))
     wired = sum(1 for line in body if line.startswith("Rwire_"))
     held = sum(1 for line in body if line.split()[0] in ("Xhold_and_0", "Xhold_buffer_0"))
-    if wired != len(TAPS) + 2 or held != 2 or any(count != 3 for count in pins.values()):
-        raise BenchError(f"{EDGE_PATH}: expected a wire on every tap and on the HOLD0 path, its gate and buffer, "
-                         f"and three input pins a tap; found {wired} wires, {held} cells and pins {pins}")
-    return [f".subckt edge_side {' '.join(TAPS)} RUN HOLD0 VDD VSS", *body, ".ends edge_side"]
+    if wired != len(TAPS) + 2 * hold or held != 2 * hold or any(count != 3 for count in pins.values()):
+        raise BenchError(f"{EDGE_PATH}: expected a wire on every tap{' and on the HOLD0 path, its gate and buffer' if hold else ''}, "
+                         f"and three input pins a tap; found {wired} wires, {held} hold cells and pins {pins}")
+    if hold:
+        return [f".subckt edge_side {' '.join(TAPS)} RUN HOLD0 VDD VSS", *body, ".ends edge_side"]
+    return [f".subckt edge_taps {' '.join(TAPS)} RUN VDD VSS", *body, ".ends edge_taps"]
 
 
 def deck(corner, trim, codes, stop, end_after, saved):

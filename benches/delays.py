@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import core_release
 import harness
 import measure
 
@@ -18,7 +19,6 @@ RUN_LAPS = 3
 # bench averages over as many laps as code 64 spans there.
 PULSE_LAPS = 9
 SLOWEST_STEP = 500e-12
-TAP_LOAD = 10e-15
 # print step, which ngspice also takes as its largest time step
 PRINT_STEP = 20e-12
 RING_NODES = [f"xcore.xring.{side}{stage}" for stage in range(STAGES) for side in ("p", "n")]
@@ -45,6 +45,7 @@ def ring_deck(corner, trim, start, laps):
         f".include {corner.netlist}",
         *corner.includes(["ring_core", "trim_dac", "rail_reg"]),
         f".include {harness.ROOT / 'spice' / 'dalpwm_core.sp'}",
+        f".include {core_release.EDGE_PATH}",
         f"vdd vdd 0 {vdd}",
         "vref vref_src 0 0.9",
         "rref vref_src vref 1k",
@@ -53,8 +54,9 @@ def ring_deck(corner, trim, start, laps):
         *[f"vhold{line} hold{line}_src 0 {hold if line == start else 0}" for line in range(STARTS)],
         *[f"rhold{line} hold{line}_src hold{line} 200" for line in range(STARTS)],
         f"xcore iref vref {trims} hold0 hold1 hold2 {taps} vrail vdd 0 dalpwm_core",
-        # two mux inputs and their wire on every converter output
-        *[f"c{name} {name} 0 {TAP_LOAD:.3g}" for name in TAP_NODES],
+        # the edge path's input cells and routed wires, as in the whole circuit
+        *core_release.edge_side(hold=False),
+        f"xtaps {taps} vdd vdd 0 edge_taps",
         f".tran {PRINT_STEP:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",

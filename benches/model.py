@@ -25,7 +25,8 @@ def model(corner):
 
     # The empty first period after reset gives the rail 100 ns to settle from the operating point,
     # which is enough here, so no longer reset is added at this fine step.
-    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, step=STEP, last_pulse=True)
+    # code 8 from start 0 as well, so that the error splits into step and offset
+    run = harness.simulate(corner, "code64", periods[:4] + [Period(0, True, 0)], code, step=STEP, last_pulse=True)
     measured = run.widths()
     worst = 0.0
     for start in range(3):
@@ -38,7 +39,17 @@ def model(corner):
         print(f"code {CODE} start {start}: transistors {simulated * 1e9:.4f} ns, model {width * 1e9:.4f} ns, "
               f"{error:+.3f} LSB", file=sys.stderr)
         worst = max(worst, abs(error))
+    short, model_short = measured[4], modelled[4][1]
+    if short is None or model_short is None or run.starts[4] != 0:
+        raise harness.BenchError("code 8 from start 0 gave no single pulse")
+    long_error = modelled[1][1] - measured[1]
+    short_error = model_short - short
+    step_error = (long_error - short_error) / (CODE - 8)
+    offset_error = short_error - 8 * step_error
+    print(f"start 0: model step {100 * step_error / step:+.3f}% against the transistors, offset "
+          f"{offset_error * 1e12:+.2f} ps ({offset_error / step:+.3f} LSB)", file=sys.stderr)
     return {"code64_error_lsb": worst, "trim_code": code, "model_step_ps": step * 1e12,
+            "step_error_pct": 100 * step_error / step, "offset_error_lsb": offset_error / step,
             "first_tap_ps": min(ring["first_tap"]) * 1e12}
 
 
