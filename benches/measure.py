@@ -73,6 +73,20 @@ def tester_step(width_low, width_high, codes=TRIM_CODES):
     return step
 
 
+def error_split(short, long):
+    """Step and offset errors of a line through two (code, error) points.
+
+    Returns the error per code and the error at code 0, in the errors' unit.
+    """
+    (short_code, short_error), (long_code, long_error) = short, long
+    if long_code == short_code:
+        raise MeasureError(f"both errors are at code {short_code}")
+    if not (math.isfinite(short_error) and math.isfinite(long_error)):
+        raise MeasureError("errors must be numbers")
+    step = (long_error - short_error) / (long_code - short_code)
+    return step, short_error - short_code * step
+
+
 def tester_trim(step_of_code, target=STEP_TARGET, bits=TRIM_BITS):
     """Successive approximation from the top bit, as the production tester runs it.
 

@@ -42,10 +42,7 @@ def model(corner):
     short, model_short = measured[4], modelled[4][1]
     if short is None or model_short is None or run.starts[4] != 0:
         raise harness.BenchError("code 8 from start 0 gave no single pulse")
-    long_error = modelled[1][1] - measured[1]
-    short_error = model_short - short
-    step_error = (long_error - short_error) / (CODE - 8)
-    offset_error = short_error - 8 * step_error
+    step_error, offset_error = harness.measure.error_split((8, model_short - short), (CODE, modelled[1][1] - measured[1]))
     print(f"start 0: model step {100 * step_error / step:+.3f}% against the transistors, offset "
           f"{offset_error * 1e12:+.2f} ps ({offset_error / step:+.3f} LSB)", file=sys.stderr)
     return {"code64_error_lsb": worst, "trim_code": code, "model_step_ps": step * 1e12,

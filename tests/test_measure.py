@@ -379,3 +379,21 @@ def test_mean_over_exact_window():
         measure.mean_over(time, value, 3.0, 5.0)
     with pytest.raises(measure.MeasureError):
         measure.mean_over(time, value, 2.0, 1.0)
+
+
+def test_error_split_known_answer():
+    # 1 ps a code too long and 10 ps short at code 0
+    step, offset = measure.error_split((8, -2e-12), (64, 54e-12))
+    assert step == pytest.approx(1e-12)
+    assert offset == pytest.approx(-10e-12)
+
+
+def test_error_split_either_order():
+    assert measure.error_split((64, 54e-12), (8, -2e-12)) == pytest.approx(measure.error_split((8, -2e-12), (64, 54e-12)))
+
+
+def test_error_split_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.error_split((8, 1e-12), (8, 2e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.error_split((8, float("nan")), (64, 2e-12))
