@@ -48,7 +48,7 @@ ctn2 tapn2 0 3f
 ctp3 tapp3 0 3f
 ctn3 tapn3 0 3f
 
-.csparam first={first} second={second} tstop={tstop}
+.csparam first={first} second={second} tstop={tstop} supply={vdd}
 .save v(vrail) v(vdd) v(tapp0)
 
 .control
@@ -74,16 +74,20 @@ foreach code 0 1
   let second_mv = 1000*max(level - second_low, second_high - level)
   let floor_mv = 1000*max(level - floor_low, floor_high - level)
 
-  * share of the time that tapp0 is high, about one half while the ring runs
-  let tap_high = v(tapp0) gt 0.5*v(vdd)
-  meas tran duty avg tap_high from=$&before to=$&tstop
+  * tapp0 swings in the last 10 ns before each step and before the end while the ring runs
+  let end_before = second - 10n
+  let end_last = tstop - 10n
+  meas tran swing_first pp v(tapp0) from=$&before to=$&first
+  meas tran swing_second pp v(tapp0) from=$&end_before to=$&second
+  meas tran swing_last pp v(tapp0) from=$&end_last to=$&tstop
+  let swing = min(min(swing_first, swing_second), swing_last)
 
   setplot const
   let first_trim{$code}_mv = {$run}.first_mv
   let second_trim{$code}_mv = {$run}.second_mv
   let floor_trim{$code}_mv = {$run}.floor_mv
   let level_trim{$code}_v = {$run}.level
-  let duty_trim{$code} = {$run}.duty
+  let swing_trim{$code} = {$run}.swing
 end
 
 * code 1 of the loop is trim 31
@@ -93,11 +97,11 @@ let step_trim0_mv = max(first_trim0_mv, second_trim0_mv)
 let step_trim31_mv = max(first_trim1_mv, second_trim1_mv)
 let level_trim31_v = level_trim1_v
 * no figure unless the ring ran through both steps at both codes
-let running = (duty_trim0 gt 0.3)*(duty_trim0 lt 0.7)*(duty_trim1 gt 0.3)*(duty_trim1 lt 0.7)
-if running > 0
+let swing = min(swing_trim0, swing_trim1)
+if swing > 0.5*supply
   echo "vrail_step_mv = $&vrail_step_mv"
 else
-  echo "the ring stopped: tapp0 high for $&duty_trim0 and $&duty_trim1 of the run"
+  echo "the ring stopped: tapp0 swung only $&swing V in one of the windows"
 end
 echo "step_trim0_mv = $&step_trim0_mv"
 echo "step_trim31_mv = $&step_trim31_mv"
@@ -108,7 +112,6 @@ echo "second_step_trim31_mv = $&second_trim1_mv"
 echo "running_floor_mv = $&floor_mv"
 echo "vrail_trim0_v = $&level_trim0_v"
 echo "vrail_trim31_v = $&level_trim31_v"
-echo "tap_duty_trim0 = $&duty_trim0"
-echo "tap_duty_trim31 = $&duty_trim1"
+echo "tap_swing_v = $&swing"
 .endc
 .end
