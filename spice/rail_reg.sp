@@ -33,9 +33,9 @@ xrb17 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 l=9
 xrb18 B17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=9
 
 * input pair
-* 165 uA of tail with the 14 pF miller capacitor puts the loop at 13 to 17 MHz, which halves
-* the rail's memory of a short hold at ss against 40 uA and 8 MHz; l=1 keeps about 45 dB of
-* dc gain at ff and 125 C
+* 82 uA of tail puts the loop at 11 to 14 MHz, which shortens the rail's memory at ss by a
+* quarter against 40 uA, with 62 degrees left at tt and ff; l=1 keeps about 45 dB of dc gain
+* at ff and 125 C
 xinf MIR FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -45,8 +45,8 @@ xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 xmir MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xout GATE MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* tail, sixteen copies of the vba diode
-xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tail, eight copies of the vba diode
+xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pass device
 * At ss, 1.62 V and -40 C it is in triode with 0.17 V across it. Its gm sets the rail
@@ -56,20 +56,19 @@ xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58
 xpass VRAIL GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 
 * miller compensation
-* About 14 pF. Against the pass device's own gate capacitance to VDD it holds the gate to VRAIL
-* above the crossover, which keeps 80 degrees at the faster crossover. About 4 kOhm puts the
-* zero near 3 MHz.
-xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=85 l=85
+* About 3.5 pF, with about 4 kOhm that puts the zero near 11 MHz. A larger capacitor with a
+* faster amplifier kept more margin but left a tail of several mV that settled over microseconds.
+xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz CZ VRAIL VSS sky130_fd_pr__res_high_po_0p35 l=3
 
 * rail decoupling
-* About 115 pF, two mim layers stacked over two 120 x 120 um footprints. The charge that the
+* About 80 pF, two mim layers stacked over two 100 x 100 um footprints. The charge that the
 * ring takes or returns at each hold and release must have settled within the shortest hold,
 * about 5 ns. Near 20 pF is the worst size: the time constant with the pass device's 1/gm
 * is then close to that hold.
-xcl1 VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=120 l=120
-xcl2 VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=120 l=120
-xcl3 VRAIL VSS sky130_fd_pr__cap_mim_m3_2 w=120 l=120
-xcl4 VRAIL VSS sky130_fd_pr__cap_mim_m3_2 w=120 l=120
+xcl1 VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcl2 VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcl3 VRAIL VSS sky130_fd_pr__cap_mim_m3_2 w=100 l=100
+xcl4 VRAIL VSS sky130_fd_pr__cap_mim_m3_2 w=100 l=100
 
 .ends rail_reg
