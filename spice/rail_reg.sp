@@ -57,7 +57,7 @@ xpass VRAIL GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as
 
 * miller compensation
 * About 3.5 pF, with about 4 kOhm that puts the zero near 11 MHz. A larger capacitor with a
-* faster amplifier kept more margin but left a tail of several mV that settled over microseconds.
+* faster amplifier kept more margin but left a tail of several mV over hundreds of ns.
 xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz CZ VRAIL VSS sky130_fd_pr__res_high_po_0p35 l=3
 
