@@ -64,6 +64,8 @@ Each start is released in a run of its own from a held operating point, because 
 | tail_headroom | margin_mv | ring_core from trim_dac at TRIM 0 and 31 on an ideal 1.45 V rail, released from start 0; the least tail Vds − Vdsat of any stage over a running lap, with Vdsat from a replica of the tail in the deck (instance parameters of an extraction can't be probed), and the held and running rail currents |
 | rail_history | vrail_spread_mv | ring_core, trim_dac and rail_reg with the HOLD lines replaying nine releases 100 ns apart after runs of 95, 50, 15, 1, 95, 95, 30 and 1 ns; spread of VRAIL at the releases, TRIM 0 and 31 |
 | rail_startup | vrail_settled_v, ring_edges | VDD ramped from 0 in 3 us with HOLD0 following it, release at 8 us; VRAIL before the release and TAPP0 edges in the 20 ns after it |
+| rail_supply_step | vrail_step_mv | dalpwm_core released once from start 0 with the ring left running, at TRIM 0 and 31. VDD steps by 100 mV in 2 ns 80 ns after the release and back 80 ns later, down from the tt and ff supplies and up from 1.62 V, with the TRIM lines following it. The figure is the largest excursion of VRAIL from its average over the 10 ns before the first step, and there is none unless TAPP0 swings by more than half the supply in the 10 ns before each step and before the end, at both codes |
+| rail_impedance | no row | rail_reg with trim_dac and the held ring at TRIM 31: VRAIL for an ac current drawn from it and for an ac source on VDD, 1 kHz to 1 GHz, as a diagnostic of the rail's memory and supply rejection |
 
 Every command bench also prints cpu_s, the CPU time of its ngspice runs.
 
