@@ -33,7 +33,9 @@ xrb17 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 l=9
 xrb18 B17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=9
 
 * input pair
-* 40 uA of tail puts the loop near 8 MHz; l=1 keeps about 45 dB of dc gain at ff and 125 C
+* 82 uA of tail puts the loop at 11 to 14 MHz, which shortens the rail's memory at ss by a
+* quarter against 40 uA, with 62 degrees left at tt and ff; l=1 keeps about 45 dB of dc gain
+* at ff and 125 C
 xinf MIR FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -43,8 +45,8 @@ xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 xmir MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xout GATE MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* tail, four copies of the vba diode
-xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail, eight copies of the vba diode
+xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pass device
 * At ss, 1.62 V and -40 C it is in triode with 0.17 V across it. Its gm sets the rail
@@ -54,7 +56,8 @@ xtail TAIL VBA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xpass VRAIL GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 
 * miller compensation
-* about 3.5 pF, with about 4 kOhm that puts the zero near the 8 MHz crossover
+* About 3.5 pF, with about 4 kOhm that puts the zero near 11 MHz. A larger capacitor with a
+* faster amplifier kept more margin but left a tail of several mV over hundreds of ns.
 xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz CZ VRAIL VSS sky130_fd_pr__res_high_po_0p35 l=3
 
