@@ -54,7 +54,7 @@ foreach dev [concat [dict keys $nets] {xpb1 xpb2 xmb1 xmb2 xtb xib1 xib2 xib3 xi
 }
 
 set order {0 7 1 6 2 5 3 4}
-set taps {0 2 4 6}
+set taps {1 3 5 7}
 set holds {0 HOLD0 2 HOLD1 4 HOLD2}
 
 # drawing rules in um
@@ -690,7 +690,7 @@ foreach item $half_placed {
     set half_width [expr {max($half_width, [dict get [lindex $item 0] half] * 2 + 0.6)}]
 }
 
-# A converter spans two stage pitches, over its own stage and the odd stage
+# A converter spans two stage pitches, over its own stage and the even stage
 # beside it, so the stage pitch is set by the stage rows and half a converter.
 set pitch [expr {ceil(max($half_width, 2 * ($row_reach + 0.2)) * 10) / 10.0}]
 set half_pitch [expr {$pitch / 2.0}]
@@ -934,10 +934,10 @@ for {set stage 0} {$stage < 8} {incr stage} {
     place ring_stage $x $y_stage [expr {$flip > 0 ? "" : "h"}]
 
     # the converter is turned upside down, so that its input gates face the
-    # loads, and sits over its own stage and the odd stage beside it
+    # loads, and sits over its own stage and the even stage beside it
     set x_conv [expr {$x + $flip * $half_pitch}]
     if {$stage in $taps} {
-        if {([lsearch $order $stage] % 2 == 0) != ($flip > 0)} {error "stage $stage has no odd stage beside it for its converter"}
+        if {([lsearch $order $stage] % 2 == 0) != ($flip > 0)} {error "stage $stage has no untapped stage beside it for its converter"}
         place tap_conv $x_conv $y_top [expr {$flip > 0 ? "v" : "180"}]
         foreach net {OUTP OUTN} {
             set xn [expr {$x + $flip * [lindex [dict get $stage_spines $net] 0]}]
