@@ -15,7 +15,7 @@ import ring_map
 SETTLE_LAPS = 2
 LAPS = 4
 STEP = 5e-12
-TAP_STAGES = (0, 2, 4, 6)
+TAP_STAGES = (1, 3, 5, 7)
 
 
 def rise_delays(crossings, rises, begin, end, longest):

@@ -8,6 +8,8 @@ import measure
 STAGES = 8
 TAPS = 4
 STARTS = 3
+# tap k reads stage 2k + 1, the stage after start stage 2k
+TAP_STAGES = [2 * tap + 1 for tap in range(TAPS)]
 HOLD_TIME = 2e-9
 HOLD_EDGE = 100e-12
 # laps left out after each release while the ring settles
@@ -118,8 +120,9 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
             rise[stage] += measure.follow_delays(before_rise, outputs[stage][0], begin, end, SETTLE_LAPS)
             fall[stage] += measure.follow_delays(before_fall, outputs[stage][1], begin, end, SETTLE_LAPS)
         for tap in range(TAPS):
-            conv_p[tap] += measure.follow_delays(outputs[2 * tap][0], taps[tap][0], begin, end, SETTLE_LAPS)
-            conv_n[tap] += measure.follow_delays(outputs[2 * tap][1], taps[tap][1], begin, end, SETTLE_LAPS)
+            stage = TAP_STAGES[tap]
+            conv_p[tap] += measure.follow_delays(outputs[stage][0], taps[tap][0], begin, end, SETTLE_LAPS)
+            conv_n[tap] += measure.follow_delays(outputs[stage][1], taps[tap][1], begin, end, SETTLE_LAPS)
     release += release[-1:] * (STARTS - starts)
     launch += launch[-1:] * (STARTS - starts)
     first_conv += first_conv[-1:] * (STARTS - starts)

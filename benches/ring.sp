@@ -11,7 +11,8 @@ ring core released from a held start
 .include benches/ring_fixture.sp
 
 .save v(tapp0) v(tapn0) v(tapp1) v(tapn1) v(tapp2) v(tapn2) v(tapp3) v(tapn3)
-.save v(xdut.p0) v(xdut.n0) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.p4) v(xdut.n4) v(xdut.p5) v(xdut.p7)
+.save v(xdut.p0) v(xdut.n0) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4)
+.save v(xdut.p5) v(xdut.n5) v(xdut.p7)
 .save v(xdut.xs0.tail)
 .tran 20p {tstop}
 
@@ -83,6 +84,13 @@ ring core released from a held start
 .meas tran heldp7 find v(xdut.p7) at={trel}
 .meas tran held_diff_mv param='1000*(start==0 ? heldn0-heldp0 : start==1 ? heldn2-heldp2 : heldn4-heldp4)'
 .meas tran held_low_error_mv param='1000*(start==0 ? heldp0-heldp3 : start==1 ? heldp2-heldp5 : heldp4-heldp7)'
+
+* the start tap's stage, one on from the held stage, as its converter reads it in hold
+.meas tran heldp1 find v(xdut.p1) at={trel}
+.meas tran heldn1 find v(xdut.n1) at={trel}
+.meas tran heldn3 find v(xdut.n3) at={trel}
+.meas tran heldn5 find v(xdut.n5) at={trel}
+.meas tran held_tap_diff_mv param='1000*(start==0 ? heldn1-heldp1 : start==1 ? heldn3-heldp3 : heldn5-heldp5)'
 
 * running levels of stage 0
 .meas tran p0max max v(xdut.p0) from={tm} to={tstop}

@@ -302,9 +302,10 @@ module dalpwm_model (
     // Released at stage 2s, the ring carries one wavefront and repeats after a lap of sixteen
     // stage events, so one lap is worked out stage by stage at each trim. p[k] is high while
     // OUTP of stage k is above OUTN. Each stage takes its input's new value after its own rise
-    // or fall delay, and stage 0 takes stage 7 crossed.
+    // or fall delay, and stage 0 takes stage 7 crossed. Tap k reads stage 2k + 1.
     real  lap_length [3];
     real  launch_shift [3];
+    real  start_shift [3];
     real  edge_offset [3][4][2];
     logic edge_value [3][4][2];
     int   held_start;
@@ -320,6 +321,7 @@ module dalpwm_model (
             k       = 2 * start;
             value   = 1'b1;
             launch_shift[start] = 0.0;
+            start_shift[start]  = 0.0;
             for (int stage_event = 0; stage_event < 16; stage_event++) begin
                 if (stage_event > 0) begin
                     k       = (k + 1) % 8;
@@ -328,11 +330,14 @@ module dalpwm_model (
                     if (stage_event <= 2) begin
                         elapsed += launch[start][stage_event - 1];
                         launch_shift[start] += launch[start][stage_event - 1] - stage_rise[k];
+                        // the start tap's first edge, on stage 2s + 1, comes before the second launch
+                        if (stage_event == 2)
+                            start_shift[start] = launch[start][1] - stage_rise[k];
                     end else
                         elapsed += value ? stage_rise[k] : stage_fall[k];
                 end
                 p[k] = value;
-                if (k % 2 == 0) begin
+                if (k % 2 == 1) begin
                     edge_offset[start][k / 2][stage_event / 8] = elapsed;
                     edge_value[start][k / 2][stage_event / 8]  = value;
                 end
@@ -366,9 +371,9 @@ module dalpwm_model (
             forever begin
                 // on the 1 fs grid, so that rounding of each wait does not add up over a pulse
                 next = edge_offset[start][tap][tap_edge % 2] + (tap_edge / 2) * lap_length[start];
-                // the start tap's own first edge came before the launch
+                // the start tap's own first edge came before the second launch
                 if (tap == start && tap_edge % 2 == 0)
-                    next += launch_shift[start];
+                    next += start_shift[start];
                 next = real'(longint'(1000.0 * next)) / 1000.0;
                 #(next - elapsed);
                 elapsed = next;

@@ -21,11 +21,12 @@ module logic_tb;
 
     // expected timing from the delays that the model holds at this trim
     function automatic real expected_rise(input int start);
-        return dut.arm_path[start] + dut.release_delay[start] + dut.conv_p[start] + dut.start_path[start];
+        return dut.arm_path[start] + dut.release_delay[start] + dut.first_conv[start] + dut.start_path[start];
     endfunction
 
     // The wavefront leaves stage 2s rising and changes polarity each time it passes from stage 7
-    // to stage 0. Edge c of tap (r + s) mod 4 is its stage event 2 ((r + s) mod 4 - s) + 8 c.
+    // to stage 0. Tap k reads stage 2k + 1, so edge c of tap (r + s) mod 4 comes
+    // 2 ((r + s) mod 4 - s) + 8 c stage events after the start tap's first edge.
     function automatic real expected_width(input int code, input int start);
         int  tap;
         int  events;
@@ -37,7 +38,7 @@ module logic_tb;
         width  = 0.0;
         rising = 1'b1;
         for (int e = 1; e <= events; e++) begin
-            position = 2 * start + e;
+            position = 2 * start + 1 + e;
             rising   = (position / 8) % 2 == 0;
             width   += rising ? dut.stage_rise[position % 8] : dut.stage_fall[position % 8];
         end

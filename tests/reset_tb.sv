@@ -45,8 +45,8 @@ module reset_tb;
 
     genvar tap;
     for (tap = 0; tap < 4; tap++) begin : taps
-        assign TAPP[tap] = stage[2 * tap];
-        assign TAPN[tap] = ~stage[2 * tap];
+        assign TAPP[tap] = stage[2 * tap + 1];
+        assign TAPN[tap] = ~stage[2 * tap + 1];
     end
 
     // outputs and control outputs under check

@@ -23,8 +23,9 @@ def built():
 
 
 def ring(stage=150 * PS, conv=110 * PS):
+    # the start tap reads the stage after the released one, so its first edge passes one launch
     return {"stage_rise": [stage] * 8, "stage_fall": [stage] * 8, "release": [60 * PS] * 3,
-            "first_conv": [conv] * 3, "conv_p": [conv] * 4, "conv_n": [conv] * 4, "launch": [[stage, stage] for _ in range(3)]}
+            "first_conv": [stage + conv] * 3, "conv_p": [conv] * 4, "conv_n": [conv] * 4, "launch": [[stage, stage] for _ in range(3)]}
 
 
 def delay_set(rings):
@@ -34,12 +35,12 @@ def delay_set(rings):
 
 
 def reference_width(rings, delays, code, start):
-    """Stage events from the release of stage 2s to edge c of tap (r + s) mod 4, summed by hand."""
+    """Stage events from the start tap's first edge (stage 2s + 1) to edge c of tap (r + s) mod 4, summed by hand."""
     tap = (code % 4 + start) % 4
     events = 2 * ((tap - start) % 4) + 8 * (code // 4)
     width, rising = 0.0, True
     for event in range(1, events + 1):
-        position = 2 * start + event
+        position = 2 * start + 1 + event
         rising = (position // 8) % 2 == 0
         width += rings["stage_rise" if rising else "stage_fall"][position % 8]
     polarity = "p" if rising else "n"
@@ -70,8 +71,10 @@ def test_uniform_stages_give_code_times_step_plus_offset(tmp_path, start):
 def test_one_slow_rising_stage_moves_the_starts_that_cross_it(tmp_path):
     slow = ring()
     slow["stage_rise"][5] += 20 * PS
-    # start 2 releases stage 4, so its first launch delay is stage 5's first edge
+    # start 2 releases stage 4, so its first launch delay is stage 5's first edge, which its start
+    # tap reads
     slow["launch"][2][0] += 20 * PS
+    slow["first_conv"][2] += 20 * PS
     delays = delay_set({16: slow})
     path = delays.write(tmp_path / "slow.delays")
     codes = [1, 2, 3, 5, 9, 13]
@@ -80,23 +83,23 @@ def test_one_slow_rising_stage_moves_the_starts_that_cross_it(tmp_path):
         for code, width in zip(codes, widths):
             assert width == pytest.approx(reference_width(slow, delays, code, start), abs=EXACT)
 
-    # code 1 crosses stage 5 only from start 2; code 9 crosses it rising twice from start 2
-    assert by_start[2][0] - by_start[0][0] == pytest.approx(20 * PS, abs=EXACT)
-    assert by_start[1][0] == pytest.approx(by_start[0][0], abs=EXACT)
+    # code 1 crosses stage 5 only from start 1; code 9 crosses it rising twice from start 1
+    assert by_start[1][0] - by_start[0][0] == pytest.approx(20 * PS, abs=EXACT)
+    assert by_start[2][0] == pytest.approx(by_start[0][0], abs=EXACT)
     assert [by_start[start][4] for start in range(3)] == pytest.approx(
-        [2710 * PS + 20 * PS, 2710 * PS + 20 * PS, 2710 * PS + 40 * PS], abs=EXACT)
+        [2710 * PS + 20 * PS, 2710 * PS + 40 * PS, 2710 * PS + 20 * PS], abs=EXACT)
 
 
 def test_every_code_from_every_start_on_unequal_delays(tmp_path):
     rings = {"stage_rise": [v * PS for v in (143.0, 156.5, 149.25, 161.0, 138.5, 152.0, 147.75, 158.0)],
              "stage_fall": [v * PS for v in (151.5, 139.0, 163.25, 144.0, 157.5, 141.25, 154.0, 146.5)],
              "release": [v * PS for v in (55.0, 63.5, 71.0)],
-             "first_conv": [v * PS for v in (104.0, 117.5, 109.25)],
              "conv_p": [v * PS for v in (104.0, 117.5, 109.25, 121.0)],
              "conv_n": [v * PS for v in (112.5, 101.0, 118.75, 106.0)]}
     # launch pairs equal to the stage delays that they stand for, so the hand sum holds
     rings["launch"] = [[rings["stage_rise"][(2 * start + 1) % 8], rings["stage_rise"][(2 * start + 2) % 8]]
                        for start in range(3)]
+    rings["first_conv"] = [rings["launch"][start][0] + rings["conv_p"][start] for start in range(3)]
     delays = DelaySet(rings={16: rings}, start_path=[v * PS for v in (247.0, 255.5, 251.0)],
                       end_path={(tap, polarity): (258.0 + 3.5 * tap + (4.25 if polarity == "n" else 0)) * PS
                                 for tap in range(4) for polarity in "pn"},
@@ -105,7 +108,7 @@ def test_every_code_from_every_start_on_unequal_delays(tmp_path):
     for start in range(3):
         periods = [(code, True, start) for code in range(256)] + [(0, True, start)]
         found = model_sim.records(path, tmp_path / f"start{start}", 16, periods)
-        rise = delays.arm_path[start] + rings["release"][start] + rings["conv_p"][start] + delays.start_path[start]
+        rise = delays.arm_path[start] + rings["release"][start] + rings["first_conv"][start] + delays.start_path[start]
         assert found[1].pulses == 0
         for code in range(1, 256):
             record = found[code + 1]
@@ -233,13 +236,15 @@ def test_unparsed_model_line_fails():
 
 def test_fast_launch_shortens_every_code_of_its_start_alone(tmp_path):
     quick = ring()
-    # start 1 releases stage 2, so its launch pair stands for stages 3 and 4
+    # start 1 releases stage 2, so its launch pair stands for stages 3 and 4, and its start tap
+    # reads stage 3, so only the second launch falls inside its widths
     quick["launch"] = [[150 * PS, 150 * PS], [80 * PS, 130 * PS], [150 * PS, 150 * PS]]
+    quick["first_conv"][1] = (80 + 110) * PS
     path = delay_set({16: quick}).write(tmp_path / "launch.delays")
     codes = [1, 2, 4, 7, 64, 255]
     for start in range(3):
         widths = forced_widths(path, tmp_path / f"start{start}", 16, codes, start)
-        shift = -90 * PS if start == 1 else 0.0
+        shift = -20 * PS if start == 1 else 0.0
         for code, width in zip(codes, widths):
             assert width == pytest.approx(2 * 150 * PS * code + OFFSET + shift, abs=EXACT), f"start {start} code {code}"
 
@@ -249,7 +254,7 @@ def test_release_a_little_below_zero_is_taken(tmp_path):
     early["release"] = [-3 * PS] * 3
     path = delay_set({16: early}).write(tmp_path / "early.delays")
     found = model_sim.records(path, tmp_path / "run", 16, [(64, True, 0), (0, True, 0)])
-    assert found[1].rise == pytest.approx((400 - 3 + 110 + 250) * PS, abs=0.01 * PS)
+    assert found[1].rise == pytest.approx((400 - 3 + 260 + 250) * PS, abs=0.01 * PS)
     assert found[1].width() == pytest.approx(64 * 300 * PS + OFFSET, abs=EXACT)
 
 
@@ -282,7 +287,7 @@ def test_starts_that_change_every_period_on_slow_converters(tmp_path):
 
 def test_first_converter_edge_moves_the_start_alone(tmp_path):
     quick = ring()
-    quick["first_conv"] = [110 * PS, 80 * PS, 110 * PS]
+    quick["first_conv"] = [260 * PS, 230 * PS, 260 * PS]
     path = delay_set({16: quick}).write(tmp_path / "first.delays")
     codes = [1, 4, 64, 255]
     for start in range(3):
@@ -296,7 +301,8 @@ def test_end_path_longer_than_the_first_half_lap(tmp_path):
     # an end path of 1.15 ns is longer than the first half lap after a fast launch (1.11 ns),
     # so the end flop must take the match at the mux input, not an end path later
     quick = ring()
-    quick["launch"] = [[80 * PS, 130 * PS] for _ in range(3)]
+    quick["launch"] = [[80 * PS, 60 * PS] for _ in range(3)]
+    quick["first_conv"] = [(80 + 110) * PS] * 3
     delays = DelaySet(rings={16: quick}, start_path=[1140 * PS] * 3,
                       end_path={(tap, polarity): 1150 * PS for tap in range(4) for polarity in "pn"},
                       arm_path=[570 * PS] * 3, stop_path=1500 * PS, dac_offset=DAC_OFFSET)
