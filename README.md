@@ -6,7 +6,7 @@ dalpwm is a SKY130 hard macro: an 8-bit digital pulse-width modulator with a tri
             VREF ──► rail_reg ──► VRAIL (1.45 V)
                                     │
  IREF ──► trim_dac ── VBN ──► ring_core: 8 x ring_stage ──► 4 x tap_conv ──► TAPP[3:0], TAPN[3:0]
- TRIM[4:0]    └────── VBC ──►           (on the even stages)                        │
+ TRIM[4:0]    └────── VBC ──►           (on the odd stages)                         │
                                   ▲ HOLD[2:0]                                       ▼
                                   │                          edge_path (kit cells): start and end
  CLKIN, RESETB ──────────────────►├──────────────────────────  edge muxes, start, end and armed

@@ -8,7 +8,7 @@ dalpwm is an 8-bit digital pulse-width modulator for the digital loop of a buck 
             VREF ──► rail_reg ──► VRAIL (1.45 V)
                                     │
  IREF ──► trim_dac ── VBN ──► ring_core: 8 x ring_stage ──► 4 x tap_conv ──► TAPP[3:0], TAPN[3:0]
- TRIM[4:0]    └────── VBC ──►           (on the even stages)                        │
+ TRIM[4:0]    └────── VBC ──►           (on the odd stages)                         │
                                   ▲ HOLD[2:0]                                       ▼
                                   │                          edge_path (kit cells): start and end
  CLKIN, RESETB ──────────────────►├──────────────────────────  edge muxes, start, end and armed
@@ -36,7 +36,7 @@ dalpwm is an 8-bit digital pulse-width modulator for the digital loop of a buck 
 
 ## Operation
 
-CODE, START_FORCE and START_SEL are registered on every CLKIN rise and take effect in the next period. On the rise the ring is released at the start stage chosen for the period, PWM rises on that stage's first edge at its own tap, and it falls on edge CODE[7:2] of tap (CODE[1:0] + start) mod 4. The width is therefore CODE × step plus a fixed offset from every start. After the end edge the ring is held again at the next start stage until the next CLKIN rise. Code 0 gives no pulse. RESETB low clears the period and loads code 0 and start 0, so the first period after RESETB rises gives no pulse.
+CODE, START_FORCE and START_SEL are registered on every CLKIN rise and take effect in the next period. On the rise the ring is released at the start stage chosen for the period, PWM rises on the first edge of that start's own tap, which reads the stage after the start stage, and it falls on edge CODE[7:2] of tap (CODE[1:0] + start) mod 4. The width is therefore CODE × step plus a fixed offset from every start. After the end edge the ring is held again at the next start stage until the next CLKIN rise. Code 0 gives no pulse. RESETB low clears the period and loads code 0 and start 0, so the first period after RESETB rises gives no pulse.
 
 | Timing | Value |
 |---|---|
@@ -99,7 +99,7 @@ At code 128, 10 MHz CLKIN, tt and TRIM 27 the analog supply VDDA draws 3.03 mA, 
 
 ## Layout
 
-ring_core, the eight stages and the four converters of the even stages with the hold lines, is drawn in Magic from the PDK's device generators (layout/ring_core.tcl) and simulated from its C-only extraction. The eight stages are one cell placed in the folded order 0 7 1 6 2 5 3 4, so every stage-to-stage link spans the same distance, and each converter sits above its stage. The logic goes through the stock OpenROAD flow on sky130hd. trim_dac and rail_reg are not drawn yet.
+ring_core, the eight stages and the four converters of the odd stages with the hold lines, is drawn in Magic from the PDK's device generators (layout/ring_core.tcl) and simulated from its C-only extraction. The eight stages are one cell placed in the folded order 0 7 1 6 2 5 3 4, so every stage-to-stage link spans the same distance, and each converter sits above its stage. The logic goes through the stock OpenROAD flow on sky130hd. trim_dac and rail_reg are not drawn yet.
 
 ![ring_core](ring_core_layout.png)
 

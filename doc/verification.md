@@ -29,7 +29,7 @@ A part is trimmed once, at test, at 1.8 V and 27 C. The trim bench runs the proc
 
 ## Model
 
-The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and models the ring, the converters and the edge path with real delays. Stage k takes its input's new value after its own rise or fall delay, and stage 0 takes stage 7 crossed. The held start s holds OUTP of stage 2s low with its input high. On release that OUTP crosses after the release delay, and the next two stages switch after their launch delays, which the block runs show near half of a running stage delay at tt, because the held stage sits only a few tens of mV from its crossing. TAPP of tap k rises conv_p after stage 2k's OUTP rises, and TAPN rises conv_n after it falls. PWM rises start_path after TAPP of the start tap, and falls end_path after the end mux input, which is TAPP or TAPN of the end tap.
+The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and models the ring, the converters and the edge path with real delays. Stage k takes its input's new value after its own rise or fall delay, and stage 0 takes stage 7 crossed. The held start s holds OUTP of stage 2s low with its input high. On release that OUTP crosses after the release delay, and the next two stages switch after their launch delays, which the block runs show near half of a running stage delay at tt, because the held stage sits only a few tens of mV from its crossing. Tap k reads stage 2k + 1. Its TAPP rises conv_p after that stage's OUTP rises, and TAPN rises conv_n after it falls, except for the start tap's first edge, which TAPP gives first_conv after the release. PWM rises start_path after TAPP of the start tap, and falls end_path after the end mux input, which is TAPP or TAPN of the end tap.
 
 | Delay | From | To | Block run |
 |---|---|---|---|
@@ -37,6 +37,7 @@ The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and mod
 | release | HOLD falling at VDD/2 | OUTP of the held stage crossing OUTN | same |
 | launch | each crossing of the two stages after the held one, in the first lap | next crossing | same |
 | conv_p, conv_n | OUTP crossing up or down | TAPP or TAPN rising at VDD/2 | same, 10 fF on each output |
+| first_conv | OUTP of the held stage crossing OUTN | first TAPP rise of the start tap | same |
 | start_path, end_path | mux input rising | PWM rising or falling | edge_path on the kit's transistors |
 | arm_path, stop_path | CLKIN rising, end mux input rising | HOLD falling, HOLD rising | same |
 
@@ -119,7 +120,7 @@ Converter duty-cycle distortion is taken between the two rising edges that a tap
 | miller_cap_width | the regulator's Miller capacitor drawn 4 um wide in place of 42 um | rail_phase_margin |
 | trim_bits_swapped | the macro netlist swaps TRIM2 and TRIM3 where it connects dalpwm_core; the model's block runs drive dalpwm_core directly, so model.code64_error_lsb moves at every trim code whose bits 2 and 3 differ (tt, TRIM 27 runs as 23) | model_agreement, once that row is met at every corner; until then the entry is kept out of the configuration and listed as pending |
 | target_rounded_down | the control rounds the count of other-polarity edges down, so every code whose half-lap count is odd and at least 3 ends a ring period early | logic_bench |
-| tap_on_wrong_stage | the drawing script lands the tap 3 converter on stage 7 in place of stage 6 (ring.toml) | lvs |
+| tap_on_wrong_stage | the drawing script lands the tap 3 converter on stage 6 in place of stage 7 (ring.toml) | lvs |
 
 A patch is applied to a copy of the project by signoff, never to the product. Because signoff can judge a fault only on a row that passes without it, trim_bits_swapped waits on the pending list.
 

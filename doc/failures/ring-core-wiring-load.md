@@ -59,6 +59,8 @@ A converter is two stage pitches wide and sits over its own stage and the odd st
 
 The "before" column is the third drawing without the converters of the odd stages. This still misses the 10 fF that the budget allows, so the failure stays open. Extractions of the cells alone put 3.9 fF of every output inside the stage, 1.9 fF of it to the rail in the pfet row and 0.9 fF to the tail node in the contact columns of the pair and the hold switch. The next stage's input adds 1.3 fF, and the link with its spines about 3 fF. On the even stages the converter adds 3 fF, 1.1 fF of it between its two inputs, which the differential swing counts twice. The next steps are a converter whose two input devices of each input sit together near its stage, and a shorter pfet row.
 
+With the converters moved to the odd stages (design failure note "Short codes lost in some mismatch samples at ss") the sixth drawing needs 215.2 uA for a 150 ps stage and behaves as 10.50 fF, against 213.9 uA and 10.25 fF for the same drawing with the converters on the even stages, both from the ring_wiring bench on this machine. The node capacitance is unchanged in sum (127.2 fF over the sixteen ring nodes against 127.1 fF) and the odd stages now carry the 1.5 fF of the converter. What moved is the coupling between ring nodes of different stages. The inputs of neighbouring converters sit side by side at two places of the fold (stages 7 and 1, stages 5 and 3), where on the even stages they did so at one (stages 6 and 2), and p1 to p7 and p3 to p5 carry 0.31 fF each where p2 to p6 did before.
+
 The extracted capacitors come from `make layout` and `signoff extract signoff/ring.toml ring_core`, and the currents from `signoff sim signoff/dalpwm.toml ring_itail --corner tt --out build/layout/itail_N` on the extraction. The two runs on the tail nodes are the same search run by ngspice in a copy of its run folder, with capacitors removed from the extracted netlist. The equivalent wiring is read against the schematic with a grounded capacitor on every ring node, which needs 207 uA at 10 fF and 230 uA at 15 fF.
 
 ## Fifth drawing: 7.0 to 8.8 fF a node
