@@ -19,6 +19,6 @@ Both samples hold stage 0 equally far apart, but in sample 8 the converter's amp
 
 Tap k now reads stage 2k + 1, the stage after start stage 2k, in the netlist and the drawing alike. Stage 2k + 1 follows stage 2k without an inversion, so the first edge at tap k still rises on TAPP when k ≥ s and falls when k < s. Every edge moves one stage delay later, every LSB interval is still one odd and one even stage, and the widths do not change. The hold lines and the logic are unchanged. In the model, the start tap's first edge is taken first_conv after the release, and first_conv now includes the first launch.
 
-The start tap's stage is starved in hold, because its inputs sit at the held stage's low common mode, so it amplifies the held stage only three to four times and sits near 0.97 V common mode. At ss the dnl bench's 30 block runs (extracted, TRIM 26 to 31) hold it 60.5 to 219.0 mV apart (mean 113.0 mV, 35.9 mV one sigma), and the same DC sweep at a common mode of 0.97 V puts the TAPP threshold at +22.8 mV with 26.7 mV one sigma (−36.7 to +67.0 mV). That leaves about three sigma between the two, not the hundreds of mV of the other held stages. In every one of the 30 samples TAPP0 is low and TAPN0 high in hold, no code is lost, the largest DNL is 0.437 LSB (sample 6) and no code fails to rise (`signoff sim signoff/dalpwm.toml dnl --corner ss --samples 30`, model on the extracted ring's block runs, working tree of the odd taps). The mismatch draws are not comparable sample by sample with the earlier runs, because the extraction lists its devices in another order.
+The start tap's stage is starved in hold, because its inputs sit at the held stage's low common mode, so it amplifies the held stage only three to four times and sits near 0.97 V common mode. At ss the dnl bench's 30 block runs (extracted, TRIM 26 to 31) hold it 60.5 to 219.0 mV apart (mean 113.0 mV, 35.9 mV one sigma), and the same DC sweep at a common mode of 0.97 V puts the TAPP threshold at +22.8 mV with 26.7 mV one sigma (−36.7 to +67.0 mV). That leaves about three sigma between the two, not the hundreds of mV of the other held stages. In every one of the 30 samples TAPP0 is low and TAPN0 high in hold, no code is lost, the largest DNL is 0.437 LSB (sample 6) and no code fails to rise (`signoff sim signoff/dalpwm.toml dnl --corner ss --samples 30` on commit a2e2ce7, model on the extracted ring's block runs). The same bench gives 0.219 LSB at tt and 0.198 LSB at ff, with no code lost or falling. The mismatch draws are not comparable sample by sample with the earlier runs, because the extraction lists its devices in another order.
 
 Found in the dnl bench of the .ci/run of commit b94950f, model on the extracted ring's block runs.
