@@ -973,6 +973,20 @@ for {set stage 0} {$stage < 8} {incr stage} {
     }
 }
 
+# A converter's outermost spine is its mirror node, and the next converter's
+# stage switches two stage delays before or after its own, so a VDD shield
+# stands at every converter edge. Without it the neighbouring mirror nodes
+# coupled 0.6 fF and the tap-to-tap spread doubled.
+set mirror_ys [dict get $half_spans MIR]
+set shield_low [expr {$y_top - [tcl::mathfunc::max {*}$mirror_ys] - 0.2}]
+set shield_rail [expr {$y_top - 0.5}]
+for {set pair 0} {$pair <= 4} {incr pair} {
+    set xb [expr {$x_first - $half_pitch + 2 * $pair * $pitch}]
+    rect m3 [expr {$xb - 0.2}] $shield_low [expr {$xb + 0.2}] [expr {$shield_rail + 0.2}]
+    via1 $xb $shield_rail
+    via2 $xb $shield_rail
+}
+
 # ground strap beyond the row joins the ground rails and the tie track
 dict lappend track_x VSS $x_strap
 set conv_tap [expr {$y_top - $half_tap}]
