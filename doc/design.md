@@ -45,7 +45,7 @@ The start tap's stage is the weakest point. Its inputs sit at the held stage's l
 
 ## Layout
 
-layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and writes build/gds/ring_core.gds (`make layout`). It reads every device size from spice/ring_stage.sp and spice/tap_conv.sp when it runs, so the drawing follows the netlists. The eight stages are one cell, 6.2 um wide, placed in the folded order 0 7 1 6 2 5 3 4 with stages 4 to 7 mirrored, so every stage-to-stage link spans two cell pitches (11.4 um), and the two short links carry dead-end stubs that make their metal equal to the others. Each stage is drawn as two mirrored halves with the p output on the left and the n output on the right, and every output sits on the shared drain of its two-finger devices. The nfet row holds the hold switch and one input device on each side (the pair as two mirrored devices with dummies at both ends), the pfet row the loads either side of the cross-coupled pair, and the tail is one 25-finger strip turned on its side below the pair. The links run on metal4 in a band between the rows. A converter sits upside down above each odd stage and the even stage beside it, with the two input devices that take one ring node side by side under that node's pin.
+layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and writes build/gds/ring_core.gds (`make layout`). It reads every device size from spice/ring_stage.sp and spice/tap_conv.sp when it runs, so the drawing follows the netlists. The eight stages are one cell, 6.2 um wide, placed in the folded order 0 7 1 6 2 5 3 4 with stages 4 to 7 mirrored, so every stage-to-stage link spans two cell pitches (11.4 um), and the two short links carry dead-end stubs that make their metal equal to the others. Each stage is drawn as two mirrored halves with the p output on the left and the n output on the right, and every output sits on the shared drain of its two-finger devices. The nfet row holds the hold switch and one input device on each side (the pair as two mirrored devices with dummies at both ends), the pfet row the loads either side of the cross-coupled pair, and the tail is one 25-finger strip turned on its side below the pair. The links run on metal4 in a band between the rows. A converter sits upside down above each odd stage and the even stage beside it, with the two input devices that take one ring node side by side under that node's pin. A VDD shield on metal3 stands at every converter edge, because the outermost spine of a converter is its mirror node and the neighbouring converter's stage switches two stage delays before or after its own.
 
 ![ring_core](ring_core_layout.png)
 
