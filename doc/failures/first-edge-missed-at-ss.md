@@ -19,8 +19,8 @@ Both samples hold stage 0 equally far apart, but in sample 8 the converter's amp
 
 Tap k now reads stage 2k + 1, the stage after start stage 2k, in the netlist and the drawing alike. Stage 2k + 1 follows stage 2k without an inversion, so the first edge at tap k still rises on TAPP when k ≥ s and falls when k < s. Every edge moves one stage delay later, every LSB interval is still one odd and one even stage, and the widths do not change. The hold lines and the logic are unchanged. In the model, the start tap's first edge is taken first_conv after the release, and first_conv now includes the first launch.
 
-The start tap's stage is starved in hold, because its inputs sit at the held stage's low common mode, so it amplifies the held stage only three to four times and sits near 0.97 V common mode. At ss the dnl bench's 30 block runs (extracted, TRIM 26 to 31) hold it 60.5 to 219.0 mV apart (mean 113.0 mV, 35.9 mV one sigma), and the same DC sweep at a common mode of 0.97 V puts the TAPP threshold at +22.8 mV with 26.7 mV one sigma (−36.7 to +67.0 mV). That leaves about three sigma between the two, not the hundreds of mV of the other held stages. In every one of the 30 samples TAPP0 is low and TAPN0 high in hold, no code is lost, the largest DNL is 0.443 LSB (sample 6) and no code fails to rise (`signoff sim signoff/dalpwm.toml dnl --corner ss --samples 30` on commit b06e40f, model on the extracted ring's block runs). The same bench gives 0.223 LSB at tt and 0.200 LSB at ff, with no code lost or falling, and 0.437, 0.219 and 0.198 LSB on the drawing without the converter shields below (commit a2e2ce7). The mismatch draws are not comparable sample by sample with the earlier runs, because the extraction lists its devices in another order.
+The start tap's stage is starved in hold, because its inputs sit at the held stage's low common mode, so it amplifies the held stage only three to four times and sits near 0.97 V common mode. At ss the dnl bench's 30 block runs (extracted, TRIM 26 to 31) hold it 60.5 to 219.0 mV apart (mean 113.0 mV, 35.9 mV one sigma), and the same DC sweep at a common mode of 0.97 V puts the TAPP threshold at +22.8 mV with 26.7 mV one sigma (−36.7 to +67.0 mV). That leaves about three sigma between the two, not the hundreds of mV of the other held stages. In every one of the 30 samples TAPP0 is low and TAPN0 high in hold, no code is lost, the largest DNL is 0.443 LSB (sample 6) and no code fails to rise (`signoff sim signoff/dalpwm.toml dnl --corner ss --samples 30` on commit b06e40f, model on the extracted ring's block runs). The same bench gives 0.223 LSB at tt and 0.200 LSB at ff, with no code lost or falling, and 0.437, 0.219 and 0.198 LSB on the drawing without the converter shields described below (commit a2e2ce7). The mismatch draws are not comparable sample by sample with the earlier runs, because the extraction lists its devices in another order.
 
-On the drawing the move put the converters' mirror nodes side by side at the converter edges of stages 7 and 1, 1 and 5, and 5 and 3, with 0.6 fF between each pair, and neighbouring stages now switch two stage delays apart there. The converter bench at tt (`signoff sim signoff/dalpwm.toml converter --corner tt`, extracted) gave a tap-to-tap spread of 16.2 ps and a DCD of 16.3 ps, against 8.6 ps and 8.7 ps with the converters on the even stages on the same machine. A VDD shield at every converter edge takes that coupling to 0.075 fF and gives 11.1 ps and 14.9 ps. What remains is TAPP of tap 0 and tap 3, 636 and 630 ps against 625 and 627 ps for taps 1 and 2, whose ring nodes p1 and p7 couple 0.31 fF between the stages' own wires below the converters, where no shield fits. The schematic gives 0.17 ps and 0.15 ps. At ss and ff the shielded drawing gives 7.9 and 3.6 ps of spread and 27.0 and 6.2 ps of DCD, against 13.1, 8.7, 20.4 and 8.1 ps with the converters on the even stages. At ss TAPP lags TAPN by about 20 ps on every tap in both drawings, and the DCD there stays inside the 30 ps budget.
+On the drawing the move put the converters' mirror nodes side by side at the converter edges of stages 7 and 1, 1 and 5, and 5 and 3, with 0.6 fF between each pair, and neighbouring stages now switch two stage delays apart there. The converter bench at tt (`signoff sim signoff/dalpwm.toml converter --corner tt`, extracted) gave a tap-to-tap spread of 16.2 ps and a DCD of 16.3 ps, against 8.6 ps and 8.7 ps with the converters on the even stages on the same machine. A VDD shield at every converter edge takes that coupling to 0.075 fF and gives 11.1 ps and 14.9 ps. What remains is mostly TAPP of taps 0 and 3, 636 and 630 ps against 625 and 627 ps for taps 1 and 2. Their ring nodes p1 and p7 still couple 0.31 fF through the stages' wiring below the converters, where no shield fits, but whether that coupling is the cause was not separated. The schematic gives 0.17 ps and 0.15 ps. At ss and ff the shielded drawing gives 7.9 and 3.6 ps of spread and 27.0 and 6.2 ps of DCD, against 13.1, 8.7, 20.4 and 8.1 ps with the converters on the even stages. At ss TAPP lags TAPN by about 20 ps on every tap in both drawings, and the DCD there stays inside the 30 ps budget.
 
 Found in the dnl bench of the .ci/run of commit b94950f, model on the extracted ring's block runs.
