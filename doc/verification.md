@@ -29,7 +29,7 @@ A part is trimmed once, at test, at 1.8 V and 27 C. The trim bench runs the proc
 
 ## Model
 
-The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and models the ring, the converters and the edge path with real delays. Stage k takes its input's new value after its own rise or fall delay, and stage 0 takes stage 7 crossed. The held start s holds OUTP of stage 2s low with its input high. On release that OUTP crosses after the release delay, and the next two stages switch after their launch delays, which the block runs show near half of a running stage delay at tt, because the held stage sits only a few tens of mV from its crossing. TAPP of tap k rises conv_p after stage 2k's OUTP rises, and TAPN rises conv_n after it falls. PWM rises start_path after TAPP of the start tap, and falls end_path after the end mux input, which is TAPP or TAPN of the end tap.
+The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and models the ring, the converters and the edge path with real delays. Stage k takes its input's new value after its own rise or fall delay, and stage 0 takes stage 7 crossed. The held start s holds OUTP of stage 2s low with its input high. On release that OUTP crosses after the release delay, and the next two stages switch after their launch delays, which the block runs show near half of a running stage delay at tt, because the held stage sits only a few tens of mV from its crossing. Tap k reads stage 2k + 1. Its TAPP rises conv_p after that stage's OUTP rises, and TAPN rises conv_n after it falls, except for the start tap's first edge, which TAPP gives first_conv after the release. PWM rises start_path after TAPP of the start tap, and falls end_path after the end mux input, which is TAPP or TAPN of the end tap.
 
 | Delay | From | To | Block run |
 |---|---|---|---|
@@ -37,6 +37,7 @@ The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and mod
 | release | HOLD falling at VDD/2 | OUTP of the held stage crossing OUTN | same |
 | launch | each crossing of the two stages after the held one, in the first lap | next crossing | same |
 | conv_p, conv_n | OUTP crossing up or down | TAPP or TAPN rising at VDD/2 | same, 10 fF on each output |
+| first_conv | OUTP of the held stage crossing OUTN | first TAPP rise of the start tap | same |
 | start_path, end_path | mux input rising | PWM rising or falling | edge_path on the kit's transistors |
 | arm_path, stop_path | CLKIN rising, end mux input rising | HOLD falling, HOLD rising | same |
 
@@ -121,7 +122,7 @@ Converter duty-cycle distortion is taken between the two rising edges that a tap
 | miller_cap_width | the regulator's Miller capacitor drawn 4 um wide in place of 42 um | rail_phase_margin |
 | start_selects_crossed | the macro netlist crosses the two low start select bits where it connects edge_path, so start 1 opens on tap 2 and start 2 on tap 1; the model's block runs never pass through the macro netlist, so model.code64_error_lsb moves at every corner (6.64 LSB at tt, `signoff sim` of the model bench on the patched copy of commit 0453cf2) | model_agreement |
 | target_rounded_down | the control rounds the count of other-polarity edges down, so every code whose half-lap count is odd and at least 3 ends a ring period early | logic_bench |
-| tap_on_wrong_stage | the drawing script lands the tap 3 converter on stage 7 in place of stage 6 (ring.toml) | lvs |
+| tap_on_wrong_stage | the drawing script lands the tap 3 converter on stage 6 in place of stage 7 (ring.toml) | lvs |
 
 A patch is applied to a copy of the project by signoff, never to the product. An earlier model-moving slip, TRIM2 and TRIM3 swapped in the macro netlist, was dropped before it entered the configuration, because at the production trim codes (13, 29 and 3) bits 2 and 3 differ only at ff, so it moved the model figure at one corner alone.
 
