@@ -165,12 +165,23 @@ def values_at(time, value, instants):
     return np.interp(instants, time, value)
 
 
-def releases(time, holds, level):
-    """Falling crossings of every HOLD line, merged in time order."""
+def releases(time, holds, level, settle=0.5e-9):
+    """Instants at which the ring is let go: a HOLD line falls and every line is still low settle later.
+
+    At the end of a pulse the hold moves from one start stage to the next, so one line falls as
+    another rises, and the ring stays held. No release is that short, because its pulse and the
+    stop path take longer.
+    """
     if not holds:
         raise MeasureError("no HOLD line")
-    found = np.concatenate([crossings(time, hold, level, False) for hold in holds])
-    return np.sort(found)
+    found = []
+    for instant in np.sort(np.concatenate([crossings(time, hold, level, False) for hold in holds])):
+        later = instant + settle
+        if later > time[-1]:
+            continue
+        if all(np.interp(later, time, hold) < level for hold in holds):
+            found.append(instant)
+    return np.array(found)
 
 
 def spread(values):

@@ -13,7 +13,8 @@ xs7 p6 n6 p7 n7 VSS VBN VRAIL VSS ring_stage
 * tap converters, odd stages only
 * Tap k reads stage 2k + 1, not stage 2k, because a held start stage sits only tens of mV from
 * its crossing at ss and -40 C, and a converter's offset can read it the wrong way round. The
-* stage after it follows without an inversion and is held hundreds of mV apart.
+* stage after it follows without an inversion and is held further apart (about 0.7 V at tt,
+* 60 to 220 mV over mismatch at ss and -40 C, where the held input is starved).
 * Every LSB interval, and every half-lap share of it, is still one odd and one even stage, so
 * odd stages must match each other and even stages each other. Dummy converters on the even
 * stages would only add power and wire.

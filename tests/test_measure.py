@@ -159,10 +159,25 @@ def test_releases_are_falling_edges_in_order():
     time = np.linspace(0, 10, 1001)
     first = np.where((time > 1) & (time < 6), 1.8, 0.0)
     second = np.where(time < 3, 1.8, 0.0)
-    found = measure.releases(time, [first, second], 0.9)
-    assert found == pytest.approx([3.0, 6.0], abs=0.011)
+    found = measure.releases(time, [first, second], 0.9, settle=0.5)
+    assert found == pytest.approx([6.0], abs=0.011)
+    found = measure.releases(time, [second, first], 0.9, settle=0.5)
+    assert found == pytest.approx([6.0], abs=0.011)
     with pytest.raises(measure.MeasureError):
         measure.releases(time, [], 0.9)
+
+
+def test_hold_moving_to_the_next_stage_is_no_release():
+    # line 0 hands over to line 1 at 4, both low from 7: one release, at 7
+    time = np.linspace(0, 10, 10001)
+    first = np.where(time < 4.0, 1.8, 0.0)
+    second = np.where((time > 4.05) & (time < 7.0), 1.8, 0.0)
+    found = measure.releases(time, [first, second], 0.9, settle=0.5)
+    assert found == pytest.approx([7.0], abs=0.002)
+    # a release of a second falls early enough to count
+    third = np.where((time > 8.0) & (time < 9.0), 1.8, 0.0)
+    found = measure.releases(time, [first, second, third], 0.9, settle=0.5)
+    assert found == pytest.approx([7.0, 9.0], abs=0.002)
 
 
 def test_spread_either_order_and_garbled():
