@@ -213,8 +213,10 @@ def run_ngspice(folder, deck):
     """Runs the deck in batch mode in its own folder, which holds run.sp, run.log and what the deck writes."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
+    before = children_cpu()
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
+    print(f"ngspice {folder.name}: {children_cpu() - before:.1f} s of CPU", file=sys.stderr)
     if done.returncode != 0 or "Error" in done.stdout or "error:" in done.stdout.lower():
         raise BenchError(f"ngspice failed in {folder}; see run.log")
     return folder
@@ -249,102 +251,10 @@ def starts(run):
     return found
 
 
-def trim_widths(corner, trim, name):
-    """Widths of the two trim codes from one forced start."""
-    low, high = measure.TRIM_CODES
-    run = simulate(corner, name, [Period(low, True, 0), Period(high, True, 0), Period(0, True, 0)], trim, last_pulse=True)
-    groups = run.groups()
-    widths = []
-    for index, code in ((1, low), (2, high)):
-        found = groups[index]
-        if len(found) != 1:
-            raise BenchError(f"trim run {name}: code {code} gave {len(found)} pulses")
-        if found[0][1] is None:
-            raise BenchError(f"trim run {name}: the pulse of code {code} had not ended a period after CLKIN")
-        widths.append(found[0][1] - found[0][0])
-    return widths
-
-
-def repeated_trim_widths(corner, trim, name):
-    """Widths of the two trim codes from one forced start, each from the second of two periods of its code.
-
-    Also returns the delays from CLKIN to armed rising in those two periods, and from the end edge at
-    TAPP0 to armed falling in the first of them, since the run ends as the last pulse falls.
-    """
-    low, high = measure.TRIM_CODES
-    # a period's pulse comes one CLKIN later than its code
-    periods = [Period(code, True, 0) for code in (low, low, high, high, 0)]
-    saved = SAVED + ["xdut.tapp0", "xdut.armed"]
-    run = simulate(corner, name, periods, trim, saved=saved, last_pulse=True)
-    groups = run.groups()
-    level = corner.vdd / 2
-    rises = measure.crossings(run.time, run.columns["xdut.tapp0"], level, True)
-    armed_rises = measure.crossings(run.time, run.columns["xdut.armed"], level, True)
-    armed_falls = measure.crossings(run.time, run.columns["xdut.armed"], level, False)
-    widths, release_delays, stop_delays = [], [], []
-    for index, code in ((2, low), (4, high)):
-        found = groups[index]
-        if len(found) != 1 or found[0][1] is None:
-            raise BenchError(f"trim run {name}: code {code} gave {len(found)} pulses, or one that never ended")
-        widths.append(found[0][1] - found[0][0])
-        clock = run.clock_rises[index]
-        release_delays.append(measure.first_after(armed_rises, clock, found[0][0]) - clock)
-        if index + 1 < len(periods):
-            disarmed = measure.first_after(armed_falls, found[0][1] - LAST_PULSE_GUARD, clock + PERIOD)
-            stop_delays.append(disarmed - rises[rises < disarmed][-1])
-    return widths, release_delays, stop_delays
-
-
-def tester_trim(corner, log=sys.stderr):
-    """The production procedure: codes 8 and 200, step = (W200 - W8)/192, bits from the top.
-
-    Its five search steps run on dalpwm_core releases. Codes 8 and 200 then run on the whole circuit at
-    the code that it picks, and give the step and offset. Returns the code, step and offset, and the
-    release step of that code.
-    """
-    import core_release
-
-    code, steps = core_release.tester_search(corner, log)
-    widths, release_delays, stop_delays = repeated_trim_widths(corner, code, "whole")
-    step, offset = step_and_offset(widths)
-    print(f"trim {code:2d}, whole circuit: step {step * 1e12:.3f} ps, release step {steps[code] * 1e12:.3f} ps; "
-          "CLKIN to armed " + " ".join(f"{delay * 1e9:.3f}" for delay in release_delays) + " ns, end edge to armed "
-          + " ".join(f"{delay * 1e9:.3f}" for delay in stop_delays) + " ns", file=log)
-    return code, step, offset, steps[code]
-
-
 def step_and_offset(widths):
     """Step and offset from the widths of the two trim codes."""
     step = measure.tester_step(*widths)
     return step, widths[0] - measure.TRIM_CODES[0] * step
-
-
-def tested_trim(corner, log=sys.stderr):
-    """The code that the tester picks at 1.8 V and 27 C on the corner's process, with its step and offset there
-    and its release step.
-
-    A part is trimmed once, at test, so this code is the one that every supply and temperature runs with.
-    """
-    return tester_trim(corner.at(vdd=TRIM_VDD, temp=TRIM_TEMP), log)
-
-
-def production_trim(corner, log=sys.stderr, tester=False):
-    """The production code, with the step and offset that it gives at the corner's own supply and temperature.
-
-    The code is the one that the model's trim task picks on ring_core block runs at 1.8 V and 27 C, or
-    with tester set, the one that the tester's procedure picks on the whole circuit there.
-    """
-    import delays
-
-    if tester:
-        code, step, offset, _ = tested_trim(corner, log)
-        if (corner.vdd, corner.temp) == (TRIM_VDD, TRIM_TEMP):
-            return code, step, offset
-    else:
-        code = delays.model_trim(corner, log)
-    step, offset = step_and_offset(trim_widths(corner, code, "corner"))
-    print(f"trim {code:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.2f} ps", file=log)
-    return code, step, offset
 
 
 def main(bench):
@@ -357,9 +267,14 @@ def main(bench):
     print_figures(figures)
 
 
+def children_cpu():
+    """CPU time of every simulation that this process has run and waited for, in seconds."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def print_figures(figures):
     """Prints a bench's figures for signoff, with the CPU time of its simulations."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
+    figures["cpu_s"] = children_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,7 +2,9 @@
 
 import math
 import re
+import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -105,8 +107,12 @@ def run(delays_path, folder, job, *plusargs, image=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = ["vvp", "-n", str(image), f"+delays={delays_path}", f"+job={job}", *plusargs]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / f"{job}.log").write_text(done.stdout + done.stderr)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"model {job} in {folder.name}: {used:.1f} s of CPU", file=sys.stderr)
     # vvp writes $fatal to stdout and its own errors to stderr, and a clean run writes no stderr
     fatal = [line for line in done.stdout.splitlines() if "FATAL" in line] + done.stderr.splitlines()
     if done.returncode != 0 or fatal:
