@@ -22,8 +22,10 @@ RESET_LEAD = 6e-9
 SETTLE = 200e-9
 PIN_EDGE = 200e-12
 CLOCK_EDGE = 100e-12
-# print step, which ngspice also takes as its largest time step
 TRANSIENT_STEP = 100e-12
+# Largest time step. The running ring's own steps stay below 60 ps, so this bound acts only while
+# the ring is held, where the steps can grow as in the release benches.
+HELD_STEP = 1e-9
 # PWM of the last period is high by then, for any code above 8
 LAST_PULSE_GUARD = 5e-9
 SAVED = ["pwm", "xdut.hold0", "xdut.hold1", "xdut.hold2"]
@@ -153,7 +155,7 @@ def stimulus(periods, vdd, trim, first_clock=FIRST_CLOCK):
 
 
 def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None, first_clock=FIRST_CLOCK,
-             step=TRANSIENT_STEP):
+             step=TRANSIENT_STEP, largest=HELD_STEP):
     vdd = corner.vdd
     pins, clock_rises = stimulus(periods, vdd, trim, first_clock)
     cosim = ROOT / "build" / "cosim" / "dalpwm_cosim.so"
@@ -181,7 +183,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None,
         f"xdut vdd vdda 0 vref iref clkin resetb {codes} {trims} start_force start_sel0 start_sel1 pwm vrail dalpwm",
         "cpwm pwm 0 20f",
         *extra,
-        f".tran {step:.6g} {stop:.6g}",
+        f".tran {step:.6g} {stop:.6g} 0 {largest:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -223,7 +225,7 @@ def run_ngspice(folder, deck):
 
 
 def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), last_pulse=False, settle=0.0,
-             step=TRANSIENT_STEP):
+             step=TRANSIENT_STEP, largest=HELD_STEP):
     """One transient of the whole circuit over the given periods. Returns the Run.
 
     With last_pulse the run ends as PWM falls in the last period, so its tail costs nothing once the
@@ -232,7 +234,7 @@ def simulate(corner, name, periods, trim, tail=PERIOD, saved=SAVED, extra=(), la
     first_clock = FIRST_CLOCK + settle
     stop = first_clock + (len(periods) - 1) * PERIOD + tail
     end_after = first_clock + (len(periods) - 1) * PERIOD + LAST_PULSE_GUARD if last_pulse else None
-    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after, first_clock, step)
+    deck, clock_rises = top_deck(corner, periods, trim, stop, saved, extra, end_after, first_clock, step, largest)
     folder = run_ngspice(corner.folder / name, deck)
     time, columns = load_waves(folder / "waves.txt", saved)
     expected = [0] + [period.code for period in periods[:-1]]

@@ -25,7 +25,8 @@ def model(corner):
 
     # The empty first period after reset gives the rail 100 ns to settle from the operating point,
     # which is enough here, so no longer reset is added at this fine step.
-    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, step=STEP, last_pulse=True)
+    run = harness.simulate(corner, "code64", periods[:3] + [Period(0, True, 0)], code, step=STEP, largest=STEP,
+                           last_pulse=True)
     measured = run.widths()
     worst = 0.0
     for start in range(3):
