@@ -137,9 +137,12 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
 
 # each end mux input once, with a start on another tap so that the start edge never clocks the end flop
 EDGE_CASES = [((tap + 1) % STARTS, tap, polarity) for tap in range(TAPS) for polarity in ("p", "n")]
-# the selects change a quarter period before CLKIN, which must come after the previous stop path
-# (2.8 ns at ss with the routed armed wire) has taken armed low
-EDGE_PERIOD = 9e-9
+# The selects change SELECT_LEAD before CLKIN, which must come after the previous stop path (2.8 ns
+# at ss with the routed armed wire) has taken armed low. Every time step of this run is at the 20 ps
+# print step, so its cost follows its length.
+EDGE_PERIOD = 7.5e-9
+SELECT_LEAD = 1e-9
+CLOCK_HIGH = 4.5e-9
 EDGE_FIRST = 6e-9
 START_EDGE_AT = 1.5e-9
 END_EDGE_AT = 3e-9
@@ -155,7 +158,7 @@ def edge_deck(corner):
 
     def levels(bits):
         """PWL of a static pin that takes each case's value before its CLKIN, while armed is low."""
-        changes = [(0.0, bits[0])] + [(clock - EDGE_PERIOD / 4, bit) for clock, bit in zip(clocks[1:], bits[1:])]
+        changes = [(0.0, bits[0])] + [(clock - SELECT_LEAD, bit) for clock, bit in zip(clocks[1:], bits[1:])]
         return harness.pwl(changes, vdd)
 
     def pulses(times):
@@ -177,7 +180,7 @@ def edge_deck(corner):
         f".include {corner.netlist}",
         f".include {harness.ROOT / 'build' / 'spice' / 'edge_path.sp'}",
         f"vdd vdd 0 {vdd}",
-        f"vclkin clkin_src 0 pulse(0 {vdd} {EDGE_FIRST - 50e-12:.6g} 100p 100p {EDGE_PERIOD / 2:.6g} {EDGE_PERIOD:.6g})",
+        f"vclkin clkin_src 0 pulse(0 {vdd} {EDGE_FIRST - 50e-12:.6g} 100p 100p {CLOCK_HIGH:.6g} {EDGE_PERIOD:.6g})",
         "rclkin clkin_src clkin 50",
         "xclkin_buffer clkin 0 0 vdd vdd clkin_core sky130_fd_sc_hd__buf_2",
         # the operating point leaves the flops where it finds them, so RESETB clears armed first
