@@ -136,6 +136,7 @@ def deck(corner, trim, codes, stop, end_after, saved):
         f'.model hold_driver d_cosim simulation="{DRIVER}" delay={STOP_DELAY:.6g}',
         # an unknown driver output holds the ring, as at the operating point
         f".model to_hold dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1p t_fall=1p",
+        harness.SOLVER,
         f".tran {MAX_STEP:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",

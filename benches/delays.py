@@ -55,6 +55,7 @@ def ring_deck(corner, trim, start, laps):
         f"xcore iref vref {trims} hold0 hold1 hold2 {taps} vrail vdd 0 dalpwm_core",
         # two mux inputs and their wire on every converter output
         *[f"c{name} {name} 0 {TAP_LOAD:.3g}" for name in TAP_NODES],
+        harness.SOLVER,
         f".tran {PRINT_STEP:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",
@@ -207,6 +208,7 @@ def edge_deck(corner):
         # the hold gates of a stage and their line, the pin and its wire
         *[f"chold{line} hold{line} 0 20f" for line in range(STARTS)],
         "cpwm pwm 0 20f",
+        harness.SOLVER,
         f".tran {PRINT_STEP:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",

@@ -32,6 +32,8 @@ SAVED = ["pwm", "xdut.hold0", "xdut.hold1", "xdut.hold2"]
 # the tester trims every part at this supply and temperature
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
+# KLU factors these decks' matrices in less time than ngspice's default solver, on the same time points
+SOLVER = ".option klu"
 BLOCK_FILES = {
     "ring_core": ["spice/ring_stage.sp", "spice/tap_conv.sp", "spice/ring_core.sp"],
     "trim_dac": ["spice/trim_dac.sp"],
@@ -183,6 +185,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None,
         f"xdut vdd vdda 0 vref iref clkin resetb {codes} {trims} start_force start_sel0 start_sel1 pwm vrail dalpwm",
         "cpwm pwm 0 20f",
         *extra,
+        SOLVER,
         f".tran {step:.6g} {stop:.6g} 0 {largest:.6g}",
         ".control",
         "set wr_singlescale",

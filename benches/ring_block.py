@@ -38,6 +38,7 @@ def deck(corner, trim):
         f"xcore iref vref {trims} hold0 hold1 hold2 {taps} vrail vdd 0 dalpwm_core",
         # two mux inputs and their wire on every converter output
         *[f"c{name} {name} 0 10f" for name in TAPS],
+        harness.SOLVER,
         f".tran 20p {HOLD_TIME + RUN_TIME:.6g}",
         ".control",
         "set wr_singlescale",
