@@ -19,7 +19,7 @@ The testbench instantiates the macro netlist (spice/dalpwm.sp) with every analog
 | RESETB | low until 6 ns before the first CLKIN rise; the function and linearity benches hold the part in reset for 200 ns first |
 | PWM | 20 fF load |
 
-CODE registered at one CLKIN rise is applied in the next period, and the first period after reset is empty. The operating point is found with the control's outputs undefined and no stage held, so VRAIL starts about 50 mV off once HOLD0 asserts. A part after power-up has sat in reset with the ring held long before its first CLKIN (the rail_startup bench shows VRAIL settling from a supply ramp), so the benches that judge the first periods keep RESETB low for 200 ns. The sources put breakpoints at every CLKIN and pin edge, and the print step of 100 ps is the only bound on the time step, so the held ring costs little. Widths are taken at VDD/2 on PWM by linear interpolation, and the start of each period is read from the HOLD line that is high just before its CLKIN rise.
+CODE registered at one CLKIN rise is applied in the next period, and the first period after reset is empty. The operating point is found with the control's outputs undefined and no stage held, so VRAIL starts about 50 mV off once HOLD0 asserts. A part after power-up has sat in reset with the ring held long before its first CLKIN (the rail_startup bench shows VRAIL settling from a supply ramp), so the benches that judge the first periods keep RESETB low for 200 ns. The sources put breakpoints at every CLKIN and pin edge, and the time step is bounded at 1 ns, a bound that only the held ring reaches, because the running ring's own steps stay below 60 ps. Widths are taken at VDD/2 on PWM by linear interpolation, and the start of each period is read from the HOLD line that is high just before its CLKIN rise.
 
 ## Trim
 
@@ -40,7 +40,7 @@ The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and mod
 | start_path, end_path | mux input rising | PWM rising or falling | edge_path on the kit's transistors |
 | arm_path, stop_path | CLKIN rising, end mux input rising | HOLD falling, HOLD rising | same |
 
-Each start is released in a run of its own from a held operating point, because a release after a hold of a few ns at ss comes on a rail that has not recovered and slows the launch by about 40%. The block runs use a 20 ps time step. Against a 20 ps step, the whole circuit's usual 100 ps step makes code 64 about 0.2 LSB long at tt, so the model bench runs its transistor reference at 20 ps.
+Each start is released in a run of its own from a held operating point, because a release after a hold of a few ns at ss comes on a rail that has not recovered and slows the launch by about 40%. The block runs use a 20 ps time step. Against a 20 ps step, the whole circuit's usual steps (up to about 55 ps while the ring runs) make code 64 about 0.2 LSB long at tt, so the model bench bounds every step of its transistor reference at 20 ps.
 
 ## Benches
 
@@ -86,7 +86,7 @@ The rail remembers the hold before each release, and the tester averages many pe
 
 The release step runs codes 200, 200, 8 and 8 in four periods, takes W200 from the second release and W8 from the fourth, and gives step = (W200 − W8)/192. The run ends once HOLD0 asserts after the last end edge. In every release HOLD0 must rise after the end edge and before the next TAPP0 rise, so a driver that stopped on another edge fails the run. The hold driver ignores a period start while the ring still runs.
 
-The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4. With the default reltol the running ring's time steps make the release step 0.7% long at tt against a 20 ps bound (302.5 ps against 300.3 ps at TRIM 7 on one extraction), while the whole circuit, whose logic events shorten its steps, gave 300.4 ps. A reltol of 3e-4 gives 300.5 ps at about 1.4 times the CPU time of the default.
+The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4 from 10 ns before the second period on. The first period only gives the second its rail history, so it runs at the default reltol. With the default reltol the running ring's time steps make the release step 0.7% long at tt against a 20 ps bound (302.5 ps against 300.3 ps at TRIM 7 on one extraction), while the whole circuit, whose logic events shorten its steps, gave 300.4 ps. A reltol of 3e-4 gives 300.5 ps at about 1.4 times the CPU time of the default.
 
 | Bench | Runs a corner |
 |---|---|
@@ -107,6 +107,32 @@ The trim bench prints both steps at the same code, from one run and one extracti
 | ff_low_supply | 1.62 V, 125 C | 0 | 234.516 ps | 234.594 ps | +0.078 ps, +0.033% |
 
 At ss the rail's memory is large. The whole circuit's code-200 pulse is 70.83 ns after a code-8 period and 70.17 ns after a code-200 period, so it ends about 72 ns after CLKIN and leaves a hold of about 28 ns before the next release. No pulse runs into the next period. The release testbench differs from the whole circuit there in two ways that the rail can remember: it uses the delays of tt (0.51 ns from the period start to armed and 1.26 ns from the end edge, against 0.84 ns and 2.07 ns in the whole circuit at ss), and its first release comes from an operating point with the ring held, where the whole circuit's comes after two code-8 periods. Which of the two gives the 0.65 ps was not separated. At tt, ff and ff_low_supply the two steps agree within 0.11 ps.
+
+## CPU time
+
+Every ngspice and model run prints its own CPU time into the bench's log, and a bench's cpu_s is their sum. These measures keep CI inside its budget without moving a figure by more than the scatter that the time steps give it.
+
+| Measure | Runs | Why the figures hold |
+|---|---|---|
+| KLU in place of ngspice's default solver (Sparse 1.3) | every deck that a command bench writes | a block run keeps its time points, and its waveforms agree to rounding. In the whole circuit the rounding moves the time steps, and so a width, within their scatter |
+| time step bounded at 1 ns in place of 100 ps | whole circuit, except the model bench's code-64 run, which keeps 20 ps | the running ring's own steps (17 ps median, 54 ps at most in the function run at tt) reach neither bound, so only the held ring's steps grow, and that run falls from 20,200 to 4,700 held time points |
+| first period of a release run at the default reltol, 3e-4 from 10 ns before the second period | trim search, supply, temperature, power | that period only gives the second its rail history. It runs 0.76% long, which moves the step by 0.011 ps at TRIM 13 at tt |
+| edge-path cases 7.5 ns apart, with the selects set 1 ns before CLKIN and CLKIN high for 4.5 ns as before | every model trim task, model, dnl | every step of that run sits at its 20 ps bound, so its cost follows its length. Its delays move by 0.06 ps at most at tt and by 0.15 ps in two mismatch samples at ss |
+
+Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl with `--samples 2 -j 1`) on the extracted ring, before the measures on commit ec6f74b, whose simulations are those of 8b56f2b, and after them on commit 33558c6. Other runs shared the 8-core machine, so a CPU time scatters by about 15% from one run to the next.
+
+| Bench at tt | Figure | Before | After | cpu_s before | cpu_s after |
+|---|---|---|---|---|---|
+| function | bad_periods, history_lsb, vrail_spread_mv | 0, 0.0124, 2.4424 | 0, 0.0020, 2.3943 | 1007 | 536 |
+| linearity | error_lsb | 0.33675 | 0.33847 | 704 | 300 |
+| trim | step_ps (TRIM) | 302.081 (13) | 302.058 (13) | 593 | 403 |
+| temperature | step_deviation_pct | 9.2461 | 9.2477 | 245 | 203 |
+| supply, −40 C / 125 C | step_change_pct | 1.9436 / 1.1031 | 1.9478 / 1.1039 | 234 / 186 | 173 / 117 |
+| power | analog_mw | 3.6201 | 3.6201 | 80 | 64 |
+| model | code64_error_lsb | 0.20123 | 0.20122 | 259 | 190 |
+| dnl, two samples | dnl_abs_max_lsb | 0.10185, 0.11015 | 0.10180, 0.11013 | 32, 38 | 33, 30 |
+
+The scatter was measured by rerunning linearity and function at tt on commit ec6f74b with the print step, and so the bound on the time step, at 99 ps in place of 100 ps. The 18 linearity widths moved by −1.6 to +2.6 ps (after the economies −2.6 to +2.6 ps) and error_lsb by 0.0002 LSB (after them 0.0017 LSB). The function widths moved by −3 to +6 ps (after them −4 to +5 ps), history_lsb went from 0.0124 to 0.0023 LSB (after them 0.0020 LSB), and VRAIL at one release moved by 0.12 mV (after them 0.048 mV at most). In both cases that release is the fall of a HOLD line as HOLD passes to the next start, about 0.1 ns after the stop that holds the ring again, where VRAIL still rings by a few tenths of a mV. The instant of that fall moved by 39 ps in the rerun and by 46 ps after the economies, so vrail_spread_mv scatters by about 0.1 mV.
 
 ## Definitions
 
