@@ -143,6 +143,8 @@ EDGE_CASES = [((tap + 1) % STARTS, tap, polarity) for tap in range(TAPS) for pol
 # print step, so its cost follows its length.
 EDGE_PERIOD = 7.5e-9
 SELECT_LEAD = 1e-9
+# CLKIN falls where it did with cases 9 ns apart. A fall during the end path's edges shortens their
+# time steps and moves the end path by 0.7 ps.
 CLOCK_HIGH = 4.5e-9
 EDGE_FIRST = 6e-9
 START_EDGE_AT = 1.5e-9

@@ -22,6 +22,7 @@ RESET_LEAD = 6e-9
 SETTLE = 200e-9
 PIN_EDGE = 200e-12
 CLOCK_EDGE = 100e-12
+# print step
 TRANSIENT_STEP = 100e-12
 # Largest time step. The running ring's own steps stay below 60 ps, so this bound acts only while
 # the ring is held, where the steps can grow as in the release benches.

@@ -5,8 +5,9 @@ import harness
 from harness import Period
 
 CODE = 64
-# The whole circuit's usual 100 ps step makes code 64 about 0.2 LSB long at tt against a 20 ps
-# step, which is as fine as the block runs that the model takes its delays from.
+# The whole circuit's usual time steps make code 64 about 0.2 LSB long at tt against a 20 ps bound,
+# which is as fine as the block runs that the model takes its delays from. The bound holds in the
+# held intervals too, because ngspice takes one largest step for the whole run.
 STEP = 20e-12
 
 
