@@ -29,10 +29,6 @@ MAX_STEP = 1e-9
 # a 20 ps bound or a reltol of 1e-4. This reltol comes within 0.2% of both, as the whole circuit does,
 # whose logic events shorten its steps.
 RELTOL = 3e-4
-# The first period only gives the second the rail's history, which a release 0.7% long moves by far
-# less than the step's own tolerance, so it runs at the default reltol and RELTOL takes over this long
-# before the second period starts.
-TIGHT_LEAD = 10e-9
 
 
 @dataclass
@@ -85,10 +81,7 @@ def deck(corner, trim, codes, stop, end_after, saved):
         measure.end_edge(code)
     if not DRIVER.exists():
         raise BenchError(f"{DRIVER} is missing: run make first")
-    if len(codes) < 2:
-        raise BenchError("a release run needs a period that sets the rail's history before the one measured")
     period_starts = [harness.FIRST_CLOCK + index * harness.PERIOD for index in range(len(codes))]
-    tight_from = period_starts[1] - TIGHT_LEAD
     lead = RELEASE_DELAY - STOP_DELAY
     set_times = [0.0] + [start + lead - harness.PERIOD / 2 for start in period_starts[1:]]
     pins = []
@@ -136,19 +129,15 @@ def deck(corner, trim, codes, stop, end_after, saved):
         f'.model hold_driver d_cosim simulation="{DRIVER}" delay={STOP_DELAY:.6g}',
         # an unknown driver output holds the ring, as at the operating point
         f".model to_hold dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1p t_fall=1p",
+        f".option reltol={RELTOL:g}",
         harness.SOLVER,
         f".tran {MAX_STEP:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        # breakpoint 1 ends the loose first period
-        f"stop when time > {tight_from:.6g}",
         *([f"stop when time > {end_after:.6g} when v(hold0) > {0.75 * vdd:.6g}"] if end_after is not None else []),
         "run",
-        "delete 1",
-        f"option reltol={RELTOL:g}",
-        "resume",
         "wrdata waves.txt " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
         ".endc",
         ".end",

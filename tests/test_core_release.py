@@ -167,25 +167,3 @@ def test_hold_driver_skips_a_clock_while_running(tmp_path, driver_library):
     assert len(starts) == len(ends) == 2
     assert starts[1] - clocks[2] == pytest.approx(1.5e-9, abs=20e-12)
     assert ends[0] - taps[taps > clocks[0]][25] == pytest.approx(1.5e-9, abs=20e-12)
-
-
-def test_deck_tightens_reltol_before_the_second_period(tmp_path, monkeypatch):
-    netlist = tmp_path / "edge_path.sp"
-    netlist.write_text(edge_netlist())
-    driver = tmp_path / "hold_driver.so"
-    driver.write_text("")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt ring_core A\n.ends\n.subckt trim_dac A\n.ends\n.subckt rail_reg A\n.ends\n")
-    monkeypatch.setattr(core_release, "EDGE_PATH", netlist)
-    monkeypatch.setattr(core_release, "DRIVER", driver)
-    corner = harness.Corner(1.8, 27, "", cells, tmp_path)
-    deck, _ = core_release.deck(corner, 27, (200, 200, 8, 8), 400e-9, 320e-9, core_release.SAVED)
-    control = deck.split(".control")[1].splitlines()
-    stops = [line for line in control if line.startswith("stop when")]
-    # the first breakpoint is the one that the deck deletes, ahead of the end of the run
-    assert stops[0] == "stop when time > 1e-07"
-    assert "when v(hold0)" in stops[1]
-    assert control.index("delete 1") < control.index(f"option reltol={core_release.RELTOL:g}") < control.index("resume")
-    assert not any(line.startswith(".option reltol") for line in deck.splitlines())
-    with pytest.raises(harness.BenchError):
-        core_release.deck(corner, 27, (200,), 200e-9, None, core_release.SAVED)
