@@ -86,7 +86,7 @@ The rail remembers the hold before each release, and the tester averages many pe
 
 The release step runs codes 200, 200, 8 and 8 in four periods, takes W200 from the second release and W8 from the fourth, and gives step = (W200 − W8)/192. The run ends once HOLD0 asserts after the last end edge. In every release HOLD0 must rise after the end edge and before the next TAPP0 rise, so a driver that stopped on another edge fails the run. The hold driver ignores a period start while the ring still runs.
 
-The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4 from 10 ns before the second period on. The first period only gives the second its rail history, so it runs at the default reltol. With the default reltol the running ring's time steps make the release step 0.7% long at tt against a 20 ps bound (302.5 ps against 300.3 ps at TRIM 7 on one extraction), while the whole circuit, whose logic events shorten its steps, gave 300.4 ps. A reltol of 3e-4 gives 300.5 ps at about 1.4 times the CPU time of the default.
+The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4. With the default reltol the running ring's time steps make the release step 0.7% long at tt against a 20 ps bound (302.5 ps against 300.3 ps at TRIM 7 on one extraction), while the whole circuit, whose logic events shorten its steps, gave 300.4 ps. A reltol of 3e-4 gives 300.5 ps at about 1.4 times the CPU time of the default.
 
 | Bench | Runs a corner |
 |---|---|
@@ -116,19 +116,18 @@ Every ngspice and model run prints its own CPU time into the bench's log, and a 
 |---|---|---|
 | KLU in place of ngspice's default solver (Sparse 1.3) | every deck that a command bench writes | a block run keeps its time points, and its waveforms agree to rounding. In the whole circuit the rounding moves the time steps, and so a width, within their scatter |
 | time step bounded at 1 ns in place of 100 ps | whole circuit, except the model bench's code-64 run, which keeps 20 ps | the running ring's own steps (17 ps median, 54 ps at most in the function run at tt) reach neither bound, so only the held ring's steps grow, and that run falls from 20,200 to 4,700 held time points |
-| first period of a release run at the default reltol, 3e-4 from 10 ns before the second period | trim search, supply, temperature, power | that period only gives the second its rail history. It runs 0.76% long, which moves the step by 0.011 ps at TRIM 13 at tt |
 | edge-path cases 7.5 ns apart, with the selects set 1 ns before CLKIN and CLKIN high for 4.5 ns as before | every model trim task, model, dnl | every step of that run sits at its 20 ps bound, so its cost follows its length. Its delays move by 0.06 ps at most at tt and by 0.15 ps in two mismatch samples at ss |
 
-Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl with `--samples 2 -j 1`) on the extracted ring, before the measures on commit ec6f74b, whose simulations are those of 8b56f2b, and after them on commit 33558c6. Other runs shared the 8-core machine, so a CPU time scatters by about 15% from one run to the next.
+Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl with `--samples 2 -j 1`) on the extracted ring, before the measures on commit ec6f74b, whose simulations are those of 8b56f2b, and after them on commit 33558c6 (function, linearity, model, dnl) or fab6a23 (trim, supply, temperature, power), which differ only in the release benches. Other runs shared the 8-core machine, so a CPU time scatters by about 15% from one run to the next.
 
 | Bench at tt | Figure | Before | After | cpu_s before | cpu_s after |
 |---|---|---|---|---|---|
 | function | bad_periods, history_lsb, vrail_spread_mv | 0, 0.0124, 2.4424 | 0, 0.0020, 2.3943 | 1007 | 536 |
 | linearity | error_lsb | 0.33675 | 0.33847 | 704 | 300 |
-| trim | step_ps (TRIM) | 302.081 (13) | 302.058 (13) | 593 | 403 |
-| temperature | step_deviation_pct | 9.2461 | 9.2477 | 245 | 203 |
-| supply, −40 C / 125 C | step_change_pct | 1.9436 / 1.1031 | 1.9478 / 1.1039 | 234 / 186 | 173 / 117 |
-| power | analog_mw | 3.6201 | 3.6201 | 80 | 64 |
+| trim | step_ps (TRIM) | 302.081 (13) | 302.058 (13) | 593 | 453 |
+| temperature | step_deviation_pct | 9.2461 | 9.2476 | 245 | 212 |
+| supply, −40 C / 125 C | step_change_pct | 1.9436 / 1.1031 | 1.9472 / 1.1018 | 234 / 186 | 168 / 144 |
+| power | analog_mw | 3.6201 | 3.6201 | 80 | 63 |
 | model | code64_error_lsb | 0.20123 | 0.20122 | 259 | 190 |
 | dnl, two samples | dnl_abs_max_lsb | 0.10185, 0.11015 | 0.10180, 0.11013 | 32, 38 | 33, 30 |
 
