@@ -54,9 +54,9 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints, 
 
 | Bench | tt | ss | ff | Budget a corner | tt, one run after the economies (not CI) |
 |---|---|---|---|---|---|
-| function | 1042 | 923 | 997 | 900 | 536 |
-| linearity | 810 | 725 | 787 | 700 | 300 |
-| trim (release search and whole-circuit confirmation) | 748 | 757 | 646 | 300 | 453 |
+| function | 1042 | 923 | 997 | 900 | 498 |
+| linearity | 810 | 725 | 787 | 700 | 339 |
+| trim (release search and whole-circuit confirmation) | 748 | 757 | 646 | 300 | 424 |
 | model | 266 | 237 | 248 | 350 | 190 |
 | supply, −40 C / 125 C | 225 / 176 | 230 / 164 | 247 / 188 | 150 | 168 / 144 |
 | temperature | 278 | 287 | 265 | 100 | 212 |
@@ -67,7 +67,7 @@ One ngspice thread a run, from the cpu_s figure that each command bench prints, 
 | ring_supply, −40 C / 125 C (ring.toml) | 73 / 71 | 86 / 86 | 75 / 75 | | |
 | ring_wiring (ring.toml) | 110 | | | | |
 
-The benches' cpu_s add up to 241 CPU minutes, against the plan's 180 (aim 150), and the run took 33.3 minutes (2000 s) of wall time on 8 cores, within 45. The CPU sum is on the pending list (ci_budget). The last column comes from single runs of `signoff sim` at tt after the economies of Verification, "CPU time", with other runs sharing the machine, and is not a CI record. There the whole circuit costs about half of what it did, mostly from the KLU solver and from held intervals at a 1 ns time step, while a release of the trim search, supply or temperature bench still costs 57 to 83 s, because the running ring without logic events needs a reltol of 3e-4 to read its step within 0.1% of the whole circuit.
+The benches' cpu_s add up to 241 CPU minutes, against the plan's 180 (aim 150), and the run took 33.3 minutes (2000 s) of wall time on 8 cores, within 45. The CPU sum is on the pending list (ci_budget). The last column comes from single runs of `signoff sim` at tt after the economies of Verification, "CPU time", with other runs sharing the machine, and is not a CI record. There the whole circuit costs about half of what it did, mostly from the KLU solver and from held intervals at a 300 ps time step, while a release of the trim search, supply or temperature bench still costs 57 to 83 s, because the running ring without logic events needs a reltol of 3e-4 to read its step within 0.1% of the whole circuit.
 
 ## Commands
 

@@ -19,7 +19,7 @@ The testbench instantiates the macro netlist (spice/dalpwm.sp) with every analog
 | RESETB | low until 6 ns before the first CLKIN rise; the function and linearity benches hold the part in reset for 200 ns first |
 | PWM | 20 fF load |
 
-CODE registered at one CLKIN rise is applied in the next period, and the first period after reset is empty. The operating point is found with the control's outputs undefined and no stage held, so VRAIL starts about 50 mV off once HOLD0 asserts. A part after power-up has sat in reset with the ring held long before its first CLKIN (the rail_startup bench shows VRAIL settling from a supply ramp), so the benches that judge the first periods keep RESETB low for 200 ns. The sources put breakpoints at every CLKIN and pin edge, and the time step is bounded at 1 ns, a bound that only the held ring reaches, because the running ring's own steps stay below 60 ps. Widths are taken at VDD/2 on PWM by linear interpolation, and the start of each period is read from the HOLD line that is high just before its CLKIN rise.
+CODE registered at one CLKIN rise is applied in the next period, and the first period after reset is empty. The operating point is found with the control's outputs undefined and no stage held, so VRAIL starts about 50 mV off once HOLD0 asserts. A part after power-up has sat in reset with the ring held long before its first CLKIN (the rail_startup bench shows VRAIL settling from a supply ramp), so the benches that judge the first periods keep RESETB low for 200 ns. The sources put breakpoints at every CLKIN and pin edge, and the time step is bounded at 300 ps, a bound that only the held ring reaches, because the running ring's own steps stay below 60 ps. Widths are taken at VDD/2 on PWM by linear interpolation, and the start of each period is read from the HOLD line that is high just before its CLKIN rise.
 
 ## Trim
 
@@ -115,23 +115,24 @@ Every ngspice and model run prints its own CPU time into the bench's log, and a 
 | Measure | Runs | Why the figures hold |
 |---|---|---|
 | KLU in place of ngspice's default solver (Sparse 1.3) | every deck that a command bench writes | a block run keeps its time points, and its waveforms agree to rounding. In the whole circuit the rounding moves the time steps, and so a width, within their scatter |
-| time step bounded at 1 ns in place of 100 ps | whole circuit, except the model bench's code-64 run, which keeps 20 ps | the running ring's own steps (17 ps median, 54 ps at most in the function run at tt) reach neither bound, so only the held ring's steps grow, and that run falls from 20,200 to 4,700 held time points |
+| time step bounded at 300 ps in place of 100 ps | whole circuit, except the model bench's code-64 run, which keeps 20 ps | the running ring's own steps (17 ps median, 56 ps at most in the function run at tt) reach neither bound, so only the held ring's steps grow, and that run falls from 20,200 to 8,700 held time points. A bound of 1 ns moved the widths at ss by twice their scatter (design failure note "Whole circuit held at a 1 ns time step moved the ss widths") |
 | edge-path cases 7.5 ns apart, with the selects set 1 ns before CLKIN and CLKIN high for 4.5 ns as before | every model trim task, model, dnl | every step of that run sits at its 20 ps bound, so its cost follows its length. Its delays move by 0.06 ps at most at tt and by 0.15 ps in two mismatch samples at ss |
 
-Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl with `--samples 2 -j 1`) on the extracted ring, before the measures on commit ec6f74b, whose simulations are those of 8b56f2b, and after them on commit 33558c6 (function, linearity, model, dnl) or fab6a23 (trim, supply, temperature, power), which differ only in the release benches. Other runs shared the 8-core machine, so a CPU time scatters by about 15% from one run to the next.
+Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl with `--samples 2 -j 1`, ring_supply from signoff/ring.toml) on the extracted ring, before the measures on commit ec6f74b, whose simulations are those of 8b56f2b, and after them on commit f5b89c7 (function, linearity, trim), fab6a23 (supply, temperature, power) or 33558c6 (model, dnl) and f5b89c7 (ring_supply), which differ only where those benches do not reach. Other runs shared the 8-core machine, so a CPU time scatters by about 15% from one run to the next.
 
 | Bench at tt | Figure | Before | After | cpu_s before | cpu_s after |
 |---|---|---|---|---|---|
-| function | bad_periods, history_lsb, vrail_spread_mv | 0, 0.0124, 2.4424 | 0, 0.0020, 2.3943 | 1007 | 536 |
-| linearity | error_lsb | 0.33675 | 0.33847 | 704 | 300 |
-| trim | step_ps (TRIM) | 302.081 (13) | 302.058 (13) | 593 | 453 |
+| function | bad_periods, history_lsb, vrail_spread_mv | 0, 0.0124, 2.4424 | 0, 0.0002, 2.4408 | 1007 | 498 |
+| linearity | error_lsb | 0.33675 | 0.33538 | 704 | 339 |
+| trim | step_ps (TRIM) | 302.081 (13) | 302.056 (13) | 593 | 424 |
 | temperature | step_deviation_pct | 9.2461 | 9.2476 | 245 | 212 |
 | supply, −40 C / 125 C | step_change_pct | 1.9436 / 1.1031 | 1.9472 / 1.1018 | 234 / 186 | 168 / 144 |
 | power | analog_mw | 3.6201 | 3.6201 | 80 | 63 |
 | model | code64_error_lsb | 0.20123 | 0.20122 | 259 | 190 |
+| ring_supply (ring.toml), −40 C / 125 C | step_change_pct | 1.9629 / 1.2654 | 1.9629 / 1.2654 | 65 / 59 | 55 / 54 |
 | dnl, two samples | dnl_abs_max_lsb | 0.10185, 0.11015 | 0.10180, 0.11013 | 32, 38 | 33, 30 |
 
-The scatter was measured by rerunning linearity and function at tt on commit ec6f74b with the print step, and so the bound on the time step, at 99 ps in place of 100 ps. The 18 linearity widths moved by −1.6 to +2.6 ps (after the economies −2.6 to +2.6 ps) and error_lsb by 0.0002 LSB (after them 0.0017 LSB). The function widths moved by −3 to +6 ps (after them −4 to +5 ps), history_lsb went from 0.0124 to 0.0023 LSB (after them 0.0020 LSB), and VRAIL at one release moved by 0.12 mV (after them 0.048 mV at most). In both cases that release is the fall of a HOLD line as HOLD passes to the next start, about 0.1 ns after the stop that holds the ring again, where VRAIL still rings by a few tenths of a mV. The instant of that fall moved by 39 ps in the rerun and by 46 ps after the economies, so vrail_spread_mv scatters by about 0.1 mV.
+The scatter was measured by rerunning linearity and function on commit ec6f74b with the print step, and so the bound on the time step, at 99 ps in place of 100 ps. At tt the 18 linearity widths moved by −1.6 to +2.6 ps (after the economies −3.7 to +2.9 ps) and error_lsb by −0.0002 LSB (after them −0.0014 LSB). The function widths moved by −3 to +6 ps (after them −4 to +6 ps), history_lsb went from 0.0124 to 0.0023 LSB (after them 0.0002 LSB) and vrail_spread_mv from 2.4424 to 2.4406 mV (after them 2.4408 mV). At ss the widths follow VRAIL at release and scatter more. Bounds of 99 ps and 101 ps moved the linearity widths by −3.6 to +6.1 ps and −8.5 to +7.9 ps, and error_lsb from 0.6169 to 0.6201 and 0.6114 LSB. After the economies the widths moved by −7.5 to +7.5 ps and error_lsb to 0.6058 LSB (commit fab6a23 with the bound of commit f5b89c7). The function bench at ss moved its widths by −17 to +12 ps (the offset from −86.9 to −73.9 ps), history_lsb from 0.987 to 0.934 LSB and vrail_spread_mv from 21.454 to 21.442 mV, and kept its two bad periods, code 255 after code 200 and after code 255 at −1.07 and −1.47 LSB before and −1.00 and −1.36 LSB after. The first of them sits on the row's 1 LSB limit, so the count of bad periods at ss can change with the time steps alone. The function bench at ss has not been rerun with a 99 ps bound to size its own scatter.
 
 ## Definitions
 
