@@ -25,8 +25,8 @@ CLOCK_EDGE = 100e-12
 # print step
 TRANSIENT_STEP = 100e-12
 # Largest time step. The running ring's own steps stay below 60 ps, so this bound acts only while
-# the ring is held. At 1 ns the rail's state at release moved the widths at ss by twice the scatter
-# that a change of the bound from 100 ps to 99 ps gives, and at 300 ps by no more than it.
+# the ring is held. It is not 1 ns, because there the linearity widths at ss moved by twice the
+# scatter that a bound of 99 ps in place of 100 ps gives.
 HELD_STEP = 300e-12
 # PWM of the last period is high by then, for any code above 8
 LAST_PULSE_GUARD = 5e-9
