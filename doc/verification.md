@@ -132,7 +132,7 @@ Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl
 | ring_supply (ring.toml), −40 C / 125 C | step_change_pct | 1.9629 / 1.2654 | 1.9629 / 1.2654 | 65 / 59 | 55 / 54 |
 | dnl, two samples | dnl_abs_max_lsb | 0.10185, 0.11015 | 0.10180, 0.11013 | 32, 38 | 33, 30 |
 
-The scatter was measured by rerunning linearity and function on commit ec6f74b with the print step, and so the bound on the time step, at 99 ps in place of 100 ps. At tt the 18 linearity widths moved by −1.6 to +2.6 ps (after the economies −3.7 to +2.9 ps) and error_lsb by −0.0002 LSB (after them −0.0014 LSB). The function widths moved by −3 to +6 ps (after them −4 to +6 ps), history_lsb went from 0.0124 to 0.0023 LSB (after them 0.0002 LSB) and vrail_spread_mv from 2.4424 to 2.4406 mV (after them 2.4408 mV). At ss the widths follow VRAIL at release and scatter more. Bounds of 99 ps and 101 ps moved the linearity widths by −3.6 to +6.1 ps and −8.5 to +7.9 ps, and error_lsb from 0.6169 to 0.6201 and 0.6114 LSB. After the economies the widths moved by −7.5 to +7.5 ps and error_lsb to 0.6058 LSB (commit fab6a23 with the bound of commit f5b89c7). The function bench at ss moved its widths by −17 to +12 ps (the offset from −86.9 to −73.9 ps), history_lsb from 0.987 to 0.934 LSB and vrail_spread_mv from 21.454 to 21.442 mV, and kept its two bad periods, code 255 after code 200 and after code 255 at −1.07 and −1.47 LSB before and −1.00 and −1.36 LSB after. The first of them sits on the row's 1 LSB limit, so the count of bad periods at ss can change with the time steps alone. The function bench at ss has not been rerun with a 99 ps bound to size its own scatter.
+The scatter was measured by rerunning linearity and function on commit ec6f74b with the print step, and so the bound on the time step, at 99 ps in place of 100 ps. At tt the 18 linearity widths moved by −1.6 to +2.6 ps (after the economies −3.7 to +2.9 ps) and error_lsb by −0.0002 LSB (after them −0.0014 LSB). The function widths moved by −3 to +6 ps (after them −4 to +6 ps), history_lsb went from 0.0124 to 0.0023 LSB (after them 0.0002 LSB) and vrail_spread_mv from 2.4424 to 2.4406 mV (after them 2.4408 mV). At ss the widths follow VRAIL at release and scatter more. Bounds of 99 ps and 101 ps moved the linearity widths by −3.6 to +6.1 ps and −8.5 to +7.9 ps, and error_lsb from 0.6169 to 0.6201 and 0.6114 LSB. After the economies the widths moved by −7.5 to +7.5 ps and error_lsb to 0.6058 LSB (commit fab6a23 with the bound of commit f5b89c7). The function bench at ss moved its widths by −17 to +12 ps (the offset from −86.9 to −73.9 ps), history_lsb from 0.987 to 0.934 LSB and vrail_spread_mv from 21.454 to 21.442 mV, and kept its two bad periods, code 255 after code 200 and after code 255 at −1.07 and −1.47 LSB before and −1.00 and −1.36 LSB after. With a 99 ps bound on commit ec6f74b the same widths moved by −14 to +8 ps (rms 5.4 ps against 8.4 ps after the economies), history_lsb went to 0.933 LSB, vrail_spread_mv to 21.460 mV and the two periods to −1.09 and −1.45 LSB. The first of them sits on the row's 1 LSB limit, so the count of bad periods at ss can change with the time steps alone.
 
 ## Definitions
 
