@@ -5,8 +5,9 @@ import harness
 from harness import Period
 
 CODE = 64
-# The whole circuit's usual 100 ps step makes code 64 about 0.2 LSB long at tt against a 20 ps
-# step, which is as fine as the block runs that the model takes its delays from.
+# The whole circuit's usual time steps make code 64 about 0.2 LSB long at tt against a 20 ps bound,
+# which is as fine as the block runs that the model takes its delays from. The bound holds in the
+# held intervals too, because ngspice takes one largest step for the whole run.
 STEP = 20e-12
 
 
@@ -26,7 +27,8 @@ def model(corner):
     # The empty first period after reset gives the rail 100 ns to settle from the operating point,
     # which is enough here, so no longer reset is added at this fine step.
     # code 8 from start 0 as well, so that the error splits into step and offset
-    run = harness.simulate(corner, "code64", periods[:4] + [Period(0, True, 0)], code, step=STEP, last_pulse=True)
+    run = harness.simulate(corner, "code64", periods[:4] + [Period(0, True, 0)], code, step=STEP, largest=STEP,
+                           last_pulse=True)
     measured = run.widths()
     worst = 0.0
     for start in range(3):
