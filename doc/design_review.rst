@@ -7,7 +7,7 @@ time of the longest run. Each finding below gives the failing case, its severity
 design now carries (or the reason for none), and the bench or run in this tree that covers it.
 Findings 12 to 14 came from a second reading of the plan and the specification, findings 15
 to 19 from a reading of the first landed circuit and of the plan's changes, and findings 20 to
-29 from a reading of the drawn core and of the plan's changes that followed.
+31 from a reading of the drawn core and of the plan's changes that followed.
 
 .. list-table::
    :header-rows: 1
@@ -203,25 +203,37 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
        drawings of the core.
      - the ring stage map (make ring_map); row equivalent_wiring in signoff/ring.toml; rows
        step_trimmed, function_corners, dnl, monotonic and analog_power on the extraction, in the
-       .ci/run of commit 4511c47
+       .ci/run of commit efa96ce
    * - 21
      - Four dummy converters on the odd stages cost about 0.4 mW and a converter wire on every
        odd node, to equalise odd and even stage delays that no width sees, because every LSB
        interval is one odd and one even stage.
      - medium
-     - Converters on the even stages only.
+     - Converters on one parity of stage only, now the odd stages (tap k on stage 2k + 1),
+       because a held start stage sits too near its crossing at ss for a converter to read it
+       (design failure note "Short codes lost in some mismatch samples at ss").
      - LVS of the drawn core; fine, linearity and dnl at every corner, in the .ci/run of commit
-       4511c47
+       efa96ce
    * - 22
      - The rule that every tail stays saturated at every corner can't hold at ss and -40 C for the
        specified stage, so the running ring draws a different current from the held one and its
        delay follows VRAIL there.
      - high
      - The row stays at every corner with its analysis, and the held against running current is
-       printed at every corner. The means that take the rail's memory out are the subject of the
-       work that follows this finding.
+       printed at every corner (15.6% at ss, TRIM 31). The rail's memory that follows is finding
+       26.
      - tail_headroom bench (margin and held against running current at TRIM 0 and 31) at every
-       corner, in the .ci/run of commit 4511c47; listed on the pending list
+       corner, history_width and history_rail, and model_agreement at ss (0.079 LSB), in the
+       .ci/run of commit efa96ce; listed on the pending list
+   * - 23
+     - The model's block runs loaded each tap with a fixed 10 fF, while the whole circuit drives
+       the edge path's input cells and routed wires, and at ff the model came 0.4 to 0.5 LSB short
+       on every start, an offset that the block runs did not show.
+     - medium
+     - The block runs load the taps with the same transistor view of the edge path's input cells
+       and routed wires as the whole circuit.
+     - model bench at every corner, with its error split into step and offset, in the .ci/run of
+       commit efa96ce
    * - 24
      - CI took 38.8 minutes and 289 CPU minutes on 8 cores, about 145 minutes on 2 cores, while
        the supply and temperature steps and the trim search spent whole-circuit periods on
@@ -230,8 +242,28 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - Supply, temperature and the trim search run on dalpwm_core releases without the logic,
        and the trim row's figure still comes from codes 8 and 200 on the whole circuit at the
        picked code. Power runs on dalpwm_core over a code-128 period.
-     - README CPU table and CI wall time of the .ci/run of commit 4511c47; the comparison of
+     - README CPU table and CI wall time (28.5 minutes) of the .ci/run of commit efa96ce; the comparison of
        release and whole-circuit steps in the verification document ("Release benches")
+   * - 25
+     - The flow reported logic power with every tap toggling all period, while the ring runs only
+       for the pulse and the counters count only on their own tap.
+     - low
+     - The flow's power script runs the tap clocks at their average rate over a code-128 period
+       (running fraction 0.394) and sets the tap-domain registers' activity, which OpenSTA's
+       propagation through the counters' feedback leaves at zero.
+     - flow bench's logic_power_mw and logic_running_fraction, in the .ci/run of commit efa96ce
+   * - 26
+     - Matching the held ring's current within 3% can't give a rail without memory at ss, where
+       the running ring draws about 290 uA more than the held one at TRIM 31 and the delay follows
+       VRAIL at about 0.3 LSB a mV.
+     - high
+     - The regulator's amplifier runs at twice the current (loop at 11 to 14 MHz). A shunt clamp
+       can give up no more than its standing current, and analog power leaves about 0.2 mA for it
+       against the 290 uA step, so none is fitted. The memory left at ss stays listed with this
+       analysis and its attempts (design failure notes on the rail). The model does not carry
+       VRAIL as a state yet.
+     - history_width, history_rail and rail_history_spread at every corner and analog_power, in
+       the .ci/run of commit efa96ce; listed on the pending list
    * - 27
      - The capacitance map read low against the drawing: the first drawing needed 318 uA at tt,
        as much as the schematic with 25 fF on every node, while its extracted capacitors summed
@@ -240,15 +272,17 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - The budget bounds equivalent wiring, the grounded capacitance at which the schematic
        ring needs the drawn ring's current for a 150 ps stage, taken from that search on both.
      - row equivalent_wiring (ring_wiring bench) in signoff/ring.toml, in the .ci/run of commit
-       4511c47
+       efa96ce; listed on the pending list at 10.49 fF
    * - 28
      - The CI budget was not reached by the economies named. Function, linearity and model at
        three corners, the trim confirmation and power on the whole circuit, and dnl came to about
        180 to 330 CPU minutes.
      - high
      - Power on dalpwm_core with the edge path's input cells as tap loads and a code-128 HOLD
-       waveform; the README keeps each bench's CPU time beside the plan's table.
-     - README CPU table of the .ci/run of commit 4511c47
+       waveform, the KLU solver and a 300 ps time step over the held ring in every bench, and
+       the model-moving fault on the model bench; the README keeps each bench's CPU time beside
+       the plan's table.
+     - README CPU table of the .ci/run of commit efa96ce (167 CPU minutes in all)
    * - 29
      - One release from a settled rail leaves out the rail's memory that the tester's W200 - W8
        carries, because a code-200 period follows a code-200 period in the tester, about 1 to 2%
@@ -259,3 +293,19 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
        period. The trim confirmation repeats each code and takes its second period.
      - step_supply and step_temperature, and the recorded comparison at tt, ss, ff and ff at
        1.62 V and 125 C in the verification document ("Release benches")
+   * - 30
+     - An estimate of the tap loads in one place and the routed wires in another would be a model
+       offset again.
+     - medium
+     - The model's block runs and the whole circuit take the tap loads from the same transistor
+       view of edge_path with the routed wires of flow/edge_wires.txt.
+     - model bench at ff, error split into step and offset, in the .ci/run of commit efa96ce
+   * - 31
+     - The rail has almost no fast supply rejection: the Miller capacitor ties the pass device's
+       gate to VRAIL, so a fast VDD step reaches VRAIL almost whole.
+     - high
+     - Open. A 100 mV, 2 ns step of VDD moves VRAIL by about 60 to 67 mV. A capacitor from VDD
+       to the gate barely moves it, and a gate referred to VDD would trade it for the rail's
+       memory (design failure note "Fast supply steps reach the rail").
+     - rail_supply_step bench and its project row at every corner, in the .ci/run of commit
+       efa96ce; listed on the pending list
