@@ -23,9 +23,14 @@ build/cosim/dalpwm_cosim.so: rtl/dalpwm_cosim.sv rtl/dalpwm_control.sv
 		|| (cat vlnggen.log; false)
 	@test -f $@ || (cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; false)
 
-# the transistor view carries the routed wires of the flow (make edge_wires)
-build/spice/edge_path.sp: rtl/edge_path.sv tools/edge_path_spice.py flow/edge_wires.txt
-	$(PYTHON) tools/edge_path_spice.py --source rtl/edge_path.sv --wires flow/edge_wires.txt --output $@
+# The transistor view carries the routed wires of the flow (make edge_wires), and its kit cells
+# as extracted from their layouts, because the kit's cell netlists have no junction areas.
+build/spice/kit_cells.sp: rtl/edge_path.sv tools/kit_cells.py tools/edge_path_spice.py
+	$(PYTHON) tools/kit_cells.py --source rtl/edge_path.sv --folder build/kit_cells --output $@
+
+build/spice/edge_path.sp: rtl/edge_path.sv tools/edge_path_spice.py flow/edge_wires.txt build/spice/kit_cells.sp
+	$(PYTHON) tools/edge_path_spice.py --source rtl/edge_path.sv --wires flow/edge_wires.txt \
+		--kit build/spice/kit_cells.sp --output $@
 
 # the release benches' HOLD0 driver, bench code only
 hold_driver: build/hold_driver/hold_driver.so

@@ -143,13 +143,12 @@ def ring_delays(corner, trim, name, starts=STARTS, laps=RUN_LAPS):
 
 # each end mux input once, with a start on another tap so that the start edge never clocks the end flop
 EDGE_CASES = [((tap + 1) % STARTS, tap, polarity) for tap in range(TAPS) for polarity in ("p", "n")]
-# The selects change SELECT_LEAD before CLKIN, which must come after the previous stop path (2.8 ns
-# at ss with the routed armed wire) has taken armed low. Every time step of this run is at the 20 ps
-# print step, so its cost follows its length.
-EDGE_PERIOD = 7.5e-9
+# The selects change SELECT_LEAD before CLKIN, which must come after the previous stop path (3.9 ns
+# at ss with the kit cells as extracted from their layouts) has taken armed low. Every time step of
+# this run is at the 20 ps print step, so its cost follows its length.
+EDGE_PERIOD = 9e-9
 SELECT_LEAD = 1e-9
-# CLKIN falls where it did with cases 9 ns apart. A fall during the end path's edges shortens their
-# time steps and moves the end path by 0.7 ps.
+# A CLKIN fall during the end path's edges shortens their time steps and moves the end path by 0.7 ps.
 CLOCK_HIGH = 4.5e-9
 EDGE_FIRST = 6e-9
 START_EDGE_AT = 1.5e-9

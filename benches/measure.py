@@ -346,3 +346,40 @@ def mean_over(time, value, begin, end):
     points = np.concatenate(([begin], time[inside], [end]))
     values = np.concatenate((np.interp([begin], time, value), value[inside], np.interp([end], time, value)))
     return float(np.trapezoid(values, points) / (end - begin))
+
+
+def missed_edges(causes, effects, longest):
+    """Causes that no effect of their own follows within longest.
+
+    Causes and effects pair up in order, each cause with the first effect after it that no earlier
+    cause took. A cause whose effect comes later than longest, or not at all, is missed: a clock
+    stuck after its first edge misses every later cause, and one that passes every other edge
+    misses half of them.
+    """
+    causes = np.sort(np.asarray(causes, dtype=float))
+    effects = np.sort(np.asarray(effects, dtype=float))
+    if causes.size == 0:
+        raise MeasureError("no cause to follow")
+    if not (np.all(np.isfinite(causes)) and np.all(np.isfinite(effects))) or longest <= 0:
+        raise MeasureError("edge times must be numbers and the longest delay positive")
+    missed = 0
+    free = 0
+    for cause in causes:
+        index = max(free, int(np.searchsorted(effects, cause, side="right")))
+        if index == effects.size or effects[index] - cause > longest:
+            missed += 1
+        else:
+            free = index + 1
+    return missed
+
+
+def narrowest_phase(rises, falls, begin, end):
+    """Shortest high or low phase of a clock whose both ends lie inside [begin, end]."""
+    events = sorted([(float(t), True) for t in rises if begin <= t <= end]
+                    + [(float(t), False) for t in falls if begin <= t <= end])
+    if any(first[1] == second[1] for first, second in zip(events, events[1:])):
+        raise MeasureError("clock edges do not alternate")
+    phases = [second[0] - first[0] for first, second in zip(events, events[1:])]
+    if not phases:
+        raise MeasureError(f"no whole clock phase between {begin:g} s and {end:g} s")
+    return min(phases)

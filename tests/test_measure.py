@@ -412,3 +412,46 @@ def test_error_split_bad_input_fails():
         measure.error_split((8, 1e-12), (8, 2e-12))
     with pytest.raises(measure.MeasureError):
         measure.error_split((8, float("nan")), (64, 2e-12))
+
+
+def test_every_edge_followed_misses_none():
+    causes = [1e-9, 2.2e-9, 3.4e-9]
+    assert measure.missed_edges(causes, [c + 1.5e-9 for c in causes], 2e-9) == 0
+
+
+def test_clock_stuck_after_its_first_edge_misses_the_rest():
+    causes = [1e-9, 2.2e-9, 3.4e-9, 4.6e-9]
+    assert measure.missed_edges(causes, [2.5e-9], 2e-9) == 3
+
+
+def test_clock_at_half_rate_misses_every_other_edge():
+    causes = [1e-9 + 1.2e-9 * k for k in range(8)]
+    effects = [c + 0.5e-9 for c in causes[1::2]]
+    assert measure.missed_edges(causes, effects, 2e-9) == 4
+
+
+def test_late_effect_is_a_miss():
+    assert measure.missed_edges([1e-9], [4e-9], 2e-9) == 1
+    assert measure.missed_edges([1e-9], [2.9e-9], 2e-9) == 0
+
+
+def test_missed_edges_without_causes_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.missed_edges([], [1e-9], 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.missed_edges([1e-9], [float("nan")], 2e-9)
+
+
+def test_narrowest_phase_takes_the_low_phase_in_either_order():
+    rises = [1.0e-9, 3.0e-9, 5.0e-9]
+    falls = [2.4e-9, 4.2e-9]
+    assert measure.narrowest_phase(rises, falls, 0, 6e-9) == pytest.approx(0.6e-9)
+    assert measure.narrowest_phase([0.6e-9, 3.0e-9], [2.4e-9], 0, 6e-9) == pytest.approx(0.6e-9)
+    assert measure.narrowest_phase([1.0e-9, 3.0e-9], [1.6e-9], 0, 6e-9) == pytest.approx(0.6e-9)
+
+
+def test_narrowest_phase_of_a_stuck_clock_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.narrowest_phase([1e-9], [], 0, 6e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.narrowest_phase([1e-9, 2e-9], [3e-9], 0, 6e-9)

@@ -35,7 +35,7 @@ dalpwm holds its ring still between pulses and releases it on every CLKIN rise a
 | dalpwm_logic | rtl/dalpwm_logic.sv | the logic for the OpenROAD flow and the reset test: dalpwm_control, edge_path and the buffers of the macro netlist |
 | dalpwm_model | model/dalpwm_model.sv | the real-number model: the control RTL as it is, with the ring, converters and edge path as real delays read from block runs, and the tester's trim as a task of its testbench |
 
-The cells of the sign-off configuration are ring_core (drawn, so every bench runs its extraction), trim_dac and rail_reg. dalpwm_core and dalpwm are plain netlists that the benches include, and they hold the estimated loads of the wiring that is not drawn yet. The kit's cell netlists in edge_path carry no junction areas, as the kit ships them.
+The cells of the sign-off configuration are ring_core (drawn, so every bench runs its extraction), trim_dac and rail_reg. dalpwm_core and dalpwm are plain netlists that the benches include, and they hold the estimated loads of the wiring that is not drawn yet. The kit cells of edge_path are simulated as Magic extracts them from the kit's own layouts with the kit's rules (tools/kit_cells.py, in the build), because the kit's SPICE netlists of its cells carry no junction areas and no wiring inside the cell.
 
 ## Taps and the held stage
 

@@ -6,7 +6,7 @@ A second configuration, signoff/ring.toml of kind analog, judges ring_core alone
 
 ## Whole-circuit testbench
 
-The testbench instantiates the macro netlist (spice/dalpwm.sp) with every analog block in transistors, the edge path as the kit's transistor netlists of its cells, and the control logic as a Verilator model inside ngspice's d_cosim. Signals cross between the two through adc_bridge and dac_bridge with 1 ps delays, and each control output drives the edge path through a kit buffer.
+The testbench instantiates the macro netlist (spice/dalpwm.sp) with every analog block in transistors, the edge path as its kit cells extracted from their layouts (junction areas and wiring inside each cell) with its routed wires, and the control logic as a Verilator model inside ngspice's d_cosim. Signals cross between the two through adc_bridge and dac_bridge with 1 ps delays, and each control output drives the edge path through a kit buffer.
 
 | Pin | Drive |
 |---|---|
