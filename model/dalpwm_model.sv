@@ -425,11 +425,13 @@ module dalpwm_model (
 
     // The end flop samples the match at the mux input edge and its answer reaches PWM a whole
     // end path later. Lumped ahead of the flop, an end path of about 1 ns sampled the match
-    // after the other polarity's edge of the first half lap had already raised it.
+    // after the other polarity's edge of the first half lap had already raised it. A hit holds
+    // until armed falls, because the end path can outlast a ring period, while in the circuit
+    // armed clears the flop well before its clock's next edge.
     always @(posedge end_mux or negedge armed)
         if (!armed)
             end_hit <= 1'b0;
-        else begin
+        else if (!end_hit) begin
             if (match)
                 stop_delay = stop_path - (esel[2] ? end_path_n[esel[1:0]] : end_path_p[esel[1:0]]);
             end_hit <= match;

@@ -312,3 +312,17 @@ def test_end_path_longer_than_the_first_half_lap(tmp_path):
         widths = forced_widths(path, tmp_path / f"start{start}", 16, codes, start)
         for code, width in zip(codes, widths):
             assert width == pytest.approx(2 * 150 * PS * code + 10 * PS - 90 * PS, abs=EXACT), f"start {start} code {code}"
+
+
+def test_end_path_longer_than_a_ring_period(tmp_path):
+    # a ring period of 2.4 ns is shorter than the 2.6 ns end path, so the end tap's next edge comes
+    # while the answer is still on its way and must not drop it
+    delays = DelaySet(rings={16: ring()}, start_path=[2590 * PS] * 3,
+                      end_path={(tap, polarity): 2600 * PS for tap in range(4) for polarity in "pn"},
+                      arm_path=[1900 * PS] * 3, stop_path=3900 * PS, dac_offset=DAC_OFFSET)
+    path = delays.write(tmp_path / "longer.delays")
+    codes = [4, 8, 64, 255]
+    for start in range(3):
+        widths = forced_widths(path, tmp_path / f"start{start}", 16, codes, start)
+        for code, width in zip(codes, widths):
+            assert width == pytest.approx(2 * 150 * PS * code + 10 * PS, abs=EXACT), f"start {start} code {code}"
