@@ -149,9 +149,16 @@ first_edge: all
 	-signoff sim signoff/dalpwm.toml model --corner ss,ff --out build/first_edge
 	$(PYTHON) tools/first_edge.py --runs build/first_edge --output flow/first_edge.tcl
 
-# the routed wire of every edge_path net from the flow's SPEF, for the transistor view; the file is
-# committed, and the flow bench fails when its own route no longer matches it
-.PHONY: edge_wires
-edge_wires: flow
+# The routed wire of every edge_path net from the flow's SPEF, for the transistor view, and the
+# routed control's answer, for the cosimulated control of the whole circuit. Both files are
+# committed, and the flow bench fails when its own route no longer matches them, so each target
+# runs the flow whatever its verdict.
+.PHONY: edge_wires control_answer
+edge_wires:
+	-SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow.py
 	$(PYTHON) tools/edge_wires.py --spef build/flow/results/sky130hd/dalpwm_logic/base/6_final.spef \
 		--source rtl/edge_path.sv --output flow/edge_wires.txt
+
+control_answer:
+	-SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow.py
+	cp build/flow/control_answer.txt flow/control_answer.txt

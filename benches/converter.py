@@ -106,7 +106,7 @@ def deck(corner, includes, itail):
 
 def measure_converters(corner, name, includes, itail):
     folder = corner.folder / name
-    ring_map.write_mux4(folder)
+    ring_map.write_tap_load(folder)
     text, nodes = deck(corner, includes, itail)
     harness.run_ngspice(folder, text)
     names = nodes + ring_map.TAPS + ["i(vconv)"]

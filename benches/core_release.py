@@ -14,11 +14,12 @@ EDGE_PATH = harness.ROOT / "build" / "spice" / "edge_path.sp"
 TAPS = [f"TAP{polarity}{tap}" for tap in range(4) for polarity in ("P", "N")]
 # codes 200 and 8, each released twice, the second release of each taken
 SEQUENCE = (200, 200, 8, 8)
-# Whole circuit at tt, extracted ring, TRIM 3 to 27 (trim bench): CLKIN to armed rising 0.51 ns, and
-# the end edge at TAPP0 to armed falling 1.26 ns. The hold driver's d_cosim delay stands for the stop
-# path, so its clock leads each period start by the difference.
-RELEASE_DELAY = 0.51e-9
-STOP_DELAY = 1.26e-9
+# The model bench's edge-path run at tt gives CLKIN to armed rising 0.69 ns, and the end edge to armed
+# falling 2.03 ns. The hold driver's d_cosim delay stands for the stop path, so its clock leads each
+# period start by the difference. The stop path is close to a ring period, so the ring may give one
+# more TAPP0 rise before HOLD0 rises.
+RELEASE_DELAY = 0.69e-9
+STOP_DELAY = 2.03e-9
 # the start and end muxes select tap 0 from start 0, for every code that ends on its TAPP
 SELECTS = {"ssel0_wire", "ssel1_wire", "esel0_wire", "esel1_wire"}
 SAVED = ["tapp0", "hold0", "vrail"]
@@ -169,7 +170,7 @@ def release(corner, trim, codes, name, saved=SAVED, through=None):
 def release_step(corner, trim, name, log=sys.stderr):
     """W200 - W8 over 192 from the second of two releases of each code. Returns the step and the widths."""
     run = release(corner, trim, SEQUENCE, name)
-    step, low, high = measure.release_step(run.rises, run.releases, run.stops, SEQUENCE)
+    step, low, high = measure.release_step(run.rises, run.releases, run.stops, SEQUENCE, STOP_DELAY)
     rail = measure.values_at(run.time, run.columns["vrail"], run.releases)
     print(f"release trim {trim:2d} at {corner.vdd} V and {corner.temp} C: step {step * 1e12:.3f} ps, "
           f"W8 {low * 1e9:.4f} ns, W200 {high * 1e9:.4f} ns, VRAIL at the releases "

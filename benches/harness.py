@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+import flow
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,14 +29,17 @@ TRANSIENT_STEP = 100e-12
 # the ring is held. It is not 1 ns, because there the linearity widths at ss moved by twice the
 # scatter that a bound of 99 ps in place of 100 ps gives.
 HELD_STEP = 300e-12
-# PWM of the last period is high by then, for any code above 8
-LAST_PULSE_GUARD = 5e-9
+# PWM of the last period has risen by then at every corner (6.3 ns after CLKIN at ss), so the run
+# may end as it falls
+LAST_PULSE_GUARD = 8e-9
 SAVED = ["pwm", "xdut.hold0", "xdut.hold1", "xdut.hold2"]
 # the tester trims every part at this supply and temperature
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 # KLU factors these decks' matrices in less time than ngspice's default solver, on the same time points
 SOLVER = ".option klu"
+# the flow's library corner for each process corner of the benches
+ANSWER_LIBRARY = {"tt": "typical", "ss": "slow", "ff": "fast"}
 BLOCK_FILES = {
     "ring_core": ["spice/ring_stage.sp", "spice/tap_conv.sp", "spice/ring_core.sp"],
     "trim_dac": ["spice/trim_dac.sp"],
@@ -158,6 +162,22 @@ def stimulus(periods, vdd, trim, first_clock=FIRST_CLOCK):
     return lines, clock_rises
 
 
+def control_answer(corner):
+    """The routed control's delay from a counter's tap edge to its match, at the library corner nearest the process.
+
+    The end flop takes its match from the other polarity's counter half a ring period ahead, and its
+    clock comes through the edge muxes and two delay cells, so a cosimulated control that answered at
+    once would be timed against the wrong tap edge.
+    """
+    try:
+        answers = flow.parse_answer(flow.CONTROL_ANSWER.read_text())
+    except (OSError, flow.FlowError) as error:
+        raise BenchError(f"no control answer: {error}") from None
+    if corner.process not in ANSWER_LIBRARY:
+        raise BenchError(f"no library corner for process {corner.process}")
+    return answers[ANSWER_LIBRARY[corner.process]] * 1e-9
+
+
 def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None, first_clock=FIRST_CLOCK,
              step=TRANSIENT_STEP, largest=HELD_STEP):
     vdd = corner.vdd
@@ -177,7 +197,7 @@ def top_deck(corner, periods, trim, stop, saved=SAVED, extra=(), end_after=None,
         f".include {ROOT / 'spice' / 'dalpwm_core.sp'}",
         f".include {edge_path}",
         f".include {ROOT / 'spice' / 'dalpwm.sp'}",
-        f'.model dalpwm_control d_cosim simulation="{cosim}" delay=1p',
+        f'.model dalpwm_control d_cosim simulation="{cosim}" delay={control_answer(corner):.6g}',
         f"vdd vdd 0 {vdd}",
         f"vdda vdda 0 {vdd}",
         "vref vref_src 0 0.9",

@@ -288,12 +288,13 @@ def end_edge(code):
     return code >> 2
 
 
-def release_widths(rises, releases, stops, codes):
+def release_widths(rises, releases, stops, codes, stop_delay=0.0):
     """Edge 0 to the end edge of the start tap in each release of the ring, one code a release.
 
     rises are the start tap's TAPP rises, releases and stops the falls and rises of its HOLD line. Edges
     alternate between TAPP and TAPN rises from the first TAPP rise after a release, so edge 2m is the
-    release's TAPP rise m, counted from 0. HOLD must rise after the end edge and before the next TAPP rise.
+    release's TAPP rise m, counted from 0. HOLD must rise at least stop_delay after the end edge, and
+    less than stop_delay after the next TAPP rise, which the ring may give while the stop is on its way.
     """
     rises, releases, stops = (np.asarray(values, dtype=float) for values in (rises, releases, stops))
     for name, values in (("TAPP rise", rises), ("release", releases), ("stop", stops)):
@@ -314,18 +315,18 @@ def release_widths(rises, releases, stops, codes):
         if inside.size <= last:
             raise MeasureError(f"release {index}: {inside.size} TAPP rises, code {code} ends on rise {last}")
         end = inside[last]
-        if not (end < stop and (inside.size == last + 1 or stop < inside[last + 1])):
+        if not (end + stop_delay < stop and (inside.size == last + 1 or stop < inside[last + 1] + stop_delay)):
             raise MeasureError(f"release {index}: HOLD rose at {stop:g} s, not just after the end edge at {end:g} s")
         widths.append(float(end - inside[0]))
     return widths
 
 
-def release_step(rises, releases, stops, codes):
+def release_step(rises, releases, stops, codes, stop_delay=0.0):
     """The tester's step from releases of the two trim codes, each taken from a release after one of its own code.
 
     Returns the step and the two widths, low code first.
     """
-    widths = release_widths(rises, releases, stops, codes)
+    widths = release_widths(rises, releases, stops, codes, stop_delay)
     taken = {}
     for index in range(1, len(codes)):
         if codes[index] == codes[index - 1]:

@@ -38,15 +38,15 @@ rh2 0 hold2 300
 
 xcore iref vref t0 t1 t2 t3 t4 hold0 hold1 hold2 tapp0 tapn0 tapp1 tapn1 tapp2 tapn2 tapp3 tapn3 vrail vdd 0 dalpwm_core
 
-* next stage, two mux4 data inputs of about 1.5 fF on every tap output
-ctp0 tapp0 0 3f
-ctn0 tapn0 0 3f
-ctp1 tapp1 0 3f
-ctn1 tapn1 0 3f
-ctp2 tapp2 0 3f
-ctn2 tapn2 0 3f
-ctp3 tapp3 0 3f
-ctn3 tapn3 0 3f
+* next stage, two mux2i data inputs of about 4.3 fF on every tap output
+ctp0 tapp0 0 8.6f
+ctn0 tapn0 0 8.6f
+ctp1 tapp1 0 8.6f
+ctn1 tapn1 0 8.6f
+ctp2 tapp2 0 8.6f
+ctn2 tapn2 0 8.6f
+ctp3 tapp3 0 8.6f
+ctn3 tapn3 0 8.6f
 
 .csparam first={first} second={second} tstop={tstop} supply={vdd}
 .save v(vrail) v(vdd) v(tapp0)

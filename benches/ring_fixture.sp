@@ -30,20 +30,20 @@ rh2 hsrc2 hold2 200
 
 xdut hold0 hold1 hold2 tapp0 tapn0 tapp1 tapn1 tapp2 tapn2 tapp3 tapn3 vbn vbc vrail vdd 0 ring_core
 
-* two mux4 data inputs on every tap output
-xmp0a tapp0 0 0 0 0 0 0 0 vdd vdd mp0a sky130_fd_sc_hd__mux4_1
-xmp0b tapp0 0 0 0 0 0 0 0 vdd vdd mp0b sky130_fd_sc_hd__mux4_1
-xmn0a tapn0 0 0 0 0 0 0 0 vdd vdd mn0a sky130_fd_sc_hd__mux4_1
-xmn0b tapn0 0 0 0 0 0 0 0 vdd vdd mn0b sky130_fd_sc_hd__mux4_1
-xmp1a tapp1 0 0 0 0 0 0 0 vdd vdd mp1a sky130_fd_sc_hd__mux4_1
-xmp1b tapp1 0 0 0 0 0 0 0 vdd vdd mp1b sky130_fd_sc_hd__mux4_1
-xmn1a tapn1 0 0 0 0 0 0 0 vdd vdd mn1a sky130_fd_sc_hd__mux4_1
-xmn1b tapn1 0 0 0 0 0 0 0 vdd vdd mn1b sky130_fd_sc_hd__mux4_1
-xmp2a tapp2 0 0 0 0 0 0 0 vdd vdd mp2a sky130_fd_sc_hd__mux4_1
-xmp2b tapp2 0 0 0 0 0 0 0 vdd vdd mp2b sky130_fd_sc_hd__mux4_1
-xmn2a tapn2 0 0 0 0 0 0 0 vdd vdd mn2a sky130_fd_sc_hd__mux4_1
-xmn2b tapn2 0 0 0 0 0 0 0 vdd vdd mn2b sky130_fd_sc_hd__mux4_1
-xmp3a tapp3 0 0 0 0 0 0 0 vdd vdd mp3a sky130_fd_sc_hd__mux4_1
-xmp3b tapp3 0 0 0 0 0 0 0 vdd vdd mp3b sky130_fd_sc_hd__mux4_1
-xmn3a tapn3 0 0 0 0 0 0 0 vdd vdd mn3a sky130_fd_sc_hd__mux4_1
-xmn3b tapn3 0 0 0 0 0 0 0 vdd vdd mn3b sky130_fd_sc_hd__mux4_1
+* two mux2i data inputs on every tap output
+xmp0a tapp0 0 0 0 0 vdd vdd mp0a sky130_fd_sc_hd__mux2i_2
+xmp0b tapp0 0 0 0 0 vdd vdd mp0b sky130_fd_sc_hd__mux2i_2
+xmn0a tapn0 0 0 0 0 vdd vdd mn0a sky130_fd_sc_hd__mux2i_2
+xmn0b tapn0 0 0 0 0 vdd vdd mn0b sky130_fd_sc_hd__mux2i_2
+xmp1a tapp1 0 0 0 0 vdd vdd mp1a sky130_fd_sc_hd__mux2i_2
+xmp1b tapp1 0 0 0 0 vdd vdd mp1b sky130_fd_sc_hd__mux2i_2
+xmn1a tapn1 0 0 0 0 vdd vdd mn1a sky130_fd_sc_hd__mux2i_2
+xmn1b tapn1 0 0 0 0 vdd vdd mn1b sky130_fd_sc_hd__mux2i_2
+xmp2a tapp2 0 0 0 0 vdd vdd mp2a sky130_fd_sc_hd__mux2i_2
+xmp2b tapp2 0 0 0 0 vdd vdd mp2b sky130_fd_sc_hd__mux2i_2
+xmn2a tapn2 0 0 0 0 vdd vdd mn2a sky130_fd_sc_hd__mux2i_2
+xmn2b tapn2 0 0 0 0 vdd vdd mn2b sky130_fd_sc_hd__mux2i_2
+xmp3a tapp3 0 0 0 0 vdd vdd mp3a sky130_fd_sc_hd__mux2i_2
+xmp3b tapp3 0 0 0 0 vdd vdd mp3b sky130_fd_sc_hd__mux2i_2
+xmn3a tapn3 0 0 0 0 vdd vdd mn3a sky130_fd_sc_hd__mux2i_2
+xmn3b tapn3 0 0 0 0 vdd vdd mn3b sky130_fd_sc_hd__mux2i_2

@@ -25,7 +25,7 @@ TAPS = [f"tap{polarity}{tap}" for tap in range(4) for polarity in ("p", "n")]
 TAIL = "w=100 l=0.5 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54"
 CELLS = harness.ROOT / "spice"
 SCHEMATIC = [CELLS / "ring_core.sp", CELLS / "ring_stage.sp", CELLS / "tap_conv.sp"]
-MUX4 = "sky130_fd_sc_hd__mux4_1"
+TAP_LOAD = "sky130_fd_sc_hd__mux2i_2"
 
 
 def sized_device(line, width):
@@ -55,12 +55,12 @@ def stage_text(load_width=LOAD_WIDTH, cross_width=CROSS_WIDTH):
     return "\n".join(lines) + "\n"
 
 
-def mux4_text():
+def tap_load_text():
     library = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     text = open(library).read()
-    found = re.search(rf"^\.subckt {MUX4} .*?^\.ends", text, re.M | re.S | re.I)
+    found = re.search(rf"^\.subckt {TAP_LOAD} .*?^\.ends", text, re.M | re.S | re.I)
     if not found:
-        raise harness.BenchError(f"{MUX4} is not in {library}")
+        raise harness.BenchError(f"{TAP_LOAD} is not in {library}")
     return found.group(0) + "\n"
 
 
@@ -85,10 +85,10 @@ def fixture(vdd, cwire, converter_supply="vdd"):
         f"xdut hold0 hold1 hold2 {' '.join(TAPS)} vbn vbc vrail {converter_supply} 0 ring_core",
     ]
 
-    # two mux4 data inputs on every tap output
+    # two mux2i data inputs on every tap output
     for tap in TAPS:
         for copy in ("a", "b"):
-            lines.append(f"xm{tap}{copy} {tap} 0 0 0 0 0 0 0 vdd vdd m{tap}{copy} {MUX4}")
+            lines.append(f"xm{tap}{copy} {tap} 0 0 0 0 vdd vdd m{tap}{copy} {TAP_LOAD}")
 
     # grounded wiring on every ring node
     if cwire > 0:
@@ -271,14 +271,14 @@ echo "map_delay = $&delay"
 
 
 def preamble(corner, includes):
-    """Models and cells; the mux4 is written into the run's folder by write_mux4."""
+    """Models and cells; the tap load cell is written into the run's folder by write_tap_load."""
     return [corner.header, *[f".include {path}" for path in includes], f".include {CELLS / 'trim_dac.sp'}",
-            ".include mux4.sp"]
+            ".include tap_load.sp"]
 
 
-def write_mux4(folder):
+def write_tap_load(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mux4.sp").write_text(mux4_text())
+    (folder / "tap_load.sp").write_text(tap_load_text())
 
 
 def search_deck(corner, includes, cwire, guess):
@@ -345,7 +345,7 @@ def search(corner, name, includes, cwire, guess, held_and_running=True):
     enough to shift the current by about 1%.
     """
     folder = corner.folder / name
-    write_mux4(folder)
+    write_tap_load(folder)
     harness.run_ngspice(folder, search_deck(corner, includes, cwire, guess))
     log = (folder / "run.log").read_text()
     figures = parse(log, ("itail", "searched_delay", "least_delay", "least_delay_current", "stopped", "slope",
@@ -362,7 +362,7 @@ def search(corner, name, includes, cwire, guess, held_and_running=True):
     figures["reached"] = reached
     if held_and_running:
         held = folder / "held"
-        write_mux4(held)
+        write_tap_load(held)
         harness.run_ngspice(held, held_deck(corner, includes, cwire, figures["itail"], figures["least_delay"]))
         figures.update(parse((held / "run.log").read_text(), ("margin_mv", "held_ua", "running_ua", "delay")))
         if reached and abs(figures["delay"] / TARGET - 1) > 2 * ACCEPT:

@@ -29,10 +29,12 @@ def repeated_trim_widths(corner, trim, name):
             raise BenchError(f"trim run {name}: code {code} gave {len(found)} pulses, or one that never ended")
         widths.append(found[0][1] - found[0][0])
         clock = run.clock_rises[index]
-        release_delays.append(measure.first_after(armed_rises, clock, found[0][0]) - clock)
+        armed = measure.first_after(armed_rises, clock, found[0][0])
+        release_delays.append(armed - clock)
         if index + 1 < len(periods):
-            disarmed = measure.first_after(armed_falls, found[0][1] - harness.LAST_PULSE_GUARD, clock + harness.PERIOD)
-            stop_delays.append(disarmed - rises[rises < disarmed][-1])
+            # edge 2m of the start tap is its TAPP0 rise m after the release
+            end = rises[rises > armed][measure.end_edge(code) // 2]
+            stop_delays.append(measure.first_after(armed_falls, end, clock + harness.PERIOD) - end)
     return widths, release_delays, stop_delays
 
 

@@ -309,3 +309,9 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
        memory (design failure note "Fast supply steps reach the rail").
      - rail_supply_step bench and its project row at every corner, in the .ci/run of commit
        efa96ce; listed on the pending list
+   * - 32
+     - At ss, −40 C and 1.62 V the extracted mux4_2 and mux2_2 eat the tap's low phase, so
+       the end clock follows only the first tap edge.
+     - high
+     - Edge muxes as mux2i_2 trees with an inverter.
+     - edge_clock bench and its two project rows

@@ -1,8 +1,8 @@
 # taps and HOLD on the left edge, level with the tap muxes
 set block [ord::get_db_block]
 set micron [$block getDbUnitsPerMicron]
-set low [[[$block findInst edges.start_mux_p] getBBox] yMin]
-set high [[[$block findInst edges.start_mux_n] getBBox] yMax]
+set low [[[$block findInst edges.start_mux_p01] getBBox] yMin]
+set high [[[$block findInst edges.start_mux_n23] getBBox] yMax]
 set tap_low [expr { $low / double($micron) - 1.0 }]
 set tap_high [expr { $high / double($micron) + 1.0 }]
 set_io_pin_constraint -region left:$tap_low-$tap_high -group -order \

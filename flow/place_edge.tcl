@@ -1,35 +1,52 @@
 # Matched placement of the edge path, fixed before global placement so that
-# every tap branch and both pulse edges see nearly the same wiring. The tap
-# muxes stand in one column, the p side below the n side, with the 2-input
-# muxes, their delay cells, the pulse flops and the output gate beside them.
-# The counter buffers stand two to a row at the core's edge, each next to the
-# pin of its tap, so that every tap net carries nearly the same wire.
+# every tap branch and both pulse edges see nearly the same wiring. Each row
+# holds the counter buffers of two taps and the first start and end muxes of
+# that pair, the p taps in the two rows below the n taps. A second-level mux
+# stands one row off the last mux of its path on either side, because its
+# rising output slows by about 20 ps a fF at the slow corner: the end muxes
+# in rows 0 and 2 around the end path in row 1, the start muxes in rows 1 and
+# 3 around the start path in row 2. The last mux, inverter, two delay cells
+# and pulse flop of each path follow in its row, with the output gate after
+# them.
 
-# The tap cells stand 13.8 um into the core in rows 0 and 2 and 27.6 um into
-# it in rows 1 and 3, so the start and end paths skip both places alike.
+# The tap cells stand 13.8 and 41.4 um into the core in rows 0 and 2 and
+# 27.6 and 55.2 um into it in rows 1 and 3, and a cell that meets one is
+# stepped past it.
 
 # instance, row above the base row, offset from the core's left edge in um
 set edge_placement {
-  {counter_buffer_p0 0 0.0}
-  {counter_buffer_p1 0 2.76}
-  {counter_buffer_p2 1 0.0}
-  {counter_buffer_p3 1 2.76}
-  {counter_buffer_n0 2 0.0}
-  {counter_buffer_n1 2 2.76}
-  {counter_buffer_n2 3 0.0}
-  {counter_buffer_n3 3 2.76}
-  {start_mux_p       0 5.52}
-  {end_mux_p         1 5.52}
-  {end_mux_n         2 5.52}
-  {start_mux_n       3 5.52}
-  {start_mux         1 14.26}
-  {end_mux           2 14.26}
-  {start_delay       1 18.4}
-  {end_delay         2 18.4}
-  {start_flop        1 28.06}
-  {end_flop          2 28.06}
-  {pwm_nand          2 41.86}
-  {pwm_inverter      2 45.54}
+  {counter_buffer_p0  0 0.0}
+  {counter_buffer_p1  0 2.76}
+  {counter_buffer_p2  1 0.0}
+  {counter_buffer_p3  1 2.76}
+  {counter_buffer_n0  2 0.0}
+  {counter_buffer_n1  2 2.76}
+  {counter_buffer_n2  3 0.0}
+  {counter_buffer_n3  3 2.76}
+  {start_mux_p01      0 8.74}
+  {start_mux_p23      1 8.74}
+  {start_mux_n01      2 8.74}
+  {start_mux_n23      3 8.74}
+  {end_mux_p01        0 14.26}
+  {end_mux_p23        1 14.26}
+  {end_mux_n01        2 14.26}
+  {end_mux_n23        3 14.26}
+  {end_mux_p          0 19.32}
+  {start_mux_p        1 19.32}
+  {end_mux_n          2 19.32}
+  {start_mux_n        3 19.32}
+  {end_mux            1 28.06}
+  {start_mux          2 28.06}
+  {end_invert         1 33.12}
+  {start_invert       2 33.12}
+  {end_delay          1 34.5}
+  {start_delay        2 34.5}
+  {end_clock_delay    1 38.18}
+  {start_clock_delay  2 38.18}
+  {end_flop           1 41.86}
+  {start_flop         2 41.86}
+  {pwm_nand           2 52.44}
+  {pwm_inverter       2 56.12}
 }
 
 set block [ord::get_db_block]

@@ -1,6 +1,6 @@
 # figures go one a line: corner, quantity, object, clock, value in ns
 
-foreach name {RESULTS_DIR REPORTS_DIR FLOW_DIR SLOW_LIB_FILES FAST_LIB_FILES FIGURES} {
+foreach name {RESULTS_DIR REPORTS_DIR FLOW_DIR SLOW_LIB_FILES FAST_LIB_FILES TYP_LIB_FILES FIGURES} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
     error "$name is not set"
   }
@@ -9,12 +9,15 @@ source $::env(FLOW_DIR)/first_edge.tcl
 set first_edge(slow) $first_edge_slow_ns
 set first_edge(fast) $first_edge_fast_ns
 
-define_corners slow fast
+define_corners slow fast typical
 foreach library $::env(SLOW_LIB_FILES) {
   read_liberty -corner slow $library
 }
 foreach library $::env(FAST_LIB_FILES) {
   read_liberty -corner fast $library
+}
+foreach library $::env(TYP_LIB_FILES) {
+  read_liberty -corner typical $library
 }
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_sdc $::env(FLOW_DIR)/constraint.sdc
@@ -184,6 +187,36 @@ foreach corner {slow fast} {
     }
     set reached [ns [[lindex $ends 0] data_arrival_time]]
     figure $corner end_path [get_full_name $port] $clock [expr { $reached - [arrival $corner $port $clock^ 0] }]
+  }
+}
+
+# The control's answer, nominal, from a hit flop's clock pin to the rise of the
+# end flop's D, which the whole-circuit benches give the cosimulated control as
+# its output delay. The match rises once a period, and falls only as armed
+# clears the end flop.
+set hit_flops {}
+foreach cell [get_cells control.*] {
+  if { [regexp {counters\[(\d)\]\.hit_([pn])} [get_full_name $cell] -> tap polarity] } {
+    lappend hit_flops [list $cell tap$polarity$tap]
+  }
+}
+if { [llength $hit_flops] != 8 } {
+  error "found [llength $hit_flops] hit flops in the control, not 8"
+}
+foreach corner {slow fast typical} {
+  foreach entry $hit_flops {
+    lassign $entry cell clock
+    set clock_pin [get_pins -of_objects $cell -filter "direction == input && is_clock"]
+    if { [llength $clock_pin] != 1 } {
+      error "no single clock pin on [get_full_name $cell]"
+    }
+    sta::arrivals_invalid
+    set ends [find_timing_paths -from $clock_pin -rise_to [get_pins edges.end_flop/D] -path_delay max -scenes $corner]
+    if { [llength $ends] != 1 } {
+      error "no path from [get_full_name $cell] to the end flop at $corner"
+    }
+    set reached [ns [[lindex $ends 0] data_arrival_time]]
+    figure $corner control_answer [get_full_name $cell] $clock [expr { $reached - [arrival $corner $clock_pin $clock^ 1] }]
   }
 }
 

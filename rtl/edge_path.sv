@@ -17,13 +17,25 @@ module edge_path (
 
     wire tie_high;
     wire tie_low;
+    wire start_p01_b;
+    wire start_p23_b;
+    wire start_n01_b;
+    wire start_n23_b;
     wire start_p;
     wire start_n;
+    wire start_edge_b;
     wire start_edge;
+    wire start_delayed;
     wire start_clock;
+    wire end_p01_b;
+    wire end_p23_b;
+    wire end_n01_b;
+    wire end_n23_b;
     wire end_p;
     wire end_n;
+    wire end_edge_b;
     wire end_edge;
+    wire end_delayed;
     wire end_clock;
     wire start_q;
     wire start_q_n;
@@ -49,77 +61,41 @@ module edge_path (
     sky130_fd_sc_hd__clkbuf_4 counter_buffer_n2 (.A (TAPN[2]), .X (counter_tapn[2]));
     sky130_fd_sc_hd__clkbuf_4 counter_buffer_n3 (.A (TAPN[3]), .X (counter_tapn[3]));
 
+    // Each edge mux is a tree of inverting 2:1 muxes with an inverter after it.
+    // A tap edge meets a two-NMOS pull-down and a two-PMOS pull-up in turn, so
+    // the tree passes both phases of the tap nearly whole at every corner.
+
     // start edge mux
-    // mux4_2 throughout, because the inputs of mux4_1 differ by up to 24 ps at
-    // the slow corner
-    sky130_fd_sc_hd__mux4_2 start_mux_p (
-        .A0 (TAPP[0]),
-        .A1 (TAPP[1]),
-        .A2 (TAPP[2]),
-        .A3 (TAPP[3]),
-        .S0 (ssel[0]),
-        .S1 (ssel[1]),
-        .X  (start_p)
-    );
-
-    sky130_fd_sc_hd__mux4_2 start_mux_n (
-        .A0 (TAPN[0]),
-        .A1 (TAPN[1]),
-        .A2 (TAPN[2]),
-        .A3 (TAPN[3]),
-        .S0 (ssel[0]),
-        .S1 (ssel[1]),
-        .X  (start_n)
-    );
-
-    sky130_fd_sc_hd__mux2_2 start_mux (
-        .A0 (start_p),
-        .A1 (start_n),
-        .S  (ssel[2]),
-        .X  (start_edge)
-    );
+    sky130_fd_sc_hd__mux2i_2 start_mux_p01 (.A0 (TAPP[0]), .A1 (TAPP[1]), .S (ssel[0]), .Y (start_p01_b));
+    sky130_fd_sc_hd__mux2i_2 start_mux_p23 (.A0 (TAPP[2]), .A1 (TAPP[3]), .S (ssel[0]), .Y (start_p23_b));
+    sky130_fd_sc_hd__mux2i_2 start_mux_n01 (.A0 (TAPN[0]), .A1 (TAPN[1]), .S (ssel[0]), .Y (start_n01_b));
+    sky130_fd_sc_hd__mux2i_2 start_mux_n23 (.A0 (TAPN[2]), .A1 (TAPN[3]), .S (ssel[0]), .Y (start_n23_b));
+    sky130_fd_sc_hd__mux2i_2 start_mux_p (.A0 (start_p01_b), .A1 (start_p23_b), .S (ssel[1]), .Y (start_p));
+    sky130_fd_sc_hd__mux2i_2 start_mux_n (.A0 (start_n01_b), .A1 (start_n23_b), .S (ssel[1]), .Y (start_n));
+    sky130_fd_sc_hd__mux2i_2 start_mux (.A0 (start_p), .A1 (start_n), .S (ssel[2]), .Y (start_edge_b));
+    sky130_fd_sc_hd__clkinv_1 start_invert (.A (start_edge_b), .Y (start_edge));
 
     // end edge mux
-    sky130_fd_sc_hd__mux4_2 end_mux_p (
-        .A0 (TAPP[0]),
-        .A1 (TAPP[1]),
-        .A2 (TAPP[2]),
-        .A3 (TAPP[3]),
-        .S0 (esel[0]),
-        .S1 (esel[1]),
-        .X  (end_p)
-    );
+    sky130_fd_sc_hd__mux2i_2 end_mux_p01 (.A0 (TAPP[0]), .A1 (TAPP[1]), .S (esel[0]), .Y (end_p01_b));
+    sky130_fd_sc_hd__mux2i_2 end_mux_p23 (.A0 (TAPP[2]), .A1 (TAPP[3]), .S (esel[0]), .Y (end_p23_b));
+    sky130_fd_sc_hd__mux2i_2 end_mux_n01 (.A0 (TAPN[0]), .A1 (TAPN[1]), .S (esel[0]), .Y (end_n01_b));
+    sky130_fd_sc_hd__mux2i_2 end_mux_n23 (.A0 (TAPN[2]), .A1 (TAPN[3]), .S (esel[0]), .Y (end_n23_b));
+    sky130_fd_sc_hd__mux2i_2 end_mux_p (.A0 (end_p01_b), .A1 (end_p23_b), .S (esel[1]), .Y (end_p));
+    sky130_fd_sc_hd__mux2i_2 end_mux_n (.A0 (end_n01_b), .A1 (end_n23_b), .S (esel[1]), .Y (end_n));
+    sky130_fd_sc_hd__mux2i_2 end_mux (.A0 (end_p), .A1 (end_n), .S (esel[2]), .Y (end_edge_b));
+    sky130_fd_sc_hd__clkinv_1 end_invert (.A (end_edge_b), .Y (end_edge));
 
-    sky130_fd_sc_hd__mux4_2 end_mux_n (
-        .A0 (TAPN[0]),
-        .A1 (TAPN[1]),
-        .A2 (TAPN[2]),
-        .A3 (TAPN[3]),
-        .S0 (esel[0]),
-        .S1 (esel[1]),
-        .X  (end_n)
-    );
+    // Both pulse flops take their clock two delay cells behind the mux. The
+    // end flop's match is registered half a ring period ahead on a counter
+    // clock that passes no mux. At the slow library it rises about 1.1 ns
+    // after that clock and falls about 1.9 ns after it, and STA times both, so
+    // the delay cells put the end flop's clock between the two, with 0.3 ns of
+    // setup and 0.5 ns of hold slack.
+    sky130_fd_sc_hd__clkdlybuf4s50_1 start_delay (.A (start_edge), .X (start_delayed));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 start_clock_delay (.A (start_delayed), .X (start_clock));
 
-    sky130_fd_sc_hd__mux2_2 end_mux (
-        .A0 (end_p),
-        .A1 (end_n),
-        .S  (esel[2]),
-        .X  (end_edge)
-    );
-
-    // Both pulse flops take their clock one delay cell behind the mux. The end
-    // flop's match is registered half a ring period ahead on a counter clock that
-    // passes no mux, and at the slow corner its clock-to-Q, the OR of the
-    // matches and the setup need about 0.8 ns more than the half period.
-    sky130_fd_sc_hd__clkdlybuf4s50_1 start_delay (
-        .A (start_edge),
-        .X (start_clock)
-    );
-
-    sky130_fd_sc_hd__clkdlybuf4s50_1 end_delay (
-        .A (end_edge),
-        .X (end_clock)
-    );
+    sky130_fd_sc_hd__clkdlybuf4s50_1 end_delay (.A (end_edge), .X (end_delayed));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 end_clock_delay (.A (end_delayed), .X (end_clock));
 
     // pulse flops
     // Code 0 keeps the start flop clear, because its start and end edges are one edge.

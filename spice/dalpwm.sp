@@ -39,7 +39,8 @@ xcode_nz_buffer a_code_nz VSS VSS VDD VDD code_nz sky130_fd_sc_hd__buf_2
 xhsel2_buffer a_hsel2 VSS VSS VDD VDD hsel2 sky130_fd_sc_hd__buf_2
 xhsel1_buffer a_hsel1 VSS VSS VDD VDD hsel1 sky130_fd_sc_hd__buf_2
 xhsel0_buffer a_hsel0 VSS VSS VDD VDD hsel0 sky130_fd_sc_hd__buf_2
-* the logic top has no match buffer, and this one stands for the control's output gate
+* The logic top has no match buffer. This one drives the match pin as the control's output gate
+* would, after the routed control's answer, which the testbench gives d_cosim as its delay.
 xmatch_buffer a_match VSS VSS VDD VDD match sky130_fd_sc_hd__buf_2
 xesel2_buffer a_esel2 VSS VSS VDD VDD esel2 sky130_fd_sc_hd__buf_2
 xesel1_buffer a_esel1 VSS VSS VDD VDD esel1 sky130_fd_sc_hd__buf_2

@@ -23,10 +23,12 @@ def edge_netlist(drop=None):
                   f"Cwire_{tap}_load {tap}_wire VSS 1e-15"]
         if tap != drop:
             lines.append(f"Xcounter_buffer_{tap} {tap}_wire VSS VSS VDD VDD counter_{tap}_wire sky130_fd_sc_hd__clkbuf_4")
-    for name, polarity, select in (("start", "P", "ssel"), ("start", "N", "ssel"), ("end", "P", "esel"), ("end", "N", "esel")):
-        inputs = " ".join(f"TAP{polarity}{tap}_wire" for tap in range(4))
-        lines.append(f"X{name}_mux_{polarity.lower()} {inputs} {select}0_wire {select}1_wire VSS VSS VDD VDD "
-                     f"{name}_{polarity.lower()}_wire sky130_fd_sc_hd__mux4_2")
+    for name, select in (("start", "ssel"), ("end", "esel")):
+        for polarity in ("p", "n"):
+            for pair in ("01", "23"):
+                inputs = " ".join(f"TAP{polarity.upper()}{tap}_wire" for tap in pair)
+                lines.append(f"X{name}_mux_{polarity}{pair} {inputs} {select}0_wire VSS VSS VDD VDD "
+                             f"{name}_{polarity}{pair}_b_wire sky130_fd_sc_hd__mux2i_2")
     lines += [
         "Xhold_and_0 armed hsel0_wire VSS VSS VDD VDD hold_gate0_wire sky130_fd_sc_hd__and2b_1",
         "Xhold_and_1 armed hsel1_wire VSS VSS VDD VDD hold_gate1_wire sky130_fd_sc_hd__and2b_1",
@@ -51,7 +53,7 @@ def test_edge_side_keeps_the_tap_inputs_and_the_hold_path(tmp_path, monkeypatch)
     monkeypatch.setattr(core_release, "EDGE_PATH", netlist)
     lines = core_release.edge_side()
     cells = [line.split() for line in lines if line.startswith("X")]
-    assert len(cells) == 8 + 4 + 2
+    assert len(cells) == 8 + 8 + 2
     names = {cell[0] for cell in cells}
     assert {"Xhold_and_0", "Xhold_buffer_0"} <= names
     assert "Xhold_and_1" not in names and "Xpwm_inverter" not in names
@@ -59,8 +61,8 @@ def test_edge_side_keeps_the_tap_inputs_and_the_hold_path(tmp_path, monkeypatch)
     assert hold_and[1:3] == ["RUN", "VDD"]
     # the muxes select tap 0
     for cell in cells:
-        if "mux4" in cell[-1]:
-            assert cell[5:7] == ["VSS", "VSS"]
+        if "mux2i" in cell[-1]:
+            assert cell[3] == "VSS"
     assert not any("PWM" in line for line in lines)
     assert sum(line.startswith("Rwire_") for line in lines) == len(TAPS) + 2
 

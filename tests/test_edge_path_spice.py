@@ -55,7 +55,7 @@ def test_pin_order(netlist):
 def test_every_instance_with_its_nets(netlist):
     text = re.sub(r"//[^\n]*", "", SOURCE.read_text())
     instances = re.findall(r"(sky130_fd_sc_hd__\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", text)
-    assert len(instances) == 29
+    assert len(instances) == 41
 
     kit_pins = {}
     for line in netlist.splitlines():
@@ -78,8 +78,8 @@ def test_known_rows(netlist):
             in lines)
     assert ("Xpwm_nand start_q armed end_q_n VSS VSS VDD VDD pwm_gate "
             "sky130_fd_sc_hd__nand3_2" in lines)
-    assert ("Xend_mux_n TAPN0 TAPN1 TAPN2 TAPN3 esel0 esel1 VSS VSS VDD VDD end_n "
-            "sky130_fd_sc_hd__mux4_2" in lines)
+    assert "Xend_mux_n23 TAPN2 TAPN3 esel0 VSS VSS VDD VDD end_n23_b sky130_fd_sc_hd__mux2i_2" in lines
+    assert "Xend_invert end_edge_b VSS VSS VDD VDD end_edge sky130_fd_sc_hd__clkinv_1" in lines
     assert "Xcounter_buffer_n2 TAPN2 VSS VSS VDD VDD counter_tapn2 sky130_fd_sc_hd__clkbuf_4" in lines
 
 
@@ -96,8 +96,7 @@ GARBLED = {
                     ".RESET (armed),\n        .Q       (start_q)"),
     "undeclared net": (".D       (match)", ".D       (matched)"),
     "bit out of range": (".B   (hsel[2])", ".B   (hsel[3])"),
-    "missing pin": ("        .S0 (esel[0]),\n        .S1 (esel[1]),\n        .X  (end_n)",
-                    "        .S0 (esel[0]),\n        .X  (end_n)"),
+    "missing pin": (".S (esel[1]), .Y (end_n)", ".Y (end_n)"),
     "not a kit cell": ("sky130_fd_sc_hd__inv_8 pwm_inverter", "sky130_fd_sc_hd__inv_99 pwm_inverter"),
     "truncated": (None, None),
 }

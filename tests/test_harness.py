@@ -85,3 +85,28 @@ def test_step_and_offset_known():
     assert found == pytest.approx((step, offset))
     with pytest.raises(harness.measure.MeasureError):
         harness.step_and_offset([200 * step, 8 * step])
+
+
+def test_control_answer_at_each_process_corner(tmp_path, monkeypatch):
+    answer = tmp_path / "control_answer.txt"
+    answer.write_text("# generated\nslow 1.8500\nfast 0.4800\ntypical 0.7000\n")
+    monkeypatch.setattr(harness.flow, "CONTROL_ANSWER", answer)
+    corner = harness.Corner(1.62, -40, "", tmp_path / "cells.spice", tmp_path, "ss")
+    assert harness.control_answer(corner) == pytest.approx(1.85e-9)
+    assert harness.control_answer(corner.at(vdd=1.8)) == pytest.approx(1.85e-9)
+    assert harness.control_answer(harness.Corner(1.98, 125, "", corner.netlist, tmp_path, "ff")) == pytest.approx(0.48e-9)
+    assert harness.control_answer(harness.Corner(1.8, 27, "", corner.netlist, tmp_path, "tt")) == pytest.approx(0.70e-9)
+    with pytest.raises(harness.BenchError):
+        harness.control_answer(harness.Corner(1.8, 27, "", corner.netlist, tmp_path, "sf"))
+
+
+def test_control_answer_missing_or_garbled_fails(tmp_path, monkeypatch):
+    corner = harness.Corner(1.8, 27, "", tmp_path / "cells.spice", tmp_path, "tt")
+    monkeypatch.setattr(harness.flow, "CONTROL_ANSWER", tmp_path / "missing.txt")
+    with pytest.raises(harness.BenchError):
+        harness.control_answer(corner)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("slow 1.85\nfast 0.48\n")
+    monkeypatch.setattr(harness.flow, "CONTROL_ANSWER", garbled)
+    with pytest.raises(harness.BenchError):
+        harness.control_answer(corner)

@@ -352,6 +352,23 @@ def test_release_step_fails_on_an_early_stop():
         measure.release_step(rises, releases, stops, codes)
 
 
+def test_stop_later_than_a_ring_period_with_its_delay():
+    codes = (200, 200, 8, 8)
+    rises, releases, stops = ring_releases(codes, PERIODS, DELAYS, stop_after=2.6e-9)
+    # the ring gives one more TAPP rise while the stop is on its way
+    ran_on = [rises[51] + PERIODS[1], rises[53] + PERIODS[3]]
+    rises = np.sort(np.append(rises, ran_on))
+    step, low, high = measure.release_step(rises, releases, stops, codes, stop_delay=2.0e-9)
+    assert high == pytest.approx(25 * PERIODS[1], rel=1e-9)
+    assert low == pytest.approx(PERIODS[3], rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises, releases, stops, codes)
+    # a stop that came one ring period late is still caught
+    stops[1] += PERIODS[1]
+    with pytest.raises(measure.MeasureError):
+        measure.release_step(rises, releases, stops, codes, stop_delay=2.0e-9)
+
+
 def test_release_step_fails_on_missing_or_garbled_input():
     codes = (200, 200, 8, 8)
     rises, releases, stops = ring_releases(codes, PERIODS, DELAYS)

@@ -79,7 +79,7 @@ The benches' cpu_s add up to 167 CPU minutes, within the plan's 180 (aim 150), a
 | Main job: the function bench at tt (whole circuit, tester trim, random and forced starts) | `make function` |
 | Tests: measurement tests and `signoff run` on every configuration in signoff/ | `make test` |
 
-Both build what they need from source (the Verilator models of the control logic and of the release benches' hold driver, the SPICE view of the edge path, the Icarus images of the real-number model and the GDS of ring_core from its Magic script) into build/. By hand, outside CI: `make ring_map` runs the capacitance map of the ring stage and its calibration on the drawn core (doc/ring_map.md), `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, `make flow` runs the OpenROAD flow of the logic alone, `make first_edge` renews flow/first_edge.tcl from the model bench at ss and ff, `make edge_wires` renews flow/edge_wires.txt, the routed wire of every edge_path net that the transistor view of edge_path carries, from the flow's SPEF (the flow bench fails when its route no longer matches that file), and `signoff sim signoff/dalpwm.toml trim_sweep --corner tt,ss,ff` gives the step at every trim code for the datasheet, whose plots tools/datasheet_plots.py draws from such runs.
+Both build what they need from source (the Verilator models of the control logic and of the release benches' hold driver, the SPICE view of the edge path with its kit cells extracted by Magic from the kit's layouts, the Icarus images of the real-number model and the GDS of ring_core from its Magic script) into build/. By hand, outside CI: `make ring_map` runs the capacitance map of the ring stage and its calibration on the drawn core (doc/ring_map.md), `make crossings` runs the block benches and the tester's procedure at the crossings of the specification's ranges, `make flow` runs the OpenROAD flow of the logic alone, `make first_edge` renews flow/first_edge.tcl from the model bench at ss and ff, `make edge_wires` renews flow/edge_wires.txt, the routed wire of every edge_path net that the transistor view of edge_path carries, from the flow's SPEF, `make control_answer` renews flow/control_answer.txt, the routed control's delay to the rise of the match, which the whole circuit's cosimulated control takes as its output delay (the flow bench fails when its route no longer matches either file), and `signoff sim signoff/dalpwm.toml trim_sweep --corner tt,ss,ff` gives the step at every trim code for the datasheet, whose plots tools/datasheet_plots.py draws from such runs.
 
 The datasheet is doc/datasheet.md.
 

@@ -14,7 +14,7 @@ The stage delay is the time that the tail current takes to swing a ring node, so
 
 ## Method
 
-Each point runs ring_core with its converters from an ideal 1.45 V rail behind 2 ohm. The tail bias is an ideal current into the tail diode of trim_dac, scaled so that each ring tail carries the searched current, and the converter bias is 10 uA. Start 0 is released at 3 ns, and every tap output is loaded by two mux4 data inputs. The search takes secant steps on log delay against log current, as ring_itail does, with the stage delay from three TAPP0 rises after 6 ns and a 20 ps step, and ends within 0.2% of 150 ps.
+Each point runs ring_core with its converters from an ideal 1.45 V rail behind 2 ohm. The tail bias is an ideal current into the tail diode of trim_dac, scaled so that each ring tail carries the searched current, and the converter bias is 10 uA. Start 0 is released at 3 ns, and every tap output is loaded by two mux data inputs (mux4_1 in the runs recorded here, mux2i_2 as the edge path now has them). The search takes secant steps on log delay against log current, as ring_itail does, with the stage delay from three TAPP0 rises after 6 ns and a 20 ps step, and ends within 0.2% of 150 ps.
 
 The slope is the last secant slope, d ln(delay)/d ln(current). A point is flat where the slope is above −0.2: the tail has left saturation and the delay no longer follows the trim. Where the ring stops running before its stage reaches 150 ps, the point is not reached, and the table gives the least delay found and its current.
 

@@ -6,7 +6,7 @@ A second configuration, signoff/ring.toml of kind analog, judges ring_core alone
 
 ## Whole-circuit testbench
 
-The testbench instantiates the macro netlist (spice/dalpwm.sp) with every analog block in transistors, the edge path as its kit cells extracted from their layouts (junction areas and wiring inside each cell) with its routed wires, and the control logic as a Verilator model inside ngspice's d_cosim. Signals cross between the two through adc_bridge and dac_bridge with 1 ps delays, and each control output drives the edge path through a kit buffer.
+The testbench instantiates the macro netlist (spice/dalpwm.sp) with every analog block in transistors, the edge path as its kit cells extracted from their layouts (junction areas and wiring inside each cell) with its routed wires, and the control logic as a Verilator model inside ngspice's d_cosim. Signals cross between the two through adc_bridge and dac_bridge with 1 ps delays, and each control output drives the edge path through a kit buffer. The control answers its clock after the routed control's delay to the rise of the match at the flow's library nearest the corner (typical for tt, slow for ss, fast for ff, flow/control_answer.txt), which d_cosim takes as its output delay, because the end flop's clock comes about 1.8 ns after its tap edge at ss and would take a match that came at once on the edge before its own.
 
 | Pin | Drive |
 |---|---|
@@ -38,7 +38,7 @@ The model (model/dalpwm_model.sv) instantiates the control RTL unchanged and mod
 | launch | each crossing of the two stages after the held one, in the first lap | next crossing | same |
 | conv_p, conv_n | OUTP crossing up or down | TAPP or TAPN rising at VDD/2 | same, 10 fF on each output |
 | first_conv | OUTP of the held stage crossing OUTN | first TAPP rise of the start tap | same |
-| start_path, end_path | mux input rising | PWM rising or falling | edge_path on the kit's transistors |
+| start_path, end_path | mux input rising | PWM rising or falling | edge_path, its kit cells as extracted from their layouts |
 | arm_path, stop_path | CLKIN rising, end mux input rising | HOLD falling, HOLD rising | same |
 
 Each start is released in a run of its own from a held operating point, because a release after a hold of a few ns at ss comes on a rail that has not recovered and slows the launch by about 40%. The block runs use a 20 ps time step. Against a 20 ps step, the whole circuit's usual steps (up to about 55 ps while the ring runs) make code 64 about 0.2 LSB long at tt, so the model bench bounds every step of its transistor reference at 20 ps.
@@ -58,6 +58,7 @@ Each start is released in a run of its own from a held operating point, because 
 | stage_hysteresis | hysteresis_mv | three ring stages in cascade from an ideal 1.45 V rail, the first driven by a differential sweep about 0.9 V up and then down; shift of the middle stage's output crossing between the two, at tails of 100, 200 and 350 uA |
 | model | code64_error_lsb | the model's trim code; block runs at the corner with that code (each start released for nine laps at 500 ps a step, which code 64 spans at ss); the model's width of code 64 from each forced start against the whole circuit at a 20 ps step, in LSB of the model's own step from codes 8 and 200 |
 | dnl | dnl_abs_max_lsb, nonmonotonic_codes | one mismatch sample a run: the model's trim code on that sample, block runs at the corner with that code (start 0 alone, because a start's release and launch delays move every code from it alike and the average over starts turns that into an offset), then the model over codes 0 to 255, 48 periods each with LFSR starts. DNL is taken over codes 1 to 255 against the end-point line, because code 0 is gated to no pulse rather than to the offset. A code with a period that has no single finished pulse leaves the row without a value, and the DNL below it is printed for the record |
+| edge_clock | missed_edges, clock_phase_ps | edge_path alone with its routed wires, the taps driven through 300 Ohm with 150 ps edges at the ring's own half period (four steps of 302, 329 and 272 ps at tt, ss and ff, the step of the function bench at each corner), the end flop's match held low so that armed stays high, and each of the eight end mux inputs selected for four ring laps; the selected input's rising edges after the first lap that the end flop's clock does not follow within a ring period, and the narrowest high or low phase of that clock |
 | logic | failures, unknown_outputs | the self-checking bench around the model on a delay set of equal stages (every code from every forced start, a new code every period, START_FORCE with START_SEL 0 to 3, LFSR starts, code 0, RESETB in the middle of a pulse and the first period after reset), and the reset test in Icarus on the RTL with the kit's cell models, counting X or Z on PWM, HOLD and the control's outputs after reset |
 | flow | route_violations, slow_slack_ns, fast_slack_ns, logic_power_mw | the stock OpenROAD flow on sky130hd (flow/run.sh), with the reset-removal margin folded into each corner's slack and the routed edge-path spread checked, as described below |
 | fine | error_lsb | ring_core alone with TRIM 16 and a mismatch sample, released from each start; worst deviation of the first eight tap-to-tap intervals from their mean, in units of that mean |
@@ -78,16 +79,16 @@ The rail remembers the hold before each release, and the tester averages many pe
 
 | Item | Release testbench |
 |---|---|
-| Release delay | the driver's output rises 0.51 ns after each period start (CLKIN to armed in the whole circuit at tt) |
-| Stop delay | d_cosim delay of 1.26 ns (end edge at TAPP0 to armed falling in the whole circuit at tt) |
-| HOLD0 at the pin | falls 0.76 ns after the period start and rises 1.52 ns after the end edge at tt (0.79 ns and 1.58 ns in the whole circuit) |
+| Release delay | the driver's output rises 0.69 ns after each period start (CLKIN to armed in the model bench's edge-path block run at tt) |
+| Stop delay | d_cosim delay of 2.03 ns (end edge to armed falling in the same run) |
+| HOLD0 at the pin | through the edge path's own HOLD0 gate and buffer, which in the same run fall 1.07 ns after CLKIN and rise 2.45 ns after the end edge |
 | HOLD1, HOLD2 | 200 Ohm to ground |
-| Tap loads | the edge path's input cells (a clkbuf_4 and two mux4_2 data inputs on every tap, selects on tap 0) with their routed wires, on a supply of their own |
+| Tap loads | the edge path's input cells (a clkbuf_4 and two mux2i_2 data inputs on every tap, selects on tap 0) with their routed wires, on a supply of their own |
 | VDD | dalpwm_core alone, so its current is the analog power |
 | IREF | 10 uA from a supply of its own |
 | VREF, TRIM | as in the whole-circuit testbench |
 
-The release step runs codes 200, 200, 8 and 8 in four periods, takes W200 from the second release and W8 from the fourth, and gives step = (W200 − W8)/192. The run ends once HOLD0 asserts after the last end edge. In every release HOLD0 must rise after the end edge and before the next TAPP0 rise, so a driver that stopped on another edge fails the run. The hold driver ignores a period start while the ring still runs.
+The release step runs codes 200, 200, 8 and 8 in four periods, takes W200 from the second release and W8 from the fourth, and gives step = (W200 − W8)/192. The run ends once HOLD0 asserts after the last end edge. In every release HOLD0 must rise at least the stop delay after the end edge and less than the stop delay after the next TAPP0 rise, which the ring may give while the stop is on its way, so a driver that stopped on another edge fails the run. The hold driver ignores a period start while the ring still runs.
 
 The largest time step is 1 ns, so the held ring costs little, and reltol is 3e-4. With the default reltol the running ring's time steps make the release step 0.7% long at tt against a 20 ps bound (302.5 ps against 300.3 ps at TRIM 7 on one extraction), while the whole circuit, whose logic events shorten its steps, gave 300.4 ps. A reltol of 3e-4 gives 300.5 ps at about 1.4 times the CPU time of the default.
 
@@ -175,8 +176,9 @@ The configuration holds these rows of its own beside the specification's.
 
 flow/run.sh runs the stock OpenROAD flow on rtl/dalpwm_logic.sv (dalpwm_control, edge_path and the buffers of the macro netlist) on sky130hd, with both edges of the four 417 MHz taps clocked at a 2.4 ns period, CLKIN at 100 ns and the two asynchronous. Every edge_path instance is kept as written and its nets unbuffered, and the bench checks the routed netlist for it. Timing is judged at the slow (ss, 1.60 V, −40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5% derate, because the kit has no 1.62 V, 1.98 V or 125 C views.
 
-Two rules of the edge path are checked beside STA, which leaves both paths out because CLKIN and the taps are asynchronous.
+Two rules of the edge path are checked beside STA, which leaves both paths out because CLKIN and the taps are asynchronous, and two files that the benches take from the route are held to it. STA checks no pulse width on the edge path, which the edge_clock bench measures on transistors.
 
 - Reset removal. At each corner, the latest arrival of armed at the edge flops' and counters' resets plus recovery is compared with the earliest first tap edge after the same armed rise: the routed HOLD path, plus the release and converter delay of ring_core from the model bench's block runs (flow/first_edge.tcl, generated by `make first_edge`), plus the tap port to clock pin latency. The margin enters the corner's reported slack. The budget is 0.3 ns at the slow corner.
 - Edge-path spread. The routed delays from the eight end mux inputs to PWM must lie within 30 ps of each other, and the start path within 50 ps of the end path, at both corners. The bench stops with the figures printed when either is exceeded. It writes the routed delays into its run folder.
+- The control's answer. For each of the eight hit flops the flow times the delay from its clock pin to the rise of the end flop's D, nominal, at the slow, fast and typical libraries, and writes their means (flow/control_answer.txt, committed, `make control_answer`), which the whole-circuit benches give the cosimulated control. The match rises once a period and falls only as armed clears the end flop, so the rise is what sets the end flop's timing in the benches, while STA times both. The flow bench fails when its own figures differ from the committed file by more than 20 ps.
 - Routed wires into the transistor view. tools/edge_wires.py reads the flow's SPEF and writes, for every net on an edge_path pin, its wire capacitance (to ground and coupling, the coupling taken to ground) and its worst Elmore delay from driver to pin (flow/edge_wires.txt, committed, `make edge_wires`). tools/edge_path_spice.py draws each such net as a pi in the transistor view of edge_path: half the capacitance at the source, half at the loads, and the resistance that gives the same Elmore delay between them. The model's edge-path block runs and every whole-circuit bench therefore carry the routed wires. The pins of the control's cells on shared nets (the counter taps, armed, the selects) are not in that view; the control runs through d_cosim. The flow bench fails when the capacitance of any net of its own route differs from the committed file by more than 0.1 fF and 5%, or a net is added or missing.
