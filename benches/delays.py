@@ -158,6 +158,18 @@ TAP_HIGH = 2e-9
 EDGE_NODES = ["clkin", "pwm", *HOLD_NODES, *TAP_NODES]
 
 
+def edge_instance():
+    """edge_path on the deck's nets, with the loads of its HOLD and PWM pins."""
+    taps = [f"tap{polarity}{tap}" for polarity in ("p", "n") for tap in range(TAPS)]
+    return [
+        f"xedge {' '.join(taps)} clkin_core resetb ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz "
+        + " ".join(f"counter_{name}" for name in taps) + " pwm hold0 hold1 hold2 armed vdd 0 edge_path",
+        # the hold gates of a stage and their line, the pin and its wire
+        *[f"chold{line} hold{line} 0 20f" for line in range(STARTS)],
+        "cpwm pwm 0 20f",
+    ]
+
+
 def edge_deck(corner):
     vdd = corner.vdd
     clocks = [EDGE_FIRST + index * EDGE_PERIOD for index in range(len(EDGE_CASES))]
@@ -207,13 +219,8 @@ def edge_deck(corner):
             name = f"tap{polarity}{tap}"
             wave = pulses(times) if times else "0 0"
             lines += [f"v{name} {name}_src 0 pwl({wave})", f"r{name} {name}_src {name} 200"]
-    taps = " ".join(f"tapp{tap}" for tap in range(TAPS)) + " " + " ".join(f"tapn{tap}" for tap in range(TAPS))
     lines += [
-        f"xedge {taps} clkin_core resetb ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz "
-        + " ".join(f"counter_{name}" for name in taps.split()) + " pwm hold0 hold1 hold2 armed vdd 0 edge_path",
-        # the hold gates of a stage and their line, the pin and its wire
-        *[f"chold{line} hold{line} 0 20f" for line in range(STARTS)],
-        "cpwm pwm 0 20f",
+        *edge_instance(),
         harness.SOLVER,
         f".tran {PRINT_STEP:.6g} {stop:.6g}",
         ".control",
@@ -280,12 +287,20 @@ def write_file(path, ring_sets, edge):
     return path
 
 
-def trim_file(corner, edge, log):
-    """Delays at the two bracketing codes, at 1.8 V and 27 C on the corner's process, for the trim task.
+# Codes 8 and 200 both end on TAPP of their start tap, so the edge path drops out of the tester's
+# step but for the mix of starts in each code's periods, and a trim task without edge-path block
+# runs takes these round delays in their place. Start-to-start differences of 100 ps in the edge
+# path move the model's step by about 0.1 ps.
+TRIM_EDGE = {
+    "start_path": [2e-9] * STARTS,
+    "end_path": {(tap, polarity): 2e-9 for tap in range(TAPS) for polarity in ("p", "n")},
+    "arm_path": [1e-9] * STARTS,
+    "stop_path": 3e-9,
+}
 
-    Codes 8 and 200 both end on TAPP of their start tap, so the edge path drops out of the step and
-    the corner's own edge delays serve.
-    """
+
+def trim_file(corner, edge, log):
+    """Delays at the two bracketing codes, at 1.8 V and 27 C on the corner's process, for the trim task."""
     tested = corner.at(vdd=harness.TRIM_VDD, temp=harness.TRIM_TEMP)
     sets = {}
     for trim in BRACKETS[corner.process]:
@@ -295,12 +310,10 @@ def trim_file(corner, edge, log):
     return write_file(corner.folder / "trim_delays.txt", sets, edge)
 
 
-def model_trim(corner, log, edge=None):
+def model_trim(corner, log, edge=TRIM_EDGE):
     """The code that the model's trim task picks on ring_core block runs at 1.8 V and 27 C."""
     import model_sim
 
-    if edge is None:
-        edge = edge_delays(corner, "corner_edge")
     code, steps = model_sim.trim(trim_file(corner, edge, log), corner.folder / "model_trim")
     for trial, step in sorted(steps.items()):
         print(f"model trim {trial:2d}: step {step * 1e12:.2f} ps", file=log)

@@ -3,10 +3,11 @@ every rising edge of each end mux input."""
 
 import numpy as np
 
+import delays
 import harness
 import measure
 
-TAPS = 4
+TAPS = delays.TAPS
 # The step at each process corner's own supply and temperature with its production trim code
 # (function bench, whole circuit), so the taps run at the ring's own half period of four steps.
 STEP = {"tt": 302e-12, "ss": 329e-12, "ff": 272e-12}
@@ -62,12 +63,8 @@ def deck(corner, step):
             lines += [f"v{polarity}{tap} tap{polarity}{tap}_src 0 pulse({low} {high} {delay:.6g} {TAP_EDGE:.6g} "
                       f"{TAP_EDGE:.6g} {half - TAP_EDGE:.6g} {lap:.6g})",
                       f"r{polarity}{tap} tap{polarity}{tap}_src tap{polarity}{tap} {TAP_RESISTANCE}"]
-    taps = " ".join(f"tapp{tap}" for tap in range(TAPS)) + " " + " ".join(f"tapn{tap}" for tap in range(TAPS))
     lines += [
-        f"xedge {taps} clkin_core resetb ssel0 ssel1 ssel2 esel0 esel1 esel2 match hsel0 hsel1 hsel2 code_nz "
-        + " ".join(f"counter_{name}" for name in taps.split()) + " pwm hold0 hold1 hold2 armed vdd 0 edge_path",
-        *[f"chold{line} hold{line} 0 20f" for line in range(3)],
-        "cpwm pwm 0 20f",
+        *delays.edge_instance(),
         harness.SOLVER,
         f".tran {PRINT_STEP:.6g} {stop:.6g} 0 {PRINT_STEP:.6g}",
         ".control",

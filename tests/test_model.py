@@ -166,6 +166,26 @@ def test_trim_task_picks_the_tester_code(tmp_path):
         assert step == pytest.approx(wanted_steps[trial], abs=0.01 * PS)
 
 
+def test_trim_task_does_not_depend_on_the_edge_path(tmp_path):
+    # codes 8 and 200 both end on TAPP of their start tap, so start and end paths drop out, but for
+    # the mix of starts in each code's periods, which differs by a few periods
+    def stage_at(trim):
+        return 114.25 * PS + 2556 * PS / (DAC_OFFSET + trim)
+
+    rings = {0: ring(stage_at(0)), 31: ring(stage_at(31))}
+    fast = delay_set(rings).write(tmp_path / "fast.delays")
+    slow = DelaySet(rings=rings, start_path=[2000 * PS, 2100 * PS, 1900 * PS],
+                    end_path={(tap, polarity): (2050 + 20 * tap + (30 if polarity == "n" else 0)) * PS
+                              for tap in range(4) for polarity in "pn"},
+                    arm_path=[1000 * PS] * 3, stop_path=3000 * PS, dac_offset=DAC_OFFSET).write(tmp_path / "slow.delays")
+    code_fast, steps_fast = model_sim.trim(fast, tmp_path / "fast")
+    code_slow, steps_slow = model_sim.trim(slow, tmp_path / "slow")
+    assert code_fast == code_slow == 19
+    assert sorted(steps_fast) == sorted(steps_slow)
+    for trial, step in steps_fast.items():
+        assert steps_slow[trial] == pytest.approx(step, abs=0.2 * PS)
+
+
 @pytest.mark.parametrize("stage, wanted, trials", [
     (150 * PS, 31, [16, 24, 28, 30, 31]),
     (140 * PS, 0, [0, 1, 2, 4, 8, 16]),

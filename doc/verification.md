@@ -25,7 +25,7 @@ CODE registered at one CLKIN rise is applied in the next period, and the first p
 
 The production procedure applies codes 8 and 200, computes step = (W200 − W8)/192 and sets the five TRIM bits by successive approximation from the top. A higher code gives more tail current and a shorter step, so a bit is kept while the step it gives is still at or above 300 ps.
 
-A part is trimmed once, at test, at 1.8 V and 27 C. The trim bench runs the procedure's five search steps there on dalpwm_core releases (Release benches), then codes 8 and 200 on the whole circuit at the picked code, each twice and taken from its second period, from one forced start (start 0), and step_trimmed is judged on that whole-circuit step. Every other bench that needs a trimmed part takes its code from the model's trim task. It runs ring_core with trim_dac and rail_reg at 1.8 V and 27 C on its process corner at two codes that bracket the process's production code (8 and 16 on tt, 24 and 31 on ss, 0 and 8 on ff), released from start 0, and runs the edge path at the bench's own corner. The model interpolates every ring delay between the two codes as a + b/(26 + TRIM), because the tail current is 26 + TRIM units, and the trim task averages 48 periods of each code with LFSR starts, as the tester averages duty. The bench then runs the whole circuit at the corner's own supply and temperature with that code, and judges widths against the step and offset that codes 8 and 200 give there.
+A part is trimmed once, at test, at 1.8 V and 27 C. The trim bench runs the procedure's five search steps there on dalpwm_core releases (Release benches), then codes 8 and 200 on the whole circuit at the picked code, each twice and taken from its second period, from one forced start (start 0), and step_trimmed is judged on that whole-circuit step. Every other bench that needs a trimmed part takes its code from the model's trim task. It runs ring_core with trim_dac and rail_reg at 1.8 V and 27 C on its process corner at two codes that bracket the process's production code (8 and 16 on tt, 24 and 31 on ss, 0 and 8 on ff), released from start 0. Both trim codes end on TAPP of their start tap, so the edge path drops out of the step but for the mix of starts in each code's periods, and the trim task takes round edge-path delays (2 ns start and end paths) in place of an edge-path block run, except in the model and dnl benches, which run the edge path at their own corner and give the trim task those delays. Start-to-start differences of 100 ps in the edge path move the model's step by about 0.1 ps, far below one trim code. The model interpolates every ring delay between the two codes as a + b/(26 + TRIM), because the tail current is 26 + TRIM units, and the trim task averages 48 periods of each code with LFSR starts, as the tester averages duty. The bench then runs the whole circuit at the corner's own supply and temperature with that code, and judges widths against the step and offset that codes 8 and 200 give there.
 
 ## Model
 
@@ -120,7 +120,8 @@ Every ngspice and model run prints its own CPU time into the bench's log, and a 
 |---|---|---|
 | KLU in place of ngspice's default solver (Sparse 1.3) | every deck that a command bench writes | a block run keeps its time points, and its waveforms agree to rounding. In the whole circuit the rounding moves the time steps, and so a width, within their scatter |
 | time step bounded at 300 ps in place of 100 ps | whole circuit, except the model bench's code-64 run, which keeps 20 ps | the running ring's own steps (17 ps median, 56 ps at most in the function run at tt) reach neither bound, so only the held ring's steps grow, and that run falls from 20,200 to 8,700 held time points. A bound of 1 ns moved the widths at ss by twice their scatter (design failure note "Whole circuit held at a 1 ns time step moved the ss widths") |
-| edge-path cases 7.5 ns apart, with the selects set 1 ns before CLKIN and CLKIN high for 4.5 ns as before | every model trim task, model, dnl | every step of that run sits at its 20 ps bound, so its cost follows its length. Its delays move by 0.06 ps at most at tt and by 0.15 ps in two mismatch samples at ss |
+| edge-path cases 9 ns apart (the stop path reaches 4.2 ns at ss), with the selects set 1 ns before CLKIN and CLKIN high for 4.5 ns | model, dnl | every step of that run sits at its 20 ps bound, so its cost follows its length. At 20 ps its delays lie within 4 ps of a run at 5 ps at tt and ss, while a bound of 60 to 200 ps, with or without trtol 1 or reltol 1e-4, moved them by up to 60 ps |
+| round edge-path delays in the trim task | function, linearity, supply, temperature, power | both trim codes end on TAPP of their start tap (Trim) |
 
 Each bench was run with `signoff sim signoff/dalpwm.toml BENCH --corner tt` (dnl with `--samples 2 -j 1`, ring_supply from signoff/ring.toml) on the extracted ring, before the measures on commit ec6f74b, whose simulations are those of 8b56f2b, and after them on commit f5b89c7 (function, linearity, trim), fab6a23 (supply, temperature, power) or 33558c6 (model, dnl) and f5b89c7 (ring_supply), which differ only where those benches do not reach. Other runs shared the 8-core machine, so a CPU time scatters by about 15% from one run to the next.
 
