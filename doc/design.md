@@ -73,6 +73,6 @@ rail_reg holds VRAIL at 1.45 V for the ring. Its NMOS pair compares VRAIL, divid
 
 Figures are from `signoff sim signoff/dalpwm.toml BENCH --corner tt,ss,ff` on commit b26b46a, extracted ring_core with trim_dac and rail_reg from their schematics. Analog power at tt, code 128, is 3.69 mW.
 
-The ring draws a different current held and running, and at ss the running ring draws up to 16% more, because there the held stage leaves the next stage with both inputs low. Each hold and release is therefore a load step on VRAIL, which the pass device's conductance takes first and the loop then removes over tens of ns. VRAIL at a release still carries part of the step of the hold before it, and at ss the ring's delay follows VRAIL at about 0.3 LSB a mV for code 255, so a code-255 pulse after the shortest hold (about 5 ns) comes out 0.47 LSB shorter than after a whole period held (function bench at ss in the .ci/run of commit efa96ce). The amplifier tail was doubled from 41 uA to raise the crossover from about 8 MHz, which cut that difference from 0.99 LSB to 0.69 LSB in the function bench at ss with the converters still on the even stages (commit b26b46a). Holding it within 0.1 LSB needs VRAIL within about 0.3 mV at release, which for the 291 uA step at ss calls for an output impedance near 1 Ohm up to about 30 MHz, far beyond what the regulator or a clamp within the power budget can give (design failure note "A rail clamp can't take the held-running step at ss").
+The ring draws a different current held and running, and at ss the running ring draws up to 16% more, because there the held stage leaves the next stage with both inputs low. Each hold and release is therefore a load step on VRAIL, which the pass device's conductance takes first and the loop then removes over tens of ns. VRAIL at a release still carries part of the step of the hold before it, and at ss the ring's delay follows VRAIL at about 0.3 LSB a mV for code 255, so a code-255 pulse after the shortest hold (about 5 ns) comes out 0.49 LSB shorter than after a whole period held (function bench at ss in the .ci/run of commit b820f22). The amplifier tail was doubled from 41 uA to raise the crossover from about 8 MHz, which cut that difference from 0.99 LSB to 0.69 LSB in the function bench at ss with the converters still on the even stages (commit b26b46a). Holding it within 0.1 LSB needs VRAIL within about 0.3 mV at release, which for the 291 uA step at ss calls for an output impedance near 1 Ohm up to about 30 MHz, far beyond what the regulator or a clamp within the power budget can give (design failure note "A rail clamp can't take the held-running step at ss").
 
 The Miller capacitor ties the pass device's gate to VRAIL above the crossover, so a fast VDD step passes to VRAIL almost whole, and the supply gain peaks at −0.4 dB to −2.5 dB near 10 MHz. A gate that follows VDD at high frequency would remove the conductance that takes the ring's load step, so this stays open with the memory of the rail (design failure note "Fast supply steps reach the rail").

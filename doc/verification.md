@@ -114,7 +114,7 @@ At ss the rail's memory is large. The whole circuit's code-200 pulse is 70.83 ns
 
 ## CPU time
 
-Every ngspice and model run prints its own CPU time into the bench's log, and a bench's cpu_s is their sum. These measures keep CI inside its budget without moving a figure by more than the scatter that the time steps give it.
+Every ngspice and model run prints its own CPU time into the bench's log, and a bench's cpu_s is their sum. These measures cut CI's CPU time without moving a figure by more than the scatter that the time steps give it. With the edge muxes as mux2i_2 trees and the kit cells extracted, CI is over its budget again (README, "CPU time").
 
 | Measure | Runs | Why the figures hold |
 |---|---|---|
