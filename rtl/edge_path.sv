@@ -64,6 +64,8 @@ module edge_path (
     // Each edge mux is a tree of inverting 2:1 muxes with an inverter after it.
     // A tap edge meets a two-NMOS pull-down and a two-PMOS pull-up in turn, so
     // the tree passes both phases of the tap nearly whole at every corner.
+    // mux2i_2 throughout, because the A1 input of mux2i_1 lags its A0 by 24 to
+    // 35 ps at the slow corner.
 
     // start edge mux
     sky130_fd_sc_hd__mux2i_2 start_mux_p01 (.A0 (TAPP[0]), .A1 (TAPP[1]), .S (ssel[0]), .Y (start_p01_b));
