@@ -16,6 +16,12 @@ def dnl(corner):
     # a start's release and launch delays move every code from that start alike, which the
     # average over starts turns into an offset, so one start serves the DNL
     ring = delays.ring_delays(corner, code, "corner_ring", starts=1)
+    # each tap edge's delay from its stage's crossing; their spread across the eight edges is what
+    # the three starts average over only three of eight intervals
+    converters = [*ring["conv_p"], *ring["conv_n"]]
+    spread = (max(converters) - min(converters)) * 1e12
+    print("converter delays (ps), TAPP0 to TAPP3 then TAPN0 to TAPN3: "
+          + " ".join(f"{value * 1e12:.1f}" for value in converters) + f", spread {spread:.1f}", file=sys.stderr)
     path = delays.write_file(corner.folder / "corner_delays.txt", {code: ring}, edge)
     averaged = model_sim.sweep(path, corner.folder / "model_sweep", code, PERIODS)
     with (corner.folder / "widths.txt").open("w") as table:
@@ -27,7 +33,7 @@ def dnl(corner):
     # code are judged for the record where there are at least two of them.
     missing = sorted(each for each, width in averaged.items() if width is None)
     last = min(missing) - 1 if missing else 255
-    figures = {"trim_code": code, "missing_codes": len(missing)}
+    figures = {"trim_code": code, "missing_codes": len(missing), "converter_spread_ps": spread}
     if last >= 2:
         steps, falling, lsb = measure.dnl(averaged, last=last)
         worst = max(steps, key=lambda each: abs(steps[each]))
