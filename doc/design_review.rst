@@ -315,3 +315,9 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - high
      - Edge muxes as mux2i_2 trees with an inverter.
      - edge_clock bench and its two project rows
+   * - 33
+     - At ss each converter amplifier's slow output turns its tails' mismatch into tap delays
+       up to 371 ps apart, and DNL reaches 0.50 LSB over 60 samples.
+     - high
+     - Converter tails 13/4 at 30 uA from a bias diode of the same length.
+     - dnl_ss_samples, the dnl bench at ss over 60 samples

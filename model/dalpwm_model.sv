@@ -403,13 +403,21 @@ module dalpwm_model (
     // converters, whose TAPN falls as TAPP rises and rises as TAPP falls
     assign TAPN = ~TAPP;
 
-    // edge muxes; the start path is lumped ahead of its flop, whose D is static
-    wire start_mux = ssel[2] ? TAPN[ssel[1:0]] : TAPP[ssel[1:0]];
-    wire end_mux   = esel[2] ? TAPN[esel[1:0]] : TAPP[esel[1:0]];
-    logic start_clock;
+    // edge muxes; the start path is lumped ahead of its flop, whose D is static, and delays each
+    // start tap before the select, so that a select change and a tap edge closer together than
+    // two taps' paths differ can't land in the wrong order and leave the clock at the wrong level
+    wire  end_mux = esel[2] ? TAPN[esel[1:0]] : TAPP[esel[1:0]];
+    logic [2:0] tapp_late;
+    logic [2:0] tapn_late;
 
-    always @(start_mux)
-        start_clock <= #(start_path[ssel[1:0]]) start_mux;
+    for (genvar s = 0; s < 3; s++) begin : start_paths
+        always @(TAPP[s])
+            tapp_late[s] <= #(start_path[s]) TAPP[s];
+        always @(TAPN[s])
+            tapn_late[s] <= #(start_path[s]) TAPN[s];
+    end
+
+    wire start_clock = ssel[2] ? tapn_late[ssel[1:0]] : tapp_late[ssel[1:0]];
 
     // pulse flops
     logic start_q;

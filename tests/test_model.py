@@ -346,3 +346,15 @@ def test_end_path_longer_than_a_ring_period(tmp_path):
         widths = forced_widths(path, tmp_path / f"start{start}", 16, codes, start)
         for code, width in zip(codes, widths):
             assert width == pytest.approx(2 * 150 * PS * code + 10 * PS, abs=EXACT), f"start {start} code {code}"
+
+
+def test_select_change_just_after_a_start_tap_edge(tmp_path):
+    # Delays that the dnl bench recorded at ss, where start 0's path is 26 ps longer than start 2's.
+    # Coming out of reset at trim 16, a TAPP0 edge of the reset period's run falls 14 ps before
+    # armed drops and the start select moves to start 2, so a path delay that followed the select
+    # landed the select's fall before that edge's rise and left the start flop's clock high.
+    path = ROOT / "tests" / "cases" / "start_select_race.delays"
+    found = model_sim.widths(path, tmp_path / "run", 16, [(8, False, 0)] * 4 + [(0, False, 0)])
+    assert found[0] == (0, None)
+    assert found[1][0] == 2
+    assert all(width is not None for _, width in found[1:4])

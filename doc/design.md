@@ -24,7 +24,7 @@ dalpwm holds its ring still between pulses and releases it on every CLKIN rise a
 | Block | File | Contents |
 |---|---|---|
 | ring_stage | spice/ring_stage.sp | lvt input pair 6.8/0.15 (1.02 um² each), lvt diode loads 8/0.35 with cross-coupled 3.2/0.35 (0.4 of the loads, from the capacitance map), tail 100/0.5 (W/L 200 for a low Vdsat), lvt hold switch 5/0.15 on OUTP with an identical off dummy on OUTN |
-| tap_conv | spice/tap_conv.sp | two mirrored five-transistor amplifiers of 25 uA each, one per output, each followed by two inverters; TAPP rises on the stage's rising edge, TAPN on its falling edge |
+| tap_conv | spice/tap_conv.sp | two mirrored five-transistor amplifiers of 30 uA each, one per output, each followed by two inverters; TAPP rises on the stage's rising edge, TAPN on its falling edge; long 13/4 tails, because their mismatch sets how far the eight tap delays spread at ss (below) |
 | trim_dac | spice/trim_dac.sp | IREF copied into PMOS units of 1.03 uA; 26 fixed units plus binary branches of 1 to 16 units, each unit two 1.03 uA fingers, into a 37.8/0.5 diode on VBN, so each tail carries 100/37.8 × (26 + TRIM) units (142 to 311 uA); 10.3 uA bias lines VBC and VBA |
 | rail_reg | spice/rail_reg.sp | NMOS pair 16/1 at 82 uA with a 24/1 lvt mirror, lvt pass device 400/0.5, res_high_po divider of 11 over 18 units, 3.5 pF Miller capacitor with a 4 kOhm nulling resistor, 80 pF of rail decoupling (two MIM layers stacked on two 100 x 100 um footprints) |
 | ring_core | spice/ring_core.sp, layout/ring_core.tcl | eight ring_stage and converters on stages 1, 3, 5 and 7 only, because every LSB interval is one odd and one even stage and a held start stage sits too near its crossing for a converter to read it (below); drawn in Magic from the PDK's device generators, and simulated from its C-only extraction |
@@ -43,13 +43,17 @@ A start is held by its stage's hold switch, which steers the tail current to OUT
 
 The start tap's stage is the weakest point. Its inputs sit at the held stage's low common mode, so it draws little current and amplifies the held difference only three to four times at ss. On the extracted ring at the model's trim codes (ring deck, every start) it is held 704 mV apart at tt, 646 mV at ff and 115 mV at ss, where the held stage sits 175, 335 and 31 mV apart. At ss it is held 60 to 219 mV apart over the 30 mismatch samples of the dnl bench, against a TAPP threshold of the converter of +23 mV with 27 mV one sigma at its common mode (design failure note "Short codes lost in some mismatch samples at ss").
 
+## Converter delays
+
+Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, so at ss and −40 C a tap edge comes about 720 ps after its crossing (560 ps at tt, 470 ps at ff, converter bench fixture at 150 ps a stage, extracted ring), and every current mismatch becomes time. The tails are therefore long and wide, 13/4 at about 30 uA, from a bias diode in trim_dac of the same length. Over 60 mismatch samples at ss the dnl bench finds the eight delays of a sample 37 to 132 ps apart and a worst DNL of 0.229 LSB (`signoff sim signoff/dalpwm.toml dnl --corner ss --samples 60` on the working tree of the mending commit, model on block runs of the extracted ring). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the trip point moved towards the held stage's side (design failure note "Tap converters' delays spread widely at ss").
+
 ## Layout
 
 layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and writes build/gds/ring_core.gds (`make layout`). It reads every device size from spice/ring_stage.sp and spice/tap_conv.sp when it runs, so the drawing follows the netlists. The eight stages are one cell, 6.2 um wide, placed in the folded order 0 7 1 6 2 5 3 4 with stages 4 to 7 mirrored, so every stage-to-stage link spans two cell pitches (11.4 um), and the two short links carry dead-end stubs that make their metal equal to the others. Each stage is drawn as two mirrored halves with the p output on the left and the n output on the right, and every output sits on the shared drain of its two-finger devices. The nfet row holds the hold switch and one input device on each side (the pair as two mirrored devices with dummies at both ends), the pfet row the loads either side of the cross-coupled pair, and the tail is one 25-finger strip turned on its side below the pair. The links run on metal4 in a band between the rows. A converter sits upside down above each odd stage and the even stage beside it, with the two input devices that take one ring node side by side under that node's pin. A VDD shield on metal3 stands at every converter edge, because the outermost spine of a converter is its mirror node and the neighbouring converter's stage switches two stage delays before or after its own.
 
 ![ring_core](ring_core_layout.png)
 
-The drawn ring behaves as 10.5 fF of grounded wiring on every ring node (ring_wiring bench of signoff/ring.toml at tt, extracted, with the converters on the odd stages), against a budget of 10 fF. With the converters on the even stages it gave 10.25 fF in the .ci/run of commit 4511c47. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
+The drawn ring behaves as 10.2 fF of grounded wiring on every ring node (ring_wiring bench of signoff/ring.toml at tt, extracted, with the converters on the odd stages and their 13/4 tails, `signoff run signoff/ring.toml` on the working tree of the commit that mends the converters), against a budget of 10 fF; it was 10.5 fF with the former 5/1 tails. With the converters on the even stages it gave 10.25 fF in the .ci/run of commit 4511c47. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
 
 ## Operating figures
 

@@ -57,7 +57,7 @@ Each start is released in a run of its own from a held operating point, because 
 | temperature | step_deviation_pct | the model's trim code, then the release step at 27 C, −40 C and 125 C with that code, at 1.8 V |
 | stage_hysteresis | hysteresis_mv | three ring stages in cascade from an ideal 1.45 V rail, the first driven by a differential sweep about 0.9 V up and then down; shift of the middle stage's output crossing between the two, at tails of 100, 200 and 350 uA |
 | model | code64_error_lsb | the model's trim code; block runs at the corner with that code (each start released for nine laps at 500 ps a step, which code 64 spans at ss); the model's width of code 64 from each forced start against the whole circuit at a 20 ps step, in LSB of the model's own step from codes 8 and 200 |
-| dnl | dnl_abs_max_lsb, nonmonotonic_codes | one mismatch sample a run: the model's trim code on that sample, block runs at the corner with that code (start 0 alone, because a start's release and launch delays move every code from it alike and the average over starts turns that into an offset), then the model over codes 0 to 255, 48 periods each with LFSR starts. DNL is taken over codes 1 to 255 against the end-point line, because code 0 is gated to no pulse rather than to the offset. A code with a period that has no single finished pulse leaves the row without a value, and the DNL below it is printed for the record |
+| dnl | dnl_abs_max_lsb, nonmonotonic_codes | one mismatch sample a run: the model's trim code on that sample, block runs at the corner with that code (start 0 alone, because a start's release and launch delays move every code from it alike and the average over starts turns that into an offset), then the model over codes 0 to 255, 48 periods each with LFSR starts. DNL is taken over codes 1 to 255 against the end-point line, because code 0 is gated to no pulse rather than to the offset. A code with a period that has no single finished pulse leaves the row without a value, and the DNL below it is printed for the record. Each sample also prints its eight converter delays from the block run, from each stage's crossing to its tap edge, and their spread (converter_spread_ps) |
 | edge_clock | missed_edges, clock_phase_ps | edge_path alone with its routed wires, the taps driven through 300 Ohm with 150 ps edges at the ring's own half period (four steps of 302, 329 and 272 ps at tt, ss and ff, the step of the function bench at each corner), the end flop's match held low so that armed stays high, and each of the eight end mux inputs selected for four ring laps; the selected input's rising edges after the first lap that the end flop's clock does not follow within a ring period, and the narrowest high or low phase of that clock |
 | logic | failures, unknown_outputs | the self-checking bench around the model on a delay set of equal stages (every code from every forced start, a new code every period, START_FORCE with START_SEL 0 to 3, LFSR starts, code 0, RESETB in the middle of a pulse and the first period after reset), and the reset test in Icarus on the RTL with the kit's cell models, counting X or Z on PWM, HOLD and the control's outputs after reset |
 | flow | route_violations, slow_slack_ns, fast_slack_ns, logic_power_mw | the stock OpenROAD flow on sky130hd (flow/run.sh), with the reset-removal margin folded into each corner's slack and the routed edge-path spread checked, as described below |
@@ -167,6 +167,7 @@ The configuration holds these rows of its own beside the specification's.
 | rail_startup_level | rail_startup.vrail_settled_v | 1.44 to 1.46 V |
 | rail_startup_ring | rail_startup.ring_edges | at least 4 |
 | stage_hysteresis | stage_hysteresis.hysteresis_mv | 1 mV |
+| dnl_ss_samples | dnl.dnl_abs_max_lsb at ss over 60 mismatch samples, the specification's 30 among them | 0.5 LSB |
 | equivalent_wiring (ring.toml) | ring_wiring.equivalent_ff | 10 fF |
 
 ## Crossings
