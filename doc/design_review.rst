@@ -319,5 +319,5 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - At ss each converter amplifier's slow output turns its tails' mismatch into tap delays
        up to 371 ps apart, and DNL reaches 0.50 LSB over 60 samples.
      - high
-     - Converter tails 13/4 at 30 uA from a bias diode of the same length.
+     - Converter tails 10/3 at 30 uA from a bias diode of the same length.
      - dnl_ss_samples, the dnl bench at ss over 60 samples

@@ -57,7 +57,7 @@ xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=37.8 l=0.5 nf=10 ad=6.029 as=6.02
 
 * converter and amplifier bias, 10 units each, 10.3 uA
 xpbc VBC PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
-xvbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as long as the converter tails (13/4), so that their 2.9 ratio holds at every corner
+xvbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=3.45 l=3 ad=1 as=1 pd=7.48 ps=7.48 $ as long as the converter tails (10/3), so that their 2.9 ratio holds at every corner
 xpba VBA PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=10 ad=4.35 as=4.35 pd=35.8 ps=35.8
 xvba VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

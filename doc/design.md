@@ -24,7 +24,7 @@ dalpwm holds its ring still between pulses and releases it on every CLKIN rise a
 | Block | File | Contents |
 |---|---|---|
 | ring_stage | spice/ring_stage.sp | lvt input pair 6.8/0.15 (1.02 um² each), lvt diode loads 8/0.35 with cross-coupled 3.2/0.35 (0.4 of the loads, from the capacitance map), tail 100/0.5 (W/L 200 for a low Vdsat), lvt hold switch 5/0.15 on OUTP with an identical off dummy on OUTN |
-| tap_conv | spice/tap_conv.sp | two mirrored five-transistor amplifiers of 30 uA each, one per output, each followed by two inverters; TAPP rises on the stage's rising edge, TAPN on its falling edge; long 13/4 tails, because their mismatch sets how far the eight tap delays spread at ss (below) |
+| tap_conv | spice/tap_conv.sp | two mirrored five-transistor amplifiers of 30 uA each, one per output, each followed by two inverters; TAPP rises on the stage's rising edge, TAPN on its falling edge; long 10/3 tails, because their mismatch sets how far the eight tap delays spread at ss (below) |
 | trim_dac | spice/trim_dac.sp | IREF copied into PMOS units of 1.03 uA; 26 fixed units plus binary branches of 1 to 16 units, each unit two 1.03 uA fingers, into a 37.8/0.5 diode on VBN, so each tail carries 100/37.8 × (26 + TRIM) units (142 to 311 uA); 10.3 uA bias lines VBC and VBA |
 | rail_reg | spice/rail_reg.sp | NMOS pair 16/1 at 82 uA with a 24/1 lvt mirror, lvt pass device 400/0.5, res_high_po divider of 11 over 18 units, 3.5 pF Miller capacitor with a 4 kOhm nulling resistor, 80 pF of rail decoupling (two MIM layers stacked on two 100 x 100 um footprints) |
 | ring_core | spice/ring_core.sp, layout/ring_core.tcl | eight ring_stage and converters on stages 1, 3, 5 and 7 only, because every LSB interval is one odd and one even stage and a held start stage sits too near its crossing for a converter to read it (below); drawn in Magic from the PDK's device generators, and simulated from its C-only extraction |
@@ -45,7 +45,7 @@ The start tap's stage is the weakest point. Its inputs sit at the held stage's l
 
 ## Converter delays
 
-Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, so at ss and −40 C a tap edge comes about 720 ps after its crossing (560 ps at tt, 470 ps at ff, converter bench fixture at 150 ps a stage, extracted ring), and every current mismatch becomes time. The tails are therefore long and wide, 13/4 at about 30 uA, from a bias diode in trim_dac of the same length. Over 60 mismatch samples at ss the dnl bench finds the eight delays of a sample 37 to 132 ps apart and a worst DNL of 0.229 LSB (`signoff sim signoff/dalpwm.toml dnl --corner ss --samples 60` on the working tree of the mending commit, model on block runs of the extracted ring). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the trip point moved towards the held stage's side (design failure note "Tap converters' delays spread widely at ss").
+Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, which at ss and −40 C takes most of the 0.7 to 1 ns from a crossing to its tap edge, so every current mismatch becomes time. The tails are therefore long, 10/3 at about 30 uA, from a bias diode in trim_dac of the same length. On the converter bench's fixture at ss (150 ps a stage, extracted ring, six mismatch seeds) the eight delays of a seed spread by 27 ps one sigma, against 76 ps with the former 5/1 tails at 25 uA. 13/4 tails spread by 22 ps, but slowed the steps of the first lap after a release, so that fine_step_error rose from 0.234 to 0.348 LSB (fine bench at tt). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the start tap's first edge was lost in one ss sample (design failure note "Tap converters' delays spread widely at ss").
 
 ## Layout
 
@@ -53,7 +53,7 @@ layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and 
 
 ![ring_core](ring_core_layout.png)
 
-The drawn ring behaves as 10.2 fF of grounded wiring on every ring node (ring_wiring bench of signoff/ring.toml at tt, extracted, with the converters on the odd stages and their 13/4 tails, `signoff run signoff/ring.toml` on the working tree of the commit that mends the converters), against a budget of 10 fF; it was 10.5 fF with the former 5/1 tails. With the converters on the even stages it gave 10.25 fF in the .ci/run of commit 4511c47. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
+The drawn ring behaves as 10.26 fF of grounded wiring on every ring node (ring_wiring bench of signoff/ring.toml at tt, extracted, with the converters on the odd stages and their 10/3 tails, `signoff sim signoff/ring.toml ring_wiring --corner tt` on the working tree of the commit that sizes them), against a budget of 10 fF; it was 10.5 fF with the former 5/1 converter tails. With the converters on the even stages it gave 10.25 fF in the .ci/run of commit 4511c47. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
 
 ## Operating figures
 

@@ -24,6 +24,15 @@ Drawn with the low-threshold mirror, a 1 to 1.5 um pull-down and 10/3 or 13/4 ta
 
 ## Fix
 
-The mirror and inverters are as before, and the two amplifier tails are 13/4 from a 4.5/4 bias diode in trim_dac, about 30 uA each, the diode as long as the tails so that their ratio holds at every corner. On the fixture the extracted converters spread by 21.6 ps one sigma at ss (six seeds) and answer after 720 ps at ss, 560 ps at tt and 470 ps at ff. With the dnl bench at ss over the same 60 samples on the mended drawing, the worst DNL is 0.229 LSB (sample 31), 0.175 LSB over the specification's 30, and the converter delays of a sample spread by 37 to 132 ps, 78 ps on average. The converters draw 466 uA from VDD at tt on the fixture against 381 uA, and dalpwm_core draws 3.76 mW at tt (power bench, `signoff sim signoff/dalpwm.toml power --corner tt` on the working tree), within the 4 mW of the specification.
+The mirror and inverters are as before, and the two amplifier tails are 10/3 from a 3.45/3 bias diode in trim_dac, about 30 uA each, the diode as long as the tails so that their ratio holds at every corner. The length is a compromise between two rows:
 
-The same 60-sample run stopped at sample 57 with no DNL: the model's trim task gave code 8 no pulse in its first period after reset at trial code 16. The model's start path followed the start select, and in the reset period a TAPP0 edge fell 14 ps before armed dropped and the select moved to start 2, whose path is 26 ps shorter than start 0's, so the select's fall landed before that edge's rise and left the start flop's clock high. The model now delays each start tap before the select, and that sample gives 0.126 LSB. The case is kept as tests/cases/start_select_race.delays with a test of its own.
+| Tails at 30 uA | Spread at ss on the fixture (ps) | fine_step_error at tt (LSB, stretch, 0.25) |
+|---|---|---|
+| 5/1 | | 0.236 |
+| 8/2 | 38.3 | 0.206 |
+| 10/3 (kept) | 27.1 | 0.234 |
+| 13/4 | 21.6 | 0.348 |
+
+The spreads are one sigma of the eight delays over six seeds on the fixture at ss with the extracted ring, the fine figures three sigma of 30 samples from `signoff sim signoff/dalpwm.toml fine --corner tt` on the working tree with those sizes (schematic, as the row asks). With 13/4 tails the whole set ran in the .ci/run of commit ed651e3: dnl_ss_samples 0.229 LSB over 60 samples at ss (converter delays of a sample 37 to 132 ps apart), dnl 0.175 LSB at ss over the specification's 30, analog power 3.78 mW, but fine_step_error 0.348 LSB, a stretch row that had held at 0.246 LSB. Why the longest tails slow the first lap's steps after a release was not isolated; they put about 7 pF of gate on VBC and larger drain junctions on the tail nodes. 10/3 tails keep the row.
+
+The first 60-sample run with 13/4 tails (`signoff sim`, working tree) stopped at sample 57 with no DNL: the model's trim task gave code 8 no pulse in its first period after reset at trial code 16. The model's start path followed the start select, and in the reset period a TAPP0 edge fell 14 ps before armed dropped and the select moved to start 2, whose path is 26 ps shorter than start 0's, so the select's fall landed before that edge's rise and left the start flop's clock high. The model now delays each start tap before the select, and that sample then gave 0.126 LSB. The case is kept as tests/cases/start_select_race.delays with a test of its own.
