@@ -45,7 +45,7 @@ The start tap's stage is the weakest point. Its inputs sit at the held stage's l
 
 ## Converter delays
 
-Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, which at ss and −40 C takes most of the 0.7 to 1 ns from a crossing to its tap edge, so every current mismatch becomes time. The tails are therefore long, 10/3 at about 30 uA, from a bias diode in trim_dac of the same length. On the converter bench's fixture at ss (150 ps a stage, extracted ring, six mismatch seeds) the eight delays of a seed spread by 27 ps one sigma, against 76 ps with the former 5/1 tails at 25 uA. 13/4 tails spread by 22 ps, but slowed the steps of the first lap after a release, so that fine_step_error rose from 0.234 to 0.348 LSB (fine bench at tt). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the start tap's first edge was lost in one ss sample (design failure note "Tap converters' delays spread widely at ss").
+Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, which at ss and −40 C takes most of the 0.7 to 1 ns from a crossing to its tap edge, so every current mismatch becomes time. The tails are therefore long, 10/3 at about 30 uA, from a bias diode in trim_dac of the same length. On the converter bench's fixture at ss (150 ps a stage, extracted ring, six mismatch seeds) the eight delays of a seed spread by 27 ps one sigma, against 76 ps with the former 5/1 tails at 25 uA. 13/4 tails spread by 22 ps, but slowed the steps of the first lap after a release, so that fine_step_error rose from 0.234 to 0.348 LSB (fine bench at tt). In the .ci/run of commit 153dec1 the dnl bench at ss finds the eight delays of a sample 36 to 156 ps apart over 60 samples and a worst DNL of 0.217 LSB, 0.204 LSB over the specification's 30 (model on block runs of the extracted ring). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the start tap's first edge was lost in one ss sample (design failure note "Tap converters' delays spread widely at ss").
 
 ## Layout
 
@@ -77,6 +77,6 @@ rail_reg holds VRAIL at 1.45 V for the ring. Its NMOS pair compares VRAIL, divid
 
 Figures are from `signoff sim signoff/dalpwm.toml BENCH --corner tt,ss,ff` on commit b26b46a, extracted ring_core with trim_dac and rail_reg from their schematics. Analog power at tt, code 128, is 3.69 mW.
 
-The ring draws a different current held and running, and at ss the running ring draws up to 16% more, because there the held stage leaves the next stage with both inputs low. Each hold and release is therefore a load step on VRAIL, which the pass device's conductance takes first and the loop then removes over tens of ns. VRAIL at a release still carries part of the step of the hold before it, and at ss the ring's delay follows VRAIL at about 0.3 LSB a mV for code 255, so a code-255 pulse after the shortest hold (about 5 ns) comes out 0.49 LSB shorter than after a whole period held (function bench at ss in the .ci/run of commit b820f22). The amplifier tail was doubled from 41 uA to raise the crossover from about 8 MHz, which cut that difference from 0.99 LSB to 0.69 LSB in the function bench at ss with the converters still on the even stages (commit b26b46a). Holding it within 0.1 LSB needs VRAIL within about 0.3 mV at release, which for the 291 uA step at ss calls for an output impedance near 1 Ohm up to about 30 MHz, far beyond what the regulator or a clamp within the power budget can give (design failure note "A rail clamp can't take the held-running step at ss").
+The ring draws a different current held and running, and at ss the running ring draws up to 16% more, because there the held stage leaves the next stage with both inputs low. Each hold and release is therefore a load step on VRAIL, which the pass device's conductance takes first and the loop then removes over tens of ns. VRAIL at a release still carries part of the step of the hold before it, and at ss the ring's delay follows VRAIL at about 0.3 LSB a mV for code 255, so a code-255 pulse after the shortest hold (about 5 ns) comes out 0.56 LSB shorter than after a whole period held (function bench at ss in the .ci/run of commit 153dec1; 0.49 LSB in that of commit b820f22, before the converters' tails were lengthened). The amplifier tail was doubled from 41 uA to raise the crossover from about 8 MHz, which cut that difference from 0.99 LSB to 0.69 LSB in the function bench at ss with the converters still on the even stages (commit b26b46a). Holding it within 0.1 LSB needs VRAIL within about 0.3 mV at release, which for the 291 uA step at ss calls for an output impedance near 1 Ohm up to about 30 MHz, far beyond what the regulator or a clamp within the power budget can give (design failure note "A rail clamp can't take the held-running step at ss").
 
 The Miller capacitor ties the pass device's gate to VRAIL above the crossover, so a fast VDD step passes to VRAIL almost whole, and the supply gain peaks at −0.4 dB to −2.5 dB near 10 MHz. A gate that follows VDD at high frequency would remove the conductance that takes the ring's load step, so this stays open with the memory of the rail (design failure note "Fast supply steps reach the rail").

@@ -33,6 +33,6 @@ The mirror and inverters are as before, and the two amplifier tails are 10/3 fro
 | 10/3 (kept) | 27.1 | 0.234 |
 | 13/4 | 21.6 | 0.348 |
 
-The spreads are one sigma of the eight delays over six seeds on the fixture at ss with the extracted ring, the fine figures three sigma of 30 samples from `signoff sim signoff/dalpwm.toml fine --corner tt` on the working tree with those sizes (schematic, as the row asks). With 13/4 tails the whole set ran in the .ci/run of commit ed651e3: dnl_ss_samples 0.229 LSB over 60 samples at ss (converter delays of a sample 37 to 132 ps apart), dnl 0.175 LSB at ss over the specification's 30, analog power 3.78 mW, but fine_step_error 0.348 LSB, a stretch row that had held at 0.246 LSB. Why the longest tails slow the first lap's steps after a release was not isolated; they put about 7 pF of gate on VBC and larger drain junctions on the tail nodes. 10/3 tails keep the row.
+The spreads are one sigma of the eight delays over six seeds on the fixture at ss with the extracted ring, the fine figures three sigma of 30 samples from `signoff sim signoff/dalpwm.toml fine --corner tt` on the working tree with those sizes (schematic, as the row asks). With 13/4 tails the .ci/run of commit ed651e3 ran every row of signoff/dalpwm.toml before it was stopped (its planted faults and signoff/ring.toml did not run): dnl_ss_samples 0.229 LSB over 60 samples at ss (converter delays of a sample 37 to 132 ps apart), dnl 0.175 LSB at ss over the specification's 30, analog power 3.78 mW, but fine_step_error 0.348 LSB, a stretch row that had held at 0.246 LSB. Why the longest tails slow the first lap's steps after a release was not isolated; they put about 7 pF of gate on VBC and larger drain junctions on the tail nodes. 10/3 tails keep the row. In the .ci/run of commit 153dec1, with 10/3 tails, dnl_ss_samples is 0.217 LSB over the 60 samples at ss (converter delays of a sample 36 to 156 ps apart, 86 ps on average), dnl 0.114, 0.204 and 0.123 LSB at tt, ss and ff, fine_step_error 0.234 LSB, analog power 3.79 mW and model_agreement 0.278, 0.207 and 0.372 LSB. history_width at ss, a listed miss, moved from 0.493 to 0.561 LSB and at tt from 0.006 to 0.079 LSB, within its 0.1 LSB; that move was not traced in this work.
 
 The first 60-sample run with 13/4 tails (`signoff sim`, working tree) stopped at sample 57 with no DNL: the model's trim task gave code 8 no pulse in its first period after reset at trial code 16. The model's start path followed the start select, and in the reset period a TAPP0 edge fell 14 ps before armed dropped and the select moved to start 2, whose path is 26 ps shorter than start 0's, so the select's fall landed before that edge's rise and left the start flop's clock high. The model now delays each start tap before the select, and that sample then gave 0.126 LSB. The case is kept as tests/cases/start_select_race.delays with a test of its own.
