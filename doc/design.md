@@ -41,11 +41,11 @@ The cells of the sign-off configuration are ring_core (drawn, so every bench run
 
 A start is held by its stage's hold switch, which steers the tail current to OUTP while the stage's input is high, so OUTP sits below OUTN and rises on release. The input device stays on in triode beside the switch, so at ss and −40 C the held stage's outputs sit near 0.6 V only about 30 mV apart, which a converter's offset can exceed. The converters therefore read the odd stages, tap k on stage 2k + 1. That stage follows the held stage without an inversion and is held further apart, so the start tap's TAPP is low in hold and its first edge is a TAPP rise. The first edge at tap k rises on TAPP when k ≥ s and falls (TAPN rises) when k < s. Every tap edge, the start edge included, comes one stage delay later than it would on stage 2k, so the widths do not change.
 
-The start tap's stage is the weakest point. Its inputs sit at the held stage's low common mode, so it draws little current and amplifies the held difference only three to four times at ss. On the extracted ring at the model's trim codes (ring deck, every start) it is held 704 mV apart at tt, 646 mV at ff and 115 mV at ss, where the held stage sits 175, 335 and 31 mV apart. At ss it is held 60 to 219 mV apart over the 30 mismatch samples of the dnl bench, against a TAPP threshold of the converter of +23 mV with 27 mV one sigma at its common mode (design failure note "Short codes lost in some mismatch samples at ss").
+The start tap's stage is the weakest point. Its inputs sit at the held stage's low common mode, so it draws little current and amplifies the held difference only three to four times at ss. On the extracted ring at the model's trim codes (ring deck, every start) it is held 704 mV apart at tt, 646 mV at ff and 115 mV at ss, where the held stage sits 175, 335 and 31 mV apart. At ss it is held 60 to 219 mV apart over the 30 mismatch samples of the dnl bench, against a TAPP threshold of the converter of +23 mV with 27 mV one sigma at its common mode, measured with the former 5/1 converter tails at 25 uA and not repeated with the 10/3 tails (design failure note "Short codes lost in some mismatch samples at ss").
 
 ## Converter delays
 
-Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, which at ss and −40 C takes most of the 0.7 to 1 ns from a crossing to its tap edge, so every current mismatch becomes time. The tails are therefore long, 10/3 at about 30 uA, from a bias diode in trim_dac of the same length. On the converter bench's fixture at ss (150 ps a stage, extracted ring, six mismatch seeds) the eight delays of a seed spread by 27 ps one sigma, against 76 ps with the former 5/1 tails at 25 uA. 13/4 tails spread by 22 ps, but slowed the steps of the first lap after a release, so that fine_step_error rose from 0.234 to 0.348 LSB (fine bench at tt). In the .ci/run of commit 153dec1 the dnl bench at ss finds the eight delays of a sample 36 to 156 ps apart over 60 samples and a worst DNL of 0.217 LSB, 0.204 LSB over the specification's 30 (model on block runs of the extracted ring). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the start tap's first edge was lost in one ss sample (design failure note "Tap converters' delays spread widely at ss").
+Each tap edge comes a converter delay after its stage's crossing, and the three starts average each code over only three of the eight tap-to-tap intervals, so the spread of the eight converter delays enters the DNL almost whole. A converter amplifier's output rises at its tail current into several fF of its own devices and drawn wiring, which at ss and −40 C takes most of the 0.7 to 1 ns from a crossing to its tap edge, so every current mismatch becomes time. The tails are therefore long, 10/3 at about 30 uA, from a bias diode in trim_dac of the same length. On the converter bench's deck at ss (150 ps a stage, extracted ring, six mismatch seeds, run by a script outside the repository that edits the device lines of the extracted netlist, so not reproducible from it) the eight delays of a seed spread by 27 ps one sigma, against 76 ps with the former 5/1 tails at 25 uA. 13/4 tails spread by 22 ps, but slowed the steps of the first lap after a release, so that fine_step_error rose from 0.234 to 0.348 LSB (fine bench at tt). In the .ci/run of commit 153dec1 the dnl bench at ss finds the eight delays of a sample 36 to 156 ps apart over 60 samples and a worst DNL of 0.217 LSB, 0.204 LSB over the specification's 30 (model on block runs of the extracted ring). The mirror and the inverters keep their sizes: a low-threshold mirror and a stronger first inverter cut the spread further, but the taps stopped switching at ff and the start tap's first edge was lost in one ss sample (design failure note "Tap converters' delays spread widely at ss").
 
 ## Layout
 
@@ -53,7 +53,7 @@ layout/ring_core.tcl draws ring_core with the PDK's Magic device generators and 
 
 ![ring_core](ring_core_layout.png)
 
-The drawn ring behaves as 10.26 fF of grounded wiring on every ring node (ring_wiring bench of signoff/ring.toml at tt, extracted, with the converters on the odd stages and their 10/3 tails, `signoff sim signoff/ring.toml ring_wiring --corner tt` on the working tree of the commit that sizes them), against a budget of 10 fF; it was 10.5 fF with the former 5/1 converter tails. With the converters on the even stages it gave 10.25 fF in the .ci/run of commit 4511c47. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
+The drawn ring behaves as 10.26 fF of grounded wiring on every ring node (ring_wiring bench of signoff/ring.toml at tt, extracted, with the converters on the odd stages and their 10/3 tails, the .ci/run of commit 153dec1), against a budget of 10 fF; it was 10.5 fF with the former 5/1 converter tails. With the converters on the even stages it gave 10.25 fF in the .ci/run of commit 4511c47. The stage's own device capacitance is about 25 fF a node. The sizes of the stage and the range of the trim DAC follow the ring stage map, and the six drawings are described in the design failure note on the wiring load.
 
 ## Operating figures
 

@@ -8,7 +8,7 @@ Each converter is a five-transistor amplifier of 25 uA with a PMOS mirror, follo
 
 ## Attempts
 
-On the same fixture at ss with the device lines edited in the extracted netlist, one sigma of the eight delays averaged over six mismatch seeds, against 76 ps:
+On the same fixture at ss with the device lines edited in the extracted netlist (scratch runs of the converter bench's deck by a script outside the repository, not reproducible from it), one sigma of the eight delays averaged over six mismatch seeds, against 76 ps:
 
 | Change | Spread (ps) | Finding |
 |---|---|---|
