@@ -75,5 +75,59 @@ echo "dc_gain_trim0_db = $dc_trim0"
 echo "dc_gain_trim31_db = $dc_trim31"
 echo "vrail_trim0_v = $rail_trim0"
 echo "vrail_trim31_v = $rail_trim31"
+
+* every crossing of the supply and temperature ranges on this process
+* The deck sets its own supply and temperature. The codes are 0 and 31, and the production
+* codes that the trim bench and the model's trim task pick at 1.8 V and 27 C on the three
+* processes (13 at tt, 28 and 29 at ss, 3 at ff); a deck can't tell its process, so each
+* process takes all of them.
+set cross_worst = 180
+foreach tc -40 125
+  foreach supply 1.62 1.98
+    foreach code 0 3 13 28 29 31
+      reset
+      option temp = $tc
+      alter vdd dc = $supply
+      let c = $code
+      let b4 = floor(c/16)
+      let b3 = floor((c - 16*b4)/8)
+      let b2 = floor((c - 16*b4 - 8*b3)/4)
+      let b1 = floor((c - 16*b4 - 8*b3 - 4*b2)/2)
+      let b0 = c - 16*b4 - 8*b3 - 4*b2 - 2*b1
+      let v4 = b4*$supply
+      let v3 = b3*$supply
+      let v2 = b2*$supply
+      let v1 = b1*$supply
+      let v0 = b0*$supply
+      alter vt4 dc = $&v4
+      alter vt3 dc = $&v3
+      alter vt2 dc = $&v2
+      alter vt1 dc = $&v1
+      alter vt0 dc = $&v0
+      op
+      ac dec 20 10 10g
+      let loop = -v(vrail)/v(sense)
+      let gain = db(loop)
+      let margin = 180 + cph(loop)*180/pi
+      meas ac unity_hz when gain=0
+      meas ac margin_deg find margin at=unity_hz
+      let ugf = unity_hz/1e6
+      let dc = gain[0]
+      echo "crossing $supply V $tc C TRIM $code: margin $&margin_deg deg at $&ugf MHz, loop gain at dc $&dc dB"
+      if margin_deg < $cross_worst
+        set cross_worst = "$&margin_deg"
+        set cross_temp = $tc
+        set cross_vdd = $supply
+        set cross_trim = $code
+        set cross_ugf = "$&ugf"
+      end
+    end
+  end
+end
+echo "crossing_margin_deg = $cross_worst"
+echo "crossing_worst_vdd_v = $cross_vdd"
+echo "crossing_worst_temp_c = $cross_temp"
+echo "crossing_worst_trim = $cross_trim"
+echo "crossing_worst_ugf_mhz = $cross_ugf"
 .endc
 .end

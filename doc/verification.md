@@ -62,7 +62,7 @@ Each start is released in a run of its own from a held operating point, because 
 | logic | failures, unknown_outputs | the self-checking bench around the model on a delay set of equal stages (every code from every forced start, a new code every period, START_FORCE with START_SEL 0 to 3, LFSR starts, code 0, RESETB in the middle of a pulse and the first period after reset), and the reset test in Icarus on the RTL with the kit's cell models, counting X or Z on PWM, HOLD and the control's outputs after reset |
 | flow | route_violations, slow_slack_ns, fast_slack_ns, logic_power_mw | the stock OpenROAD flow on sky130hd (flow/run.sh), with the reset-removal margin folded into each corner's slack and the routed edge-path spread checked, as described below |
 | fine | error_lsb | ring_core alone with TRIM 16 and a mismatch sample, released from each start; worst deviation of the first eight tap-to-tap intervals from their mean, in units of that mean |
-| rail_loop | phase_margin_deg | loop gain of rail_reg with the held ring and trim_dac as load, broken at SENSE by an inductor and driven through a capacitor, at TRIM 0 and 31; the worse margin |
+| rail_loop | phase_margin_deg, crossing_margin_deg | loop gain of rail_reg with the held ring and trim_dac as load, broken at SENSE by an inductor and driven through a capacitor. phase_margin_deg is the worse margin of TRIM 0 and 31 at the corner's own supply and temperature. For crossing_margin_deg the deck sets its own supply and temperature, 1.62 and 1.98 V with −40 and 125 C on the corner's process, at TRIM 0 and 31 and at the production codes of the three processes (3, 13, 28 and 29; a deck can't tell its process), and takes the worst margin; each run prints its margin, crossover and loop gain at dc |
 | tail_headroom | margin_mv | ring_core from trim_dac at TRIM 0 and 31 on an ideal 1.45 V rail, released from start 0; the least tail Vds − Vdsat of any stage over a running lap, with Vdsat from a replica of the tail in the deck (instance parameters of an extraction can't be probed), and the held and running rail currents |
 | rail_history | vrail_spread_mv | ring_core, trim_dac and rail_reg with the HOLD lines replaying nine releases 100 ns apart after runs of 95, 50, 15, 1, 95, 95, 30 and 1 ns; spread of VRAIL at the releases, TRIM 0 and 31 |
 | rail_startup | vrail_settled_v, ring_edges | VDD ramped from 0 in 3 us with HOLD0 following it, release at 8 us; VRAIL before the release and TAPP0 edges in the 20 ns after it |
@@ -168,6 +168,7 @@ The configuration holds these rows of its own beside the specification's.
 | rail_startup_ring | rail_startup.ring_edges | at least 4 |
 | stage_hysteresis | stage_hysteresis.hysteresis_mv | 1 mV |
 | dnl_ss_samples | dnl.dnl_abs_max_lsb at ss over 60 mismatch samples, the specification's 30 among them | 0.5 LSB |
+| rail_phase_margin_crossings | rail_loop.crossing_margin_deg, the worst over 1.62 and 1.98 V with −40 and 125 C on each process, at TRIM 0, 31 and the production codes | at least 55 deg |
 | equivalent_wiring (ring.toml) | ring_wiring.equivalent_ff | 10 fF |
 
 ## Crossings
