@@ -32,10 +32,18 @@ xrb16 B15 B16 VSS sky130_fd_pr__res_high_po_0p35 l=9
 xrb17 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 l=9
 xrb18 B17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=9
 
+* feed-forward capacitor across the upper divider
+* About 0.13 pF. Without it the divider's resistance, with the input pair's gate and the
+* resistors' own capacitance, puts a pole near 18 MHz in the feedback, which took about 40
+* degrees at the loop's crossover with slow silicon at 1.98 V and -40 C. This size makes the
+* divider flat there within 0.6 dB and 2 degrees up to 1 GHz; a larger one overshoots it and
+* raises the crossover until the margin falls again (0.3 pF leaves about 60 degrees).
+xcff SENSE FB sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * input pair
-* 82 uA of tail puts the loop at 11 to 14 MHz, which shortens the rail's memory at ss by a
-* quarter against 40 uA, with 62 degrees left at tt and ff; l=1 keeps about 45 dB of dc gain
-* at ff and 125 C
+* 82 uA of tail puts the loop at 12 to 18 MHz at the sign-off corners; against 40 uA it
+* shortened the rail's memory at ss by a quarter. l=1 keeps about 45 dB of dc gain at ff and
+* 125 C
 xinf MIR FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinr GATE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -57,7 +65,9 @@ xpass VRAIL GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as
 
 * miller compensation
 * About 3.5 pF, with about 4 kOhm that puts the zero near 11 MHz. A larger capacitor with a
-* faster amplifier kept more margin but left a tail of several mV over hundreds of ns.
+* faster amplifier kept more margin but left a tail of several mV over hundreds of ns. A larger
+* capacitor or a smaller resistor alone buys margin at 1.98 V only by slowing the loop at ss
+* and 1.62 V, where the rail's memory of the previous period is judged.
 xcc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz CZ VRAIL VSS sky130_fd_pr__res_high_po_0p35 l=3
 
