@@ -321,3 +321,9 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - high
      - Converter tails 10/3 at 30 uA from a bias diode of the same length.
      - dnl_ss_samples, the dnl bench at ss over 60 samples
+   * - 34
+     - Slow silicon at 1.98 V and −40 C: the rail loop crosses at 22.5 MHz, where the
+       divider lags 40 degrees; 53.2 degrees margin.
+     - high
+     - 0.13 pF feed-forward capacitor across the upper divider.
+     - rail_phase_margin_crossings over every supply and temperature crossing

@@ -27,7 +27,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 15
 | step_supply (%), −40 C / 125 C, extracted, release bench | 3 | 1.97 / 1.19 | 1.52 / 1.12 | 1.92 / 1.26 | met |
 | ring_step_supply (%), ring_core alone, extracted | 3 | at most 1.80 | | | met |
 | rail_phase_margin (deg) | 55 | 62.5 | 72.9 | 62.3 | met |
-| rail_phase_margin_crossings (deg), own row, worst of 1.62 / 1.98 V and −40 / 125 C, `signoff sim` of the rail_loop deck on the commit that adds the row | 55 | 57.5 | 53.2 | 57.4 | ss missed |
+| rail_phase_margin_crossings (deg), own row, worst of 1.62 / 1.98 V and −40 / 125 C, `signoff sim` of the rail_loop deck on commit 1fb0e8c (53.2 at ss on commit 9a2e08d, before the feed-forward capacitor) | 55 | 80.1 | 71.0 | 79.2 | met |
 | analog_power (mW), extracted, dalpwm_core | 4 | 3.79 | | | met |
 | dnl (LSB), model, 30 samples | 0.5 | 0.114 | 0.204 | 0.123 | met |
 | dnl_ss_samples (LSB), own row, model, 60 samples at ss | 0.5 | | 0.217 | | met |

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow process with low supply and cold, and fast process with high supply and hot. The specification's ranges also allow the crossings below, so each block's shortest bench and the tester's procedure were run there once with `make crossings` (benches/crossings.toml), at commit 17cc9f1 with the benches of the following commit, on the extracted ring_core and the schematics of trim_dac and rail_reg. None of this runs in CI.
+The sign-off corners pair slow process with low supply and cold, and fast process with high supply and hot. The specification's ranges also allow the crossings below, so each block's shortest bench and the tester's procedure were run there once with `make crossings` (benches/crossings.toml), at commit 17cc9f1 with the benches of the following commit, on the extracted ring_core and the schematics of trim_dac and rail_reg. None of this runs in CI. The rail_loop deck itself now takes every crossing of 1.62 and 1.98 V with −40 and 125 C on each process in CI (the project row rail_phase_margin_crossings), and its figures in the design document supersede the rail_loop rows below, which come from the regulator of that commit.
 
 | Crossing | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
