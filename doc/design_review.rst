@@ -325,5 +325,5 @@ to 19 from a reading of the first landed circuit and of the plan's changes, and 
      - Slow silicon at 1.98 V and −40 C: the rail loop crosses at 22.5 MHz, where the
        divider lags 40 degrees; 53.2 degrees margin.
      - high
-     - 0.13 pF feed-forward capacitor across the upper divider.
+     - 0.05 pF feed-forward capacitor across the upper divider.
      - rail_phase_margin_crossings over every supply and temperature crossing

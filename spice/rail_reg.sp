@@ -33,15 +33,17 @@ xrb17 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 l=9
 xrb18 B17 VSS VSS sky130_fd_pr__res_high_po_0p35 l=9
 
 * feed-forward capacitor across the upper divider
-* About 0.13 pF. Without it the divider's resistance, with the input pair's gate and the
+* About 0.05 pF. Without it the divider's resistance, with the input pair's gate and the
 * resistors' own capacitance, puts a pole near 18 MHz in the feedback, which took about 40
-* degrees at the loop's crossover with slow silicon at 1.98 V and -40 C. This size makes the
-* divider flat there within 0.6 dB and 2 degrees up to 1 GHz; a larger one overshoots it and
-* raises the crossover until the margin falls again (0.3 pF leaves about 60 degrees).
-xcff SENSE FB sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* degrees at the loop's crossover with slow silicon at 1.98 V and -40 C. This size holds the
+* divider's lag there to at most 10 degrees and leaves the crossover at ss, 1.62 V and -40 C,
+* where the rail's memory of the previous period is judged, within 2% of its value without it.
+* A larger one makes the divider flat (0.13 pF) but raises that crossover, and the faster loop
+* left code 255 after a short hold further from code 255 after a long one.
+xcff SENSE FB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * input pair
-* 82 uA of tail puts the loop at 12 to 18 MHz at the sign-off corners; against 40 uA it
+* 82 uA of tail puts the loop at 11 to 14 MHz at the sign-off corners; against 40 uA it
 * shortened the rail's memory at ss by a quarter. l=1 keeps about 45 dB of dc gain at ff and
 * 125 C
 xinf MIR FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
