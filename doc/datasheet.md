@@ -42,7 +42,7 @@ CODE, START_FORCE and START_SEL are registered on every CLKIN rise and take effe
 |---|---|
 | CLKIN | 10 MHz |
 | CODE, START_FORCE, START_SEL setup to CLKIN rising | half a period in the benches |
-| HOLD release to the first edge of the start tap, tt / ss / ff | 0.61 / 0.81 / 0.62 ns (model bench block runs, extracted ring, .ci/run of commit 153dec1) |
+| HOLD release to the first edge of the start tap, tt / ss / ff | 0.61 / 0.81 / 0.62 ns (model bench block runs, extracted ring, .ci/run of commit b2dacda) |
 | Widest pulse, code 255 at a 300 ps step | 76.5 ns |
 
 ## Trim
@@ -65,28 +65,29 @@ On these runs the procedure picks TRIM 13 at tt, 29 at ss and 3 at ff. The large
 
 ## Electrical characteristics
 
-Figures from the .ci/run of commit 153dec1 (clean clone, empty HOME). ring_core is simulated from its C-only extraction, trim_dac and rail_reg from their schematics, and the edge path as its kit cells extracted from their layouts with its routed wires, so "extracted" below means the whole circuit on the extracted ring. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Every part is trimmed at 1.8 V and 27 C on its own process and then run at the corner's supply and temperature with that code.
+Figures from the .ci/run of commit b2dacda (clean clone, empty HOME). ring_core is simulated from its C-only extraction, trim_dac and rail_reg from their schematics, and the edge path as its kit cells extracted from their layouts with its routed wires, so "extracted" below means the whole circuit on the extracted ring. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Every part is trimmed at 1.8 V and 27 C on its own process and then run at the corner's supply and temperature with that code.
 
 | Parameter | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Trim code picked by the procedure | 13 | 28 | 3 | | trim bench, extracted |
 | Trimmed step at 1.8 V and 27 C (ps) | 302.6 | 301.1 | 303.6 | 288 to 312 | trim bench, extracted |
-| Step at the corner with the model's code, 13, 29 and 3 (ps) | 302.6 | 329.4 | 272.5 | | function bench, extracted |
-| Offset, W8 − 8 × step (ps) | 85.0 | −48.2 | 109.8 | | function bench, extracted |
+| Step at the corner with the model's code, 13, 28 and 3 (ps) | 302.6 | 332.3 | 272.5 | | function bench, extracted |
+| Offset, W8 − 8 × step (ps) | 85.0 | −48.7 | 109.8 | | function bench, extracted |
 | Bad periods of the function run | 0 | 0 | 0 | 0 | function bench, extracted |
-| Worst distance from the line through codes 4 and 200 (LSB) | 0.135 | 0.352 | 0.290 | 0.5 at tt, 1 | linearity bench, extracted |
-| Code 255 after code 255 against after code 0 (LSB) | 0.079 | 0.561 | 0.016 | 0.1 (project) | function bench, extracted |
-| Step change from 1.62 V to 1.98 V, worse of −40 C and 125 C (%) | 1.97 | 1.52 | 1.92 | 3 | supply bench, dalpwm_core releases, extracted |
+| Worst distance from the line through codes 4 and 200 (LSB) | 0.129 | 0.236 | 0.294 | 0.5 at tt, 1 | linearity bench, extracted |
+| Code 255 after code 255 against after code 0 (LSB) | 0.053 | 0.585 | 0.027 | 0.1 (project) | function bench, extracted |
+| Step change from 1.62 V to 1.98 V, worse of −40 C and 125 C (%) | 1.96 | 1.49 | 1.92 | 3 | supply bench, dalpwm_core releases, extracted |
 | Step change from 27 C to −40 C or 125 C at 1.8 V (%) | 9.3 | 10.3 | 9.8 | 20 (stretch) | temperature bench, dalpwm_core releases, extracted |
-| DNL, worst of 30 mismatch samples (LSB) | 0.114 | 0.204 | 0.123 | 0.5 | dnl bench, model on block runs of the extracted ring |
+| DNL, worst of 30 mismatch samples (LSB) | 0.113 | 0.206 | 0.122 | 0.5 | dnl bench, model on block runs of the extracted ring |
 | DNL, worst of 60 mismatch samples (LSB) | | 0.217 | | 0.5 (project) | dnl bench, model on block runs of the extracted ring |
 | Codes that do not rise, 30 samples | 0 | 0 | 0 | 0 | dnl bench, model |
-| Model against transistors, code 64 (LSB) | 0.278 | 0.207 | 0.372 | 0.5 | model bench, model and extracted |
-| Rail amplifier phase margin, held ring, worse of TRIM 0 and 31 (deg) | 62.5 | 72.9 | 62.3 | 55 | rail_loop deck, extracted ring |
+| Model against transistors, code 64 (LSB) | 0.279 | 0.142 | 0.378 | 0.5 | model bench, model and extracted |
+| Rail amplifier phase margin, held ring, worse of TRIM 0 and 31 (deg) | 76.2 | 87.5 | 71.0 | 55 | rail_loop deck, extracted ring |
+| Rail amplifier phase margin, worst of 1.62 / 1.98 V and −40 / 125 C on the process, TRIM 0, 31 and the production codes (deg) | 75.0 | 79.0 | 71.0 | 55 | rail_loop deck, extracted ring |
 | VRAIL settled after a supply ramp (V) | 1.4498 | 1.4495 | 1.4500 | 1.44 to 1.46 | rail_startup deck, extracted ring |
-| VRAIL excursion for a 100 mV, 2 ns VDD step, ring running (mV) | 63.6 | 67.3 | 60.5 | 10 (project) | rail_supply_step deck, extracted ring |
+| VRAIL excursion for a 100 mV, 2 ns VDD step, ring running (mV) | 54.6 | 56.1 | 53.8 | 10 (project) | rail_supply_step deck, extracted ring |
 
-At ss, 1.62 V and −40 C the step is 329.4 ps at the production code, and PWM rises about 6 ns after CLKIN, so code 255 ends about 90 ns after CLKIN and the ring settles in hold before the next period. The running ring draws 15.6% more current than the held one there at TRIM 31, so VRAIL at a release depends on the length of the hold before it, and a code-255 pulse after the shortest hold comes out 0.56 LSB shorter than after a whole period held. The regulator passes fast supply steps to VRAIL almost whole. Both are open and listed, with their causes and attempts, in the project's pending list.
+At ss, 1.62 V and −40 C the step is 332.3 ps at the production code, and PWM rises about 6 ns after CLKIN, so code 255 ends about 90 ns after CLKIN and the ring settles in hold before the next period. The running ring draws 15.6% more current than the held one there at TRIM 31, so VRAIL at a release depends on the length of the hold before it, and a code-255 pulse after the shortest hold comes out 0.58 LSB shorter than after a whole period held. The regulator passes more than half of a fast supply step to VRAIL. Both are open and listed, with their causes and attempts, in the project's pending list.
 
 DNL and INL of mismatch sample 1 at tt, from the dnl bench of the same run (model over 256 codes, 48 periods each, LFSR starts, delays from block runs of the extracted ring):
 

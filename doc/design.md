@@ -61,24 +61,24 @@ On the extracted ring_core with trim_dac and rail_reg at 1.8 V and 27 C (`signof
 
 ## Rail
 
-rail_reg holds VRAIL at 1.45 V for the ring. Its NMOS pair compares VRAIL, divided by 11 over 18 equal res_high_po units, with the 0.90 V VREF, and a 24/1 lvt mirror drives the gate of the lvt pass device. The pass device is the amplifier's second stage, compensated by a Miller capacitor with a nulling resistor from its gate to VRAIL. A 0.05 pF capacitor across the divider's upper part holds the divider's lag to about 10 degrees at any frequency; without it the divider's resistance and the input pair's gate lagged about 40 degrees at 25 MHz, and with slow silicon at 1.98 V and −40 C, where the pass device leaves triode and the loop crosses at 22.5 MHz, only 53.2 degrees of margin were left (design failure note "Rail loop lost its margin with slow silicon at the top of the supply"). The sense line joins the rail at the ring. The amplifier's 82 uA tail is eight copies of the VBA diode of trim_dac, and the divider draws about 5 uA.
+rail_reg holds VRAIL at 1.45 V for the ring. Its NMOS pair compares VRAIL, divided by 11 over 18 equal res_high_po units, with the 0.90 V VREF, and a 24/1 lvt mirror drives the gate of the lvt pass device. The pass device is the amplifier's second stage, compensated by a Miller capacitor with a nulling resistor from its gate to VRAIL. A 0.05 pF capacitor across the divider's upper part holds the divider's lag to at most 10 degrees at ss, 1.98 V and −40 C; without it the divider's resistance and the input pair's gate lagged about 40 degrees at 25 MHz, and with slow silicon at 1.98 V and −40 C, where the pass device leaves triode and the loop crosses at 22.5 MHz, only 53.2 degrees of margin were left (design failure note "Rail loop lost its margin with slow silicon at the top of the supply"). The sense line joins the rail at the ring. The amplifier's 82 uA tail is eight copies of the VBA diode of trim_dac, and the divider draws about 5 uA.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Phase margin, worse of TRIM 0 and 31 | 83.8 deg | 94.2 deg | 79.2 deg | rail_loop |
-| Worst phase margin over 1.62 / 1.98 V and −40 / 125 C, TRIM 0, 31 and the production codes | 80.1 deg (1.98 V, −40 C, TRIM 31, 30.5 MHz) | 71.0 deg (1.98 V, −40 C, TRIM 31, 32.7 MHz) | 79.2 deg (1.98 V, 125 C, TRIM 0, 12.1 MHz) | rail_loop |
-| Crossover, TRIM 0 / 31 | 15.7 / 17.6 MHz | 15.4 / 13.0 MHz | 12.1 / 14.7 MHz | rail_loop |
+| Phase margin, worse of TRIM 0 and 31 | 76.2 deg | 87.5 deg | 71.0 deg | rail_loop |
+| Worst phase margin over 1.62 / 1.98 V and −40 / 125 C, TRIM 0, 31 and the production codes | 75.0 deg (1.98 V, 125 C, TRIM 0, 11.0 MHz) | 79.0 deg (1.98 V, 125 C, TRIM 0, 10.7 MHz) | 71.0 deg (1.98 V, 125 C, TRIM 0, 11.2 MHz) | rail_loop |
+| Crossover, TRIM 0 / 31 | 13.4 / 13.8 MHz | 12.3 / 10.9 MHz | 11.2 / 13.0 MHz | rail_loop |
 | Loop gain at dc, TRIM 0 / 31 | 52.3 / 45.2 dB | 41.7 / 43.9 dB | 47.8 / 48.8 dB | rail_loop |
 | VRAIL, held ring, TRIM 0 / 31 | 1.4513 / 1.4489 V | 1.4507 / 1.4486 V | 1.4531 / 1.4482 V | rail_loop |
-| Output impedance peak, held ring, TRIM 31 | 63.8 Ohm | 46.8 Ohm | 80.7 Ohm | rail_impedance |
-| Supply gain peak, held ring, TRIM 31 | −4.9 dB | −6.0 dB | −4.0 dB | rail_impedance |
-| Spread of VRAIL at the releases of a replayed pattern | 3.50 mV | 6.13 mV | 3.59 mV | rail_history |
-| Largest VRAIL excursion for a 100 mV, 2 ns VDD step | 49.0 mV | 51.3 mV | 49.0 mV | rail_supply_step |
+| Output impedance peak, held ring, TRIM 31 | 72.6 Ohm | 52.4 Ohm | 93.6 Ohm | rail_impedance |
+| Supply gain peak, held ring, TRIM 31 | −3.6 dB | −4.9 dB | −2.7 dB | rail_impedance |
+| Spread of VRAIL at the releases of a replayed pattern | 3.49 mV | 6.21 mV | 3.70 mV | rail_history |
+| Largest VRAIL excursion for a 100 mV, 2 ns VDD step | 54.6 mV | 56.1 mV | 53.8 mV | rail_supply_step |
 | VRAIL after start-up, held ring | 1.4498 V | 1.4495 V | 1.4500 V | rail_startup |
 | Running against held ring current, TRIM 0 / 31 | −1.6 / +4.4% | +7.8 / +15.6% | −3.0 / −1.3% | tail_headroom |
 
-Figures are from `signoff sim signoff/dalpwm.toml BENCH --corner tt`, `ss` and `ff` on commit 1fb0e8c, extracted ring_core with trim_dac and rail_reg from their schematics, but for the last row, from commit b26b46a, which the regulator does not bear on: the tail_headroom deck holds the ring on an ideal 1.45 V rail. Analog power at tt, code 128, is 3.79 mW (power bench in the .ci/run of commit 153dec1; the regulator's currents are unchanged since).
+Figures are from the .ci/run of commit b2dacda, extracted ring_core with trim_dac and rail_reg from their schematics, but for two benches. rail_impedance has no row and does not run in CI; its figures are from `signoff sim signoff/dalpwm.toml rail_impedance --corner tt,ss,ff` on commit b2dacda. The last row is from commit b26b46a, which the regulator does not bear on: the tail_headroom deck holds the ring on an ideal 1.45 V rail. Analog power at tt, code 128, is 3.79 mW (power bench, the same .ci/run).
 
-The ring draws a different current held and running, and at ss the running ring draws up to 16% more, because there the held stage leaves the next stage with both inputs low. Each hold and release is therefore a load step on VRAIL, which the pass device's conductance takes first and the loop then removes over tens of ns. VRAIL at a release still carries part of the step of the hold before it, and at ss the ring's delay follows VRAIL at about 0.3 LSB a mV for code 255, so a code-255 pulse after the shortest hold (about 5 ns) comes out 0.59 LSB shorter than after a whole period held (function bench at ss through `signoff sim` on commit 1fb0e8c; 0.56 LSB in the .ci/run of commit 153dec1, before the feed-forward capacitor, and 0.49 LSB in that of commit b820f22, before the converters' tails were lengthened). The amplifier tail was doubled from 41 uA to raise the crossover from about 8 MHz, which cut that difference from 0.99 LSB to 0.69 LSB in the function bench at ss with the converters still on the even stages (commit b26b46a). Holding it within 0.1 LSB needs VRAIL within about 0.3 mV at release, which for the 291 uA step at ss calls for an output impedance near 1 Ohm up to about 30 MHz, far beyond what the regulator or a clamp within the power budget can give (design failure note "A rail clamp can't take the held-running step at ss").
+The ring draws a different current held and running, and at ss the running ring draws up to 16% more, because there the held stage leaves the next stage with both inputs low. Each hold and release is therefore a load step on VRAIL, which the pass device's conductance takes first and the loop then removes over tens of ns. VRAIL at a release still carries part of the step of the hold before it, and at ss the ring's delay follows VRAIL at about 0.3 LSB a mV for code 255, so a code-255 pulse after the shortest hold (about 5 ns) comes out 0.58 LSB shorter than after a whole period held (function bench at ss in the .ci/run of commit b2dacda; 0.56 LSB in that of commit 153dec1, before the feed-forward capacitor, and 0.49 LSB in that of commit b820f22, before the converters' tails were lengthened). The amplifier tail was doubled from 41 uA to raise the crossover from about 8 MHz, which cut that difference from 0.99 LSB to 0.69 LSB in the function bench at ss with the converters still on the even stages (commit b26b46a). Holding it within 0.1 LSB needs VRAIL within about 0.3 mV at release, which for the 291 uA step at ss calls for an output impedance near 1 Ohm up to about 30 MHz, far beyond what the regulator or a clamp within the power budget can give (design failure note "A rail clamp can't take the held-running step at ss").
 
-The Miller capacitor ties the pass device's gate to VRAIL above the crossover, so about half of a fast VDD step passes to VRAIL, and the supply gain peaks at −6.0 to −4.0 dB (rail_impedance, the runs of the table). A gate that follows VDD at high frequency would remove the conductance that takes the ring's load step, so this stays open with the memory of the rail (design failure note "Fast supply steps reach the rail").
+The Miller capacitor ties the pass device's gate to VRAIL above the crossover, so more than half of a fast VDD step passes to VRAIL, and the supply gain peaks at −4.9 to −2.7 dB (rail_impedance, the runs of the table). A gate that follows VDD at high frequency would remove the conductance that takes the ring's load step, so this stays open with the memory of the rail (design failure note "Fast supply steps reach the rail").
