@@ -7,7 +7,7 @@ vrefs vrefs 0 0.9
 rref vrefs vref 1k
 iref vdd iref 10u
 
-* trim code 0, raised to 31 below
+* trim lines, set for each code below
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -24,53 +24,43 @@ cbreak drive sense 1
 vdrive drive 0 dc 0 ac 1
 
 .control
+* the trim lines follow VDD, bit 4 first, in both loops below
 op
-let high = v(vdd)
-set high = "$&high"
-set rail_trim0 = "$&v(vrail)"
+set supply = "$&v(vdd)"
 
-ac dec 20 10 10g
-let loop = -v(vrail)/v(sense)
-let gain = db(loop)
-let margin = 180 + cph(loop)*180/pi
-meas ac unity_hz when gain=0
-meas ac margin_deg find margin at=unity_hz
-let dc = gain[0]
-set pm_trim0 = "$&margin_deg"
-set ugf_trim0 = "$&unity_hz"
-set dc_trim0 = "$&dc"
-
-alter vt0 dc = $high
-alter vt1 dc = $high
-alter vt2 dc = $high
-alter vt3 dc = $high
-alter vt4 dc = $high
-op
-set rail_trim31 = "$&v(vrail)"
-
-ac dec 20 10 10g
-let loop = -v(vrail)/v(sense)
-let gain = db(loop)
-let margin = 180 + cph(loop)*180/pi
-meas ac unity_hz when gain=0
-meas ac margin_deg find margin at=unity_hz
-let dc = gain[0]
-set pm_trim31 = "$&margin_deg"
-set ugf_trim31 = "$&unity_hz"
-set dc_trim31 = "$&dc"
-
-* worst of the two codes
-let worst = margin_deg
-if $pm_trim0 < margin_deg
-  let worst = $pm_trim0
+* at the corner's own supply and temperature, TRIM 0 and 31
+set worst = 180
+foreach code 0 31
+  let rest = $code
+  foreach bit 4 3 2 1 0
+    let weight = 2^$bit
+    let b = floor(rest/weight)
+    let rest = rest - b*weight
+    let level = b*$supply
+    alter vt$bit dc = $&level
+  end
+  op
+  set rail_trim$code = "$&v(vrail)"
+  ac dec 20 10 10g
+  let loop = -v(vrail)/v(sense)
+  let gain = db(loop)
+  let margin = 180 + cph(loop)*180/pi
+  meas ac unity_hz when gain=0
+  meas ac margin_deg find margin at=unity_hz
+  let ugf = unity_hz/1e6
+  let dc = gain[0]
+  set pm_trim$code = "$&margin_deg"
+  set ugf_trim$code = "$&ugf"
+  set dc_trim$code = "$&dc"
+  if margin_deg < $worst
+    set worst = "$&margin_deg"
+  end
 end
-let ugf0 = $ugf_trim0/1e6
-let ugf31 = $ugf_trim31/1e6
-echo "phase_margin_deg = $&worst"
+echo "phase_margin_deg = $worst"
 echo "pm_trim0_deg = $pm_trim0"
 echo "pm_trim31_deg = $pm_trim31"
-echo "ugf_trim0_mhz = $&ugf0"
-echo "ugf_trim31_mhz = $&ugf31"
+echo "ugf_trim0_mhz = $ugf_trim0"
+echo "ugf_trim31_mhz = $ugf_trim31"
 echo "dc_gain_trim0_db = $dc_trim0"
 echo "dc_gain_trim31_db = $dc_trim31"
 echo "vrail_trim0_v = $rail_trim0"
@@ -79,8 +69,8 @@ echo "vrail_trim31_v = $rail_trim31"
 * every crossing of the supply and temperature ranges on this process
 * The deck sets its own supply and temperature. The codes are 0 and 31, and the production
 * codes that the trim bench and the model's trim task pick at 1.8 V and 27 C on the three
-* processes (13 at tt, 28 and 29 at ss, 3 at ff); a deck can't tell its process, so each
-* process takes all of them.
+* processes (13 at tt, 28 at ss, 3 at ff, and 29 at ss on earlier runs); a deck can't tell
+* its process, so each process takes all of them.
 set cross_worst = 180
 foreach tc -40 125
   foreach supply 1.62 1.98
@@ -88,22 +78,14 @@ foreach tc -40 125
       reset
       option temp = $tc
       alter vdd dc = $supply
-      let c = $code
-      let b4 = floor(c/16)
-      let b3 = floor((c - 16*b4)/8)
-      let b2 = floor((c - 16*b4 - 8*b3)/4)
-      let b1 = floor((c - 16*b4 - 8*b3 - 4*b2)/2)
-      let b0 = c - 16*b4 - 8*b3 - 4*b2 - 2*b1
-      let v4 = b4*$supply
-      let v3 = b3*$supply
-      let v2 = b2*$supply
-      let v1 = b1*$supply
-      let v0 = b0*$supply
-      alter vt4 dc = $&v4
-      alter vt3 dc = $&v3
-      alter vt2 dc = $&v2
-      alter vt1 dc = $&v1
-      alter vt0 dc = $&v0
+      let rest = $code
+      foreach bit 4 3 2 1 0
+        let weight = 2^$bit
+        let b = floor(rest/weight)
+        let rest = rest - b*weight
+        let level = b*$supply
+        alter vt$bit dc = $&level
+      end
       op
       ac dec 20 10 10g
       let loop = -v(vrail)/v(sense)
